@@ -1,0 +1,41 @@
+CONFIG   := signoff/giabandpassfir.toml
+CORNER   ?= tt_27c_1v80
+KIT_HD   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+PYTHON   ?= python3
+
+.PHONY: all build test signoff modulator bench gmid ci clean
+
+all: build
+
+build: build/taps/taps.spice
+
+build/taps/taps.json: rtl/taps.sv
+	mkdir -p build/taps
+	TMPDIR=/tmp yosys -q -p "read_slang rtl/taps.sv; synth -top taps -flatten; \
+	    dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; write_json $@"
+
+build/taps/taps.spice: build/taps/taps.json scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@ --top taps
+
+gmid:
+	$(PYTHON) scripts/gmid.py build/gmid
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the main job: the whole modulator at one corner
+modulator: build
+	signoff sim $(CONFIG) modulator --corner $(CORNER)
+
+# any one bench, for example make bench BENCH=ota CORNER=ss_0c_1v62
+bench: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: build
+	signoff run $(CONFIG)
+
+ci: build test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Impulse bench: the loop opened at the register input, one decision flipped, node Y sampled and fitted."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from modulator import PERIOD, SimulationError, run_deck, search_trim, stimulus
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from giabandpassfir import fitter, loop  # noqa: E402
+
+CORE = ("XDUT vdd 0 vrefp vrefn ibias inp inn clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 d q dout giabandpassfir_core",
+        "VD sd 0 PWL({pattern})",
+        "RD sd d 1k")
+RELEASE_CYCLES = 4
+FLIP = 40
+SAMPLES = 12
+DESIGN_K0 = -np.sqrt(2) / 3
+DESIGN_FAST = np.array([-7, 5, -3, 1]) / 12
+
+
+def pattern(bits, supply):
+    """PWL points that set D a tenth of a cycle after each rising edge, as the comparator would."""
+    points = [(0.0, 0.0)]
+    for index, bit in enumerate(bits):
+        edge = (RELEASE_CYCLES + index + 0.1) * PERIOD
+        level = supply if bit > 0 else 0.0
+        points += [(edge, points[-1][1]), (edge + 2e-9, level)]
+    return " ".join(f"{time:.6g} {level:g}" for time, level in points)
+
+
+def sampled_y(folder, name, supply, code, bits):
+    first = RELEASE_CYCLES + FLIP + 1
+    control = ["save v(xdut.yp) v(xdut.yn)", f"tran 10n {(first + SAMPLES) * PERIOD} 0 100n",
+               "let y = v(xdut.yp) - v(xdut.yn)"]
+    # just ahead of each rising edge, where the comparator takes y, and before its kickback
+    control += [f"meas tran y{index} find y at={(first + index) * PERIOD - 5e-9}" for index in range(SAMPLES)]
+    params = stimulus(supply, code, 1) | {"running": 0, "release": f"{RELEASE_CYCLES * PERIOD}", "amplitude": 0}
+    circuit = (CORE[0], CORE[1].format(pattern=pattern(bits, supply)), CORE[2])
+    values = run_deck(folder, name, params, control, circuit=circuit)
+    missing = [index for index in range(SAMPLES) if f"y{index}" not in values]
+    if missing:
+        raise SimulationError(f"{name}: no sample of y at {missing}")
+    return np.array([values[f"y{index}"] for index in range(SAMPLES)])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    code, _, _ = search_trim(folder, 1.8, 27.0)
+
+    # an idle bitstream of the ideal loop keeps every state in range
+    bits, _, _ = loop.simulate(FLIP + SAMPLES + 1, 0.0, 0.25, DESIGN_K0, DESIGN_FAST, loop.FOUR_DELAYS)
+    flipped = bits.copy()
+    flipped[FLIP] = -flipped[FLIP]
+    change = sampled_y(folder, "flipped", supply, code, flipped) - sampled_y(folder, "base", supply, code, bits)
+
+    main_path = loop.main_response(SAMPLES + 2)
+    k0, fast = fitter.fit_measured(change, main_path, loop.FOUR_DELAYS, first=1, step=2.0 * flipped[FLIP])
+    print(f"k0_volts = {k0:.6g}")
+    for index, (tap, design) in enumerate(zip(fast, DESIGN_FAST)):
+        print(f"fc{index}_ratio = {tap / k0:.4f}")
+        print(f"fc_error_pct = {100 * abs(tap / k0 / (design / DESIGN_K0) - 1):.2f}")
+    residual = change + 2.0 * flipped[FLIP] * (k0 * main_path[1:SAMPLES + 1] + sum(
+        tap * (np.arange(1, SAMPLES + 1) == delay) for tap, delay in zip(fast, loop.FOUR_DELAYS)))
+    print(f"fit_residual_pct = {100 * np.abs(residual).max() / np.abs(change).max():.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, OSError, ValueError) as error:
+        sys.exit(f"impulse: {error}")

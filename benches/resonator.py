@@ -1,0 +1,29 @@
+#!/usr/bin/env python3
+"""Resonator in place: trimmed once at 27 C and 1.8 V, then centre frequency and Q at the corner's own supply and temperature."""
+
+import os
+import sys
+from pathlib import Path
+
+from modulator import F0, SimulationError, resonance, search_trim
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+
+    code, (trimmed, _), _ = search_trim(folder, 1.8, 27.0)
+    f0, quality = resonance(folder, code, supply)
+    print(f"trim_code = {code}")
+    print(f"f0_at_trim_khz = {trimmed / 1e3:.4f}")
+    print(f"f0_khz = {f0 / 1e3:.4f}")
+    print(f"q = {quality:.1f}")
+    print(f"q_abs = {abs(quality):.1f}")
+    print(f"detune_pct = {abs(100 * (f0 / F0 - 1)):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, OSError, ValueError) as error:
+        sys.exit(f"resonator: {error}")

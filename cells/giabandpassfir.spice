@@ -1,0 +1,61 @@
+.subckt giabandpassfir VDD VSS VREFP VREFN IBIAS INP INN CLK RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 DOUT
+XCORE VDD VSS VREFP VREFN IBIAS INP INN CLK RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 Q Q DOUT giabandpassfir_core
+.ends
+
+* the loop is closed above, so that a bench can drive D on its own
+.subckt giabandpassfir_core VDD VSS VREFP VREFN IBIAS INP INN CLK RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 D Q DOUT
+
+XBIAS VDD VSS IBIAS VREFP VREFN VCM IB1 IB2 bias
+
+* input resistors, rdac/sinc(1/4) so the nrz attenuation at fs/4 is matched
+XRINP INP VGP VSS sky130_fd_pr__res_high_po w=0.69 l=179.4 ; 85 kohm
+XRINN INN VGN VSS sky130_fd_pr__res_high_po w=0.69 l=179.4
+
+XRES VDD VSS RST_N VGP VGN X1P X1N VCM IB1 IB2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 resonator
+
+* resonator to comparator input, crossed for y = -k0*x1 with k0 < 0
+XRXP X1N YP VSS sky130_fd_pr__res_high_po w=0.69 l=58.3 ; 28 kohm, fc unit = rx/0.092
+XRXN X1P YN VSS sky130_fd_pr__res_high_po w=0.69 l=58.3
+
+XCMP VDD VSS CLK YP YN Q QB comparator
+
+XTAPS VDD VSS CLK D RST_N DOUT TAP0 TAP1 TAP2 TAP3 TAPB0 TAPB1 TAPB2 TAPB3 taps
+
+* drivers, sized by the units on each end (one fir unit plus 7, 5, 3, 1 fast-path units)
+XDRV0P VDD VSS VREFP VREFN TAP0 DP0 tap_driver units=8
+XDRV0N VDD VSS VREFP VREFN TAPB0 DN0 tap_driver units=8
+XDRV1P VDD VSS VREFP VREFN TAP1 DP1 tap_driver units=6
+XDRV1N VDD VSS VREFP VREFN TAPB1 DN1 tap_driver units=6
+XDRV2P VDD VSS VREFP VREFN TAP2 DP2 tap_driver units=4
+XDRV2N VDD VSS VREFP VREFN TAPB2 DN2 tap_driver units=4
+XDRV3P VDD VSS VREFP VREFN TAP3 DP3 tap_driver units=2
+XDRV3N VDD VSS VREFP VREFN TAPB3 DN3 tap_driver units=2
+
+XDAC DP0 DP1 DP2 DP3 DN0 DN1 DN2 DN3 VGP VGN YP YN VSS dac_array
+
+* wire loads
+CWGP VGP VSS 60f
+CWGN VGN VSS 60f
+CWXP X1P VSS 40f
+CWXN X1N VSS 40f
+CWYP YP VSS 30f
+CWYN YN VSS 30f
+CWQ Q VSS 5f
+CWDP0 DP0 VSS 30f
+CWDN0 DN0 VSS 30f
+CWDP1 DP1 VSS 30f
+CWDN1 DN1 VSS 30f
+CWDP2 DP2 VSS 30f
+CWDN2 DN2 VSS 30f
+CWDP3 DP3 VSS 30f
+CWDN3 DN3 VSS 30f
+CWT0 TAP0 VSS 10f
+CWT1 TAP1 VSS 10f
+CWT2 TAP2 VSS 10f
+CWT3 TAP3 VSS 10f
+CWB0 TAPB0 VSS 10f
+CWB1 TAPB1 VSS 10f
+CWB2 TAPB2 VSS 10f
+CWB3 TAPB3 VSS 10f
+CWCM VCM VSS 50f
+.ends

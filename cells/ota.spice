@@ -1,0 +1,83 @@
+.subckt ota VDD VSS INP INN OUTP OUTN VCM IB
+
+* bias
+* gm/id 15 unit of 5 ua, low vdsat so the tails keep 0.15 v at ss 0 c
+XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* one unit into the pmos reference
+XMB1 vbp IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gm/id 10 reference diode at 5 ua
+XMBP vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* input pair
+* four units, 20 ua, of which 2 ua return from the cascode bias
+XMT s IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gm/id 22 at 8 ua, weak inversion keeps the tail node near 0.2 v at ss 0 c
+XM1A da INP s VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1B db INN s VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* cascodes at the current density of the bias diode
+XM2A xa vcn da VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2B xb vcn db VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* cascode bias
+* The diode sits one resistor drop above the tail node, so the pair keeps about
+* 0.25 V of drain-source voltage at every corner and supply.
+* 2.5 ua, half the reference
+XMPCB vcn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about the current density of the cascodes
+XMCB vcn vcn rb VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 100 kohm
+XRCB rb s VSS sky130_fd_pr__res_high_po w=0.35 l=100
+
+* first stage loads
+* 2.5x the cmfb diode, short so the cmfb mirror pole stays above the cm loop
+XM3A xa vcmp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM3B xb vcmp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The keepers sink about 1.7 uA, so with the input pair cut off and the loads
+* turned down the output gates still fall and the outputs can rise.
+XMKA xa IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKB xb IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output stage
+* gm/id 10 at 80 ua, lvt so the first stage sits near 0.95 v at 1.62 v
+XM5A OUTP xa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.75 m=12 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XM5B OUTN xb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.75 m=12 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* 16 units, 80 ua, about 3x the peak load current at 0.4 v swing
+XM6A OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6B OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cmfb share of the output current, 1:1 with its diode
+XM5CA OUTP vcmh VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM5CB OUTN vcmh VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* miller compensation
+* 4.9 kohm, about 4/gm5, puts the zero near 80 mhz in the left half plane
+XRMA xa ma VSS sky130_fd_pr__res_high_po w=0.35 l=4
+XRMB xb mb VSS sky130_fd_pr__res_high_po w=0.35 l=4
+* 0.51 pf, loop gain crossover near 45 mhz with the 180 us pair
+XCCA ma OUTP sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCCB mb OUTN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* common-mode sense
+* 250 kohm, 15x the load on each output
+XRSA OUTP cms VSS sky130_fd_pr__res_high_po w=0.35 l=250
+XRSB OUTN cms VSS sky130_fd_pr__res_high_po w=0.35 l=250
+* 0.1 pf, cancels the sense pole against the amplifier gate
+XCSA OUTP cms sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCSB OUTN cms sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* common-mode error amplifier
+* The amplifier drives the first stage loads for gain at low frequency and a
+* small share of the output current. Both paths lower the outputs when the
+* sensed common mode rises.
+* two units, 10 ua
+XMTC ct IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gm/id 21, wide for headroom at the 0.8 v input
+XMA vcmp cms sa VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB vcmh VCM sb VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 20 kohm degeneration, a third of the pair gm, keeps the cm loop near 8 mhz
+XRDA sa ct VSS sky130_fd_pr__res_high_po w=0.35 l=19.5
+XRDB sb ct VSS sky130_fd_pr__res_high_po w=0.35 l=19.5
+* gm/id 10 diodes
+XMPA vcmp vcmp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPB vcmh vcmh VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.ends ota

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The architecture plan was reviewed before any circuit work by reviewers who had no part in it. They worked concrete cases through the plan and recomputed its budgets with ideal loop models; no circuit was simulated in the review. A second reading of the plan and the specification added cases 9 and 10. The table keeps each finding with its fix and the test or run of this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The planning loop model added the fast path with the wrong sign. Its NTF had a pole at \|z\| = 1.11 and states of 8 units, yet the tone still passed.
+     - critical
+     - The convention y = -L·v is fixed, with the per-tap response at Y stated. Budgets were recomputed from the corrected model.
+     - ``tests/test_loop.py`` (the four-tap loop gives the plain NRZ bitstream bit for bit, and a flipped fast path does not). The ``impulse`` bench fits k0 and all four fast-path taps, with their signs, from node Y of the transistor circuit.
+   * - 2
+     - The two integrators can start each other with both input pairs cut off (outputs at VSS at ss, 0 °C).
+     - critical
+     - Reset switches tie both virtual grounds and all four outputs to VCM while RST_N is low. The common-mode loop acts on the output stage.
+     - The ``startup`` bench at every corner, from a supply ramp and from every node at 0 V, against the locked start-up row.
+   * - 3
+     - Pass devices at 1.62 V: a pfet_01v8 pull-up to 0.95 V and an nfet_01v8 trim switch at 0.8 V have too little overdrive at ss, 0 °C.
+     - major
+     - pfet_01v8_lvt pull-up with its well at VREFP, nfet_01v8_lvt trim switches sized for a branch time constant below 0.6 ns.
+     - The ``tap_driver`` and ``capbank`` benches at every corner, with rows of the project's own (1 mV, 0.6 ns).
+   * - 4
+     - The Q rule had the wrong sign and no GBW window. A fixed Rz set for one end of the GBW spread leaves Q near +90 at the other.
+     - major
+     - \|Q\| of 200 or more at every corner, Rz set from the OTA GBW.
+     - The ``resonator`` bench prints f0 and Q at every corner.
+   * - 5
+     - An 8-bit trim cannot reach a ±0.1% residual. One step is 0.27% of nominal C.
+     - minor
+     - The residual budget is ±0.2%, which the loop model shows is not measurable against the tonal spread. Eight bits are kept.
+     - The ``resonator`` bench prints the residual detuning at every corner.
+   * - 6
+     - The tap complements were outside the reset, so TAPB was unknown until the first clock edge.
+     - minor
+     - Reset clears q0 to q7 and sets the four complement registers (``rtl/taps.sv``).
+     - The Icarus reset test of the register, which is not built yet and is listed in ``signoff/pending``.
+   * - 7
+     - The thermal-noise estimate left out R2 and both OTAs.
+     - minor
+     - The estimate was restated at about 76 dB below a -6 dBFS tone.
+     - The model's seeded noise from .noise of the whole resonator, which waits for the model and is listed in ``signoff/pending``.
+   * - 8
+     - Only the FIR DAC works into a virtual ground. The fast-path DAC current moves by about ±6 µA.
+     - minor
+     - The statement was corrected.
+     - Every bench drives VREFP and VREFN through a source resistance.
+   * - 9
+     - Every corner was trimmed again at its own temperature and supply, so drift after a static trim was never tested. A drift of 200 ppm/K moves f0 by 0.86% over 0 to 70 °C.
+     - major
+     - The trim search runs at 27 °C and 1.8 V with the corner's process and passives. The code found there is kept at the corner's own temperature and supply.
+     - The ``modulator``, ``impulse`` and ``resonator`` benches. The ``resonator`` bench prints the detuning left at each corner. The SNDR row that it feeds waits for the model.
+   * - 10
+     - The rows that the specification states after extraction can pass with the schematic DAC array, since the modulator bench is judged on schematics.
+     - major
+     - When the array is drawn, its analog configuration must run the modulator bench at all three corners with the extracted array inside the schematic modulator and hold the tone and headroom rows there.
+     - Not built yet. The drawn array and that run are listed in ``signoff/pending``.

@@ -1,0 +1,103 @@
+import argparse
+import sys
+
+import numpy as np
+from scipy.signal.windows import blackmanharris
+
+
+def read_wrdata(path):
+    """Time and value of the first column pair of an ngspice wrdata file."""
+    rows = []
+    width = None
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a row of numbers") from None
+            width = width or len(values)
+            if len(values) < 2 or len(values) != width:
+                raise ValueError(f"{path}:{number}: expected {max(width, 2)} columns")
+            if not np.all(np.isfinite(values[:2])):
+                raise ValueError(f"{path}:{number}: value is not finite")
+            rows.append(values[:2])
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise ValueError(f"{path}: time is not monotonic")
+    return data[:, 0], data[:, 1]
+
+
+def sample_bits(time, value, instants, threshold):
+    """Sample the waveform at the given instants and map high to +1, low to -1."""
+    instants = np.asarray(instants, float)
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise ValueError(
+            f"samples span {instants[0]:.9g} to {instants[-1]:.9g} s, "
+            f"the waveform {time[0]:.9g} to {time[-1]:.9g} s")
+    level = np.interp(instants, time, value)
+    return np.where(level >= threshold, 1.0, -1.0)
+
+
+def fit_tone(bits, instants, frequency):
+    """Amplitude and phase (degrees) of a tone at a known frequency.
+
+    The fit is a least-squares cosine and sine pair weighted by a
+    Blackman-Harris window, which keeps the shaped noise outside the band
+    from leaking in. The phase refers to the absolute instants, so that
+    bits ~ amplitude cos(2 pi frequency t + phase).
+    """
+    bits = np.asarray(bits, float)
+    instants = np.asarray(instants, float)
+    if bits.shape != instants.shape or bits.size < 64:
+        raise ValueError("need at least 64 samples with one instant each")
+    angle = 2 * np.pi * frequency * instants
+    basis = np.column_stack([np.cos(angle), np.sin(angle)])
+    weight = np.sqrt(blackmanharris(len(bits)))
+    solution, *_ = np.linalg.lstsq(basis * weight[:, None], bits * weight, rcond=None)
+    cosine, sine = solution
+    return np.hypot(cosine, sine), np.degrees(np.arctan2(-sine, cosine))
+
+
+def tone_error_db(amplitude, input_amplitude):
+    if amplitude <= 0 or input_amplitude <= 0:
+        raise ValueError("amplitudes must be positive")
+    return abs(20 * np.log10(amplitude / input_amplitude))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m giabandpassfir.tonefit",
+                                     description="Fit the test tone on DOUT.")
+    parser.add_argument("file", help="ngspice wrdata file of v(dout)")
+    parser.add_argument("--start", type=float, required=True, help="first sampling instant (s)")
+    parser.add_argument("--period", type=float, default=1e-6, help="clock period (s)")
+    parser.add_argument("--count", type=int, default=1024, help="number of samples")
+    parser.add_argument("--frequency", type=float, default=251302.0, help="tone frequency (Hz)")
+    parser.add_argument("--threshold", type=float, default=0.9, help="logic threshold (V)")
+    parser.add_argument("--amplitude", type=float, default=0.501, help="input amplitude (full scale 1)")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.period <= 0 or args.count < 64:
+            raise ValueError("period must be positive and count at least 64")
+        time, value = read_wrdata(args.file)
+        instants = args.start + args.period * np.arange(args.count)
+        bits = sample_bits(time, value, instants, args.threshold)
+        amplitude, phase = fit_tone(bits, instants, args.frequency)
+        error = tone_error_db(amplitude, args.amplitude)
+    except (OSError, ValueError) as problem:
+        print(f"tonefit: {problem}", file=sys.stderr)
+        return 1
+
+    print(f"tone_amplitude = {amplitude:.6f}")
+    print(f"tone_phase_deg = {phase:.3f}")
+    print(f"tone_error_db = {error:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

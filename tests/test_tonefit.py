@@ -1,0 +1,180 @@
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from giabandpassfir import fitter, loop, tonefit
+
+PERIOD = 1e-6
+ORIGIN = 2e-6
+TONE = 0.25 + 1 / 768
+TONE_HZ = TONE / PERIOD
+AMPLITUDE = 0.501
+PHASE = 0.7
+SETTLE = 256
+GARBLED = pathlib.Path(__file__).parent / "cases" / "dout_garbled.txt"
+ROOT = pathlib.Path(__file__).parent.parent
+COUNT = 1024
+VDD = 1.8
+
+
+def bitstream(amplitude):
+    k0, fast = fitter.fit_loop(loop.main_response(40), loop.FOUR_DELAYS, 32)
+    bits, _, _ = loop.simulate(SETTLE + COUNT + 4, amplitude, TONE, k0, fast,
+                               loop.FOUR_DELAYS, phase=PHASE)
+    return bits
+
+
+def write_dout(path, bits, late_cycles=0, inverted=False):
+    # q0 takes v[n] on the falling edge at ORIGIN + (n + 0.5) T and moves 3 ns later
+    high = bits < 0 if inverted else bits > 0
+    levels = np.where(high, VDD, 0.0)
+    rows = [(0.0, 0.0)]
+    previous = 0.0
+    for n, level in enumerate(levels):
+        edge = ORIGIN + (n + 0.5 + late_cycles) * PERIOD
+        rows += [(edge + 3e-9, previous), (edge + 4.2e-9, level),
+                 (edge + 0.5 * PERIOD, level)]
+        previous = level
+    np.savetxt(path, rows, fmt="%.12e")
+    return path
+
+
+def expected_phase():
+    # v[m] is sampled on the rising edge at ORIGIN + (m + 1) T
+    transfer = loop.signal_transfer(TONE, *fitter.fit_loop(loop.main_response(40),
+                                                           loop.FOUR_DELAYS, 32),
+                                    loop.FOUR_DELAYS)[0]
+    phase = PHASE + np.angle(transfer) - 2 * np.pi * TONE_HZ * (ORIGIN + PERIOD)
+    return np.degrees(np.angle(np.exp(1j * phase)))
+
+
+def fit_file(path, start_shift=0.0):
+    start = ORIGIN + (SETTLE + 1) * PERIOD + start_shift
+    time, value = tonefit.read_wrdata(path)
+    instants = start + PERIOD * np.arange(COUNT)
+    bits = tonefit.sample_bits(time, value, instants, VDD / 2)
+    return tonefit.fit_tone(bits, instants, TONE_HZ)
+
+
+def matches(amplitude, phase):
+    phase_error = abs(np.angle(np.exp(1j * np.radians(phase - expected_phase())), deg=True))
+    return tonefit.tone_error_db(amplitude, AMPLITUDE) < 0.2 and phase_error < 5
+
+
+@pytest.fixture(scope="module")
+def bits():
+    return bitstream(AMPLITUDE)
+
+
+def test_known_tone(tmp_path, bits):
+    assert matches(*fit_file(write_dout(tmp_path / "dout.txt", bits)))
+
+
+def test_half_amplitude_caught(tmp_path):
+    half = bitstream(AMPLITUDE / 2)
+    amplitude, phase = fit_file(write_dout(tmp_path / "dout.txt", half))
+    assert abs(20 * np.log10(amplitude / AMPLITUDE) + 6.02) < 0.3
+    assert not matches(amplitude, phase)
+
+
+def test_inverted_output_caught(tmp_path, bits):
+    amplitude, phase = fit_file(write_dout(tmp_path / "dout.txt", bits, inverted=True))
+    assert tonefit.tone_error_db(amplitude, AMPLITUDE) < 0.2
+    assert not matches(amplitude, phase)
+
+
+@pytest.mark.parametrize("shift", [0.5 * PERIOD, -0.5 * PERIOD])
+def test_sampling_on_edges_caught(tmp_path, bits, shift):
+    assert not matches(*fit_file(write_dout(tmp_path / "dout.txt", bits), shift))
+
+
+def test_one_cycle_late_caught(tmp_path, bits):
+    assert not matches(*fit_file(write_dout(tmp_path / "dout.txt", bits, late_cycles=1)))
+
+
+def test_tone_error_either_order():
+    assert tonefit.tone_error_db(2.0, 1.0) == pytest.approx(6.0206, abs=1e-4)
+    assert tonefit.tone_error_db(1.0, 2.0) == pytest.approx(6.0206, abs=1e-4)
+    assert tonefit.tone_error_db(0.501, 0.501) == 0
+
+
+def test_out_of_band_tone_rejected():
+    instants = 300 + np.arange(1024.0)
+    bits = (0.5 * np.cos(2 * np.pi * TONE * instants + 0.4)
+            + np.cos(2 * np.pi * 0.27 * instants + 1.0))
+    amplitude, phase = tonefit.fit_tone(bits, instants, TONE)
+    assert tonefit.tone_error_db(amplitude, 0.5) < 0.002
+    assert phase == pytest.approx(np.degrees(0.4), abs=0.05)
+
+
+def test_command_line(tmp_path, bits, capsys):
+    # hold DOUT low before the record, as during reset, so a wrong start shows
+    held = bits.copy()
+    held[:SETTLE] = -1
+    path = write_dout(tmp_path / "dout.txt", held)
+    start = ORIGIN + (SETTLE + 1) * PERIOD
+    status = tonefit.main([str(path), "--start", str(start), "--period", "1e-6",
+                           "--count", "1024", "--frequency", "251302",
+                           "--threshold", "0.9", "--amplitude", "0.501"])
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert status == 0
+    assert set(lines) == {"tone_amplitude", "tone_phase_deg", "tone_error_db"}
+    assert float(lines["tone_error_db"]) < 0.2
+    assert matches(float(lines["tone_amplitude"]), float(lines["tone_phase_deg"]))
+
+
+def run_command(path, start=2.5e-6, count=64):
+    return tonefit.main([str(path), "--start", str(start), "--count", str(count)])
+
+
+def test_missing_file_fails(tmp_path):
+    assert run_command(tmp_path / "absent.txt") == 1
+
+
+def test_garbled_file_fails():
+    with pytest.raises(ValueError, match="not a row of numbers"):
+        tonefit.read_wrdata(GARBLED)
+    assert run_command(GARBLED) == 1
+
+
+def test_module_exit_status(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "giabandpassfir.tonefit",
+                             str(tmp_path / "absent.txt"), "--start", "2.5e-6"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "tone_amplitude" not in result.stdout
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    assert run_command(path) == 1
+
+
+def test_time_reversal_fails(tmp_path):
+    path = tmp_path / "reversed.txt"
+    path.write_text("0 0\n2e-6 1.8\n1e-6 1.8\n3e-6 0\n")
+    with pytest.raises(ValueError, match="monotonic"):
+        tonefit.read_wrdata(path)
+
+
+def test_short_record_fails(tmp_path, bits):
+    path = write_dout(tmp_path / "dout.txt", bits[:500])
+    assert run_command(path, start=ORIGIN + PERIOD, count=1024) == 1
+
+
+def test_truncated_row_fails(tmp_path):
+    path = tmp_path / "truncated.txt"
+    path.write_text("0 0.1\n1e-6 1.7\n2e-6\n")
+    with pytest.raises(ValueError, match="columns"):
+        tonefit.read_wrdata(path)
+
+
+def test_extra_columns_use_first_pair(tmp_path):
+    path = tmp_path / "pairs.txt"
+    path.write_text("0 0.1 0 5\n1e-6 1.7 1e-6 5\n")
+    time, value = tonefit.read_wrdata(path)
+    assert list(value) == [0.1, 1.7]
