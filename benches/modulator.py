@@ -70,27 +70,27 @@ def stimulus(supply, code, steady):
 def resonance(folder, code, supply, temp=None):
     """Centre frequency and Q of the resonator in place, from the input to the first integrator.
 
-    The phase of x1 against the input falls through zero at resonance when Q > 0 and rises when Q < 0.
+    f0 is the geometric mean of the -3 dB points. The phase of x1 against the input falls through
+    the peak when Q > 0 and rises when Q < 0.
     """
     control = [
-        "ac lin 2501 150k 400k",
+        "ac lin 4801 120k 600k",
         "let h = (v(xdut.xcore.x1p) - v(xdut.xcore.x1n)) / (v(inp) - v(inn))",
         "let gain = mag(h)",
         "let phase = 180 / pi * cph(h)",
-        "meas ac fall0 when phase=0 fall=1",
-        "meas ac rise0 when phase=0 rise=1",
         "meas ac peak max gain",
         "let edge = peak / sqrt(2)",
         "meas ac fleft when gain=$&edge rise=1",
         "meas ac fright when gain=$&edge fall=1",
+        "meas ac phaseleft find phase at=$&fleft",
+        "meas ac phaseright find phase at=$&fright",
     ]
     values = run_deck(folder, f"trim_{code}", stimulus(supply, code, 1), control, temp)
-    crossing = "fall0" if "fall0" in values else "rise0"
-    if not {crossing, "fleft", "fright"} <= values.keys():
-        raise SimulationError(f"trim_{code}: no resonance between 150 and 400 kHz")
-    f0 = values[crossing]
+    if not {"fleft", "fright", "phaseleft", "phaseright"} <= values.keys():
+        raise SimulationError(f"trim_{code}: no resonance between 120 and 600 kHz")
+    f0 = (values["fleft"] * values["fright"]) ** 0.5
     quality = f0 / (values["fright"] - values["fleft"])
-    return f0, quality if crossing == "fall0" else -quality
+    return f0, quality if values["phaseright"] < values["phaseleft"] else -quality
 
 
 def search_trim(folder, supply, temp):

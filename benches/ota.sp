@@ -3,8 +3,8 @@ ota in its resonator: loop gain, open-loop gain and cmfb loop of both integrator
 * gain_db is the open-loop differential gain vod/vid at 1 khz, taken at the
 * pins of the ota whose own loop is broken, with every real load in place.
 
-* series resistors, rz/r = mean over corners of 1.5*f0/gbw: 354 and 280 ohm
-.param rz1len=1.85 rz2len=1.2
+* series resistors as in the resonator: 285 and 210 ohm
+.param rz1len=1.24 rz2len=0.58
 
 * two integrators with their loads, pins brought out for the loop break
 .subckt integrators vdd1 vdd2 vss vcm ib1 ib2 vrefp vrefn vinp vinn

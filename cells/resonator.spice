@@ -2,8 +2,8 @@
 
 * first integrator
 XOTA1 VDD VSS VGP VGN X1P X1N VCM IB1 ota
-XRZ1P X1N Z1P VSS sky130_fd_pr__res_high_po w=2.85 l=1.85 ; 354 ohm = 39.8k*1.5*f0/gbw, gbw 42 mhz mean over corners
-XRZ1N X1P Z1N VSS sky130_fd_pr__res_high_po w=2.85 l=1.85
+XRZ1P X1N Z1P VSS sky130_fd_pr__res_high_po w=2.85 l=1.24 ; 285 ohm, cancels the ota1 excess phase less the lead of the rest of the loop
+XRZ1N X1P Z1N VSS sky130_fd_pr__res_high_po w=2.85 l=1.24
 XC1P VSS Z1P VGP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 capbank
 XC1N VSS Z1N VGN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 capbank
 
@@ -11,8 +11,8 @@ XC1N VSS Z1N VGN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 capbank
 XR2P X1P VG2P VSS sky130_fd_pr__res_high_po w=0.69 l=83.4 ; 39.8 kohm, r2*c2 = 1/w0 with 16 pF
 XR2N X1N VG2N VSS sky130_fd_pr__res_high_po w=0.69 l=83.4
 XOTA2 VDD VSS VG2P VG2N X2P X2N VCM IB2 ota
-XRZ2P X2N Z2P VSS sky130_fd_pr__res_high_po w=2.85 l=1.2 ; 280 ohm, ota2 gbw 53 mhz in its own loop
-XRZ2N X2P Z2N VSS sky130_fd_pr__res_high_po w=2.85 l=1.2
+XRZ2P X2N Z2P VSS sky130_fd_pr__res_high_po w=2.85 l=0.58 ; 210 ohm, likewise for ota2
+XRZ2N X2P Z2N VSS sky130_fd_pr__res_high_po w=2.85 l=0.58
 XC2P VSS Z2P VG2P TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 capbank
 XC2N VSS Z2N VG2N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 capbank
 
@@ -20,18 +20,17 @@ XC2N VSS Z2N VG2N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 capbank
 XRFBP X2P VGN VSS sky130_fd_pr__res_high_po w=0.69 l=83.4 ; 39.8 kohm, rfb*c1 = 1/w0
 XRFBN X2N VGP VSS sky130_fd_pr__res_high_po w=0.69 l=83.4
 
-* reset to vcm
-* without these switches both integrators can start with their outputs at vss and hold
-* each other's input pair off for over 100 us at ss 0 c
+* reset
+* without it both integrators can start with their outputs at vss and hold each other's
+* input pair off for over 100 us at ss 0 c. the switches short each integrating capacitor,
+* so both otas settle in unity gain with their outputs and virtual grounds at vcm through
+* the cmfb. switches from the virtual grounds to vcm as well were tried, and pulled vcm
+* 120 mV high at ff because the cmfb then sensed its own reference.
 XRSTINV RST_N VSS VSS VDD VDD RST sky130_fd_sc_hd__inv_2
-XS1 VGP RST VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2 VGN RST VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3 X1P RST VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS4 X1N RST VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS5 VG2P RST VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS6 VG2N RST VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS7 X2P RST VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS8 X2N RST VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1 X1P RST VGN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2 X1N RST VGP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3 X2P RST VG2N VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4 X2N RST VG2P VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 CWG2P VG2P VSS 30f

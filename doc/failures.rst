@@ -1,0 +1,39 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was brought up, with its cause and its fix. Figures name the bench and corner that showed them; all are from schematic simulations.
+
+Comparator decisions at ±1 mV
+-----------------------------
+
+The NAND SR latch was first driven straight from the StrongARM outputs. Its input load then depended on the stored state, so the two regeneration nodes were loaded unequally. The ``comparator`` bench at tt_27c_1v80 gave 6 wrong decisions in 12 at ±1 mV and a trip point 5 to 15 mV off. Two small inverters now buffer the StrongARM outputs, and the bench gives no wrong decision at any corner.
+
+Bias mirror low at the slow corner
+----------------------------------
+
+With a pfet_01v8 mirror the output was 8.79 µA at ss_0c_1v62, 12% low, because the diode voltage of the pfet pushed the nfet mirror out of saturation. The mirror uses pfet_01v8_lvt, and the ``bias`` bench gives 9.90 to 10.18 µA over the corners.
+
+Small trim switches too slow
+----------------------------
+
+The trim switches were first scaled in width with their capacitors. The ``capbank`` bench at ss_0c_1v62 gave 1.43 ns for the least significant branch, against 0.6 ns, because narrow switches have more resistance per unit width than the scaling assumed. The five small switches are wider than the scaling gives, and every branch is below 0.56 ns.
+
+Resonator Q with the planned Rz
+-------------------------------
+
+Rz was first set to 1.5·f0/GBW of each integrator's resistor (354 Ω and 280 Ω). The ``resonator`` bench at tt_27c_1v80 gave Q = 193 after trim, below the project's floor of 200, because the rule ignores the phase lead that the rest of the loop already gives. Rz is 285 Ω and 210 Ω, and the same bench gives Q = 567.
+
+Reset switches fighting the OTAs
+--------------------------------
+
+The reset switches first tied every virtual ground and every integrator output to VCM. With both inputs held at VCM, each OTA drove its offset times its gain into the switches, and the ``startup`` bench at tt_27c_1v80 showed the outputs 0.24 V apart and VCM pulled from 0.80 to 0.70 V during reset. The output switches were then moved across the integrating capacitors, which left the virtual grounds tied to VCM and the outputs tied to the virtual grounds. The CMFB then sensed its own reference through the switches, and the same bench at ff_70c_1v98 showed VCM at 0.92 V when reset was released. The switches to VCM were taken out. Each OTA settles in unity gain, and its CMFB brings the outputs and virtual grounds to an undisturbed VCM.
+
+Flip-flops passing data on the rising clock edge
+------------------------------------------------
+
+The first ``impulse`` runs, with the loop opened at the register and one decision flipped, showed a response at the odd samples that no DAC tap can give. The tap register had shifted a bit twice in one cycle: a falling-edge flip-flop of the kit passed its input through on the rising edge of a 1 ns clock. The same register alone behaved or failed depending on ngspice's maximum step, and passed at every step with a tighter truncation tolerance or with 200 ps clock edges. The benches now drive CLK with 200 ps edges, as a clock buffer gives, and the ``impulse`` bench at tt_27c_1v80 fits every fast-path tap within 2% of the design with a residual of 3.7%.
+
+DAC gain lost in the reference source
+-------------------------------------
+
+The first benches drove VREFP and VREFN through 1 kΩ. The fast-path units draw about 10 µA from each reference, so the reference span falls by about 20 mV and the DAC full scale by about 0.6 dB, a gain error of the fitted tone that has nothing to do with the modulator. The benches drive the references through 100 Ω, and the pin table states the reference current.

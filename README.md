@@ -1,0 +1,90 @@
+# giabandpassfir
+
+giabandpassfir is a second-order, single-bit, continuous-time bandpass delta-sigma modulator for the SKY130 process. It digitizes a 250 kHz bioimpedance carrier at fs/4 with a 1 MHz clock and an oversampling ratio of 128 (a band of 3.906 kHz), so that the bitstream yields I and Q without an analog demodulator. The single-bit feedback passes through a semi-digital bandpass FIR DAC of four equal taps, F(z) = (1 - z^-2 + z^-4 - z^-6)/4, which keeps the error at the resonator input small. A second resistive DAC, the fast path Fc, restores the target noise transfer function NTF(z) = (1 + z^-2)/(1 + z^-2/3). Its taps were found by closed-loop fitting of sampled impulse responses ("On the Use of FIR Feedback in Bandpass Delta-Sigma Modulators", Section III-B).
+
+Every analog block is a hand-written SPICE subcircuit on the kit's devices. The tap register is SystemVerilog, synthesised onto sky130_fd_sc_hd and simulated as the kit's transistor netlists. This release is the first cut: the whole circuit converts at every corner on schematics. The real-number model, the drawn DAC array and the register's own flow are not built yet (see Open items).
+
+## Block diagram
+
+```
+             Rin 85k                     R2 39.8k
+ INP/INN ───/\/\──┬──► OTA1 ─┬─ X1 ───/\/\──► OTA2 ─┬─ X2
+                  │   C1 bank (+Rz)  │   C2 bank (+Rz)  │
+                  │◄─────────────────┘ ◄────────────────┘
+                  │◄──────────── Rfb 39.8k, crossed ────┘
+                  │                  │
+        FIR units │                  │ Rx 28k
+   (1 per tap end)│                  ▼
+                  │        Fc units ─► Y ──► StrongARM + SR latch ──► Q
+                  │     (7, 5, 3, 1)              │ CLK rise
+                  │                               ▼
+                  └── tap drivers ◄── TAP/TAPB ◄─ taps register (CLK fall) ──► DOUT
+                     (VREFP/VREFN)     q1 q3 q5 q7
+```
+
+The comparator decides at the rising clock edge. Eight falling-edge flip-flops q0 to q7 shift the decision, q0 is DOUT, and q1, q3, q5 and q7 with their registered complements drive both DACs, so tap k starts 1.5 + 2k cycles after the decision. The FIR taps enter the first virtual ground with alternating signs. The fast-path taps enter node Y with weights of 7, 5, 3 and 1 units, also alternating, beside the first integrator output through Rx.
+
+## Results
+
+All figures are from schematic simulations (no layout is drawn yet) by `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER`, run on this tree. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
+
+| Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V | Bench |
+|---|---|---|---|---|---|
+| Fitted -6 dBFS tone against its input | 1 dB at most | TT_TONE | SS_TONE | FF_TONE | modulator |
+| Least OTA output distance from either rail | 0.15 V at least | TT_MARGIN | SS_MARGIN | FF_MARGIN | modulator |
+| Supply current | 750 µA at most (tt) | TT_IDD | SS_IDD | FF_IDD | modulator |
+| OTA DC gain, OTA1 / OTA2 | 60 dB at least | 70.6 / 77.4 dB | 73.0 / 79.1 dB | 66.0 / 73.5 dB | ota |
+| OTA GBW in its integrator | 10 MHz at least | 42.8 / 53.5 MHz | 45.3 / 58.6 MHz | 39.8 / 49.1 MHz | ota |
+| OTA phase margin, next stage as load | 60° at least | 77.0 / 86.3° | 84.0 / 94.0° | 70.1 / 77.6° | ota |
+| CMFB phase margin | 45° at least | 85.1 / 86.1° | 98.3 / 99.3° | 77.2 / 77.8° | ota |
+| Output common mode from VCM when reset is released | 50 mV at most | TT_START | SS_START | FF_START | startup |
+| Trim code, f0 at the trim condition | | 117, 249.75 kHz | 39, 249.82 kHz | 233, 249.88 kHz | resonator |
+| f0 at the corner after the static trim | | 249.75 kHz | 253.12 kHz | 243.91 kHz | resonator |
+| Resonator Q in place | 200 at least (own) | 567 | 807 | 430 | resonator |
+| Detuning left after the static trim | 0.5% at most (own) | 0.10% | 1.25% | 2.44% | resonator |
+
+The model rows (SNDR after trim, SNDR over mismatch, the two stretch rows and the agreement of the model with the transistors) have no figure yet. The modulator bench takes MODULATOR_MINUTES minutes of one core at tt_27c_1v80 (the plan allowed 15), of which the trim search takes about one.
+
+## Pins
+
+| Pin | Direction | Level | Use |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | Analog and logic supply |
+| VREFP, VREFN | input | 0.95 V, 0.65 V | DAC references. Each sources or sinks about 10 µA. |
+| IBIAS | input | 10 µA into the pin | Bias current for the mirror |
+| INP, INN | input | 0.8 V common mode, 0.3 V differential peak full scale | Signal, through the input resistors |
+| CLK | input | 1 MHz, 50% | Clock, comparator on the rising edge, register on the falling edge |
+| RST_N | input | logic, active low | Clears the tap register and resets both integrators |
+| TRIM[7:0] | input | static logic | Integrating capacitor code, 43 fF a step on 11.3 pF |
+| DOUT | output | logic | Bitstream, stable from nT + T/2 to (n+1)T + T/2 |
+
+## Use
+
+The project needs the machine's ngspice, Yosys, the sky130A kit under `PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While items stand in `signoff/pending` the run ends SIGNOFF OPEN.
+
+```
+make modulator        # build the register netlist, then the whole modulator at tt_27c_1v80
+make test             # unit tests of the loop model, the fitter and the tone fit
+```
+
+`make bench BENCH=ota CORNER=ss_0c_1v62` runs any one bench at one corner, and `make signoff` runs every check at every corner, as `.ci/run` does.
+
+## Changes from the plan
+
+- The bias block has no ICMP output, because the StrongARM comparator draws no static current.
+- The capacitor bank has no VDD pin. Its switches need only VSS for their bodies.
+- Rz is 285 Ω with C1 and 210 Ω with C2, not 1.5·f0/GBW of R (354 and 280 Ω). The rule ignores the lead that the rest of the loop already gives, and it left Q at 193.
+- The integrator outputs are reset by shorting the integrating capacitors, while the virtual grounds are tied to VCM. Tying the outputs to VCM made the OTAs fight the switches.
+- Each OTA draws 199 µA (the plan allotted 200 and 160 µA), so both share one cell.
+- The benches drive the references through 100 Ω. Through 1 kΩ the fast-path current drops 10 mV on each reference, which moves the DAC full scale by 0.6 dB.
+- The benches clock the circuit with 200 ps edges. With 1 ns edges the kit's flip-flops, simulated at ngspice's default tolerances, passed data through on the rising clock edge in some runs.
+- The trim search runs at 27 °C and 1.8 V, and the code found there is kept at every corner (a static trim on pins).
+
+## Open items
+
+`signoff/pending` lists every row that is not met and every part of the specification that is not built yet, with its reason. `.ci/run` prints it.
+
+## Documents
+
+- `doc/design_review.rst`: the findings of the design review and the test or run that covers each.
+- `doc/failures.rst`: each design failure met so far, with its cause and fix.
