@@ -7,11 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from modulator import PERIOD, SimulationError, run_deck, search_trim, stimulus
+from modulator import F0, PERIOD, resonance, run_deck, search_trim, stimulus
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from giabandpassfir import fitter, loop  # noqa: E402
+from giabandpassfir import loop  # noqa: E402
+from giabandpassfir.measure import SimulationError, fast_path_errors  # noqa: E402
 
 CORE = ("XDUT vdd 0 vrefp vrefn ibias inp inn clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 d q dout giabandpassfir_core",
         "VD sd 0 PWL({pattern})",
@@ -53,21 +54,25 @@ def main():
     supply = float(os.environ["SIGNOFF_VDD"])
     code, _, _ = search_trim(folder, 1.8, 27.0)
 
+    # the main-path basis takes the resonator as it is at this corner, after the static trim
+    f0, quality = resonance(folder, code, supply)
+    detuning = f0 / F0 - 1
+    print(f"detune_pct = {100 * detuning:.3f}")
+
     # an idle bitstream of the ideal loop keeps every state in range
     bits, _, _ = loop.simulate(FLIP + SAMPLES + 1, 0.0, 0.25, DESIGN_K0, DESIGN_FAST, loop.FOUR_DELAYS)
     flipped = bits.copy()
     flipped[FLIP] = -flipped[FLIP]
     change = sampled_y(folder, "flipped", supply, code, flipped) - sampled_y(folder, "base", supply, code, bits)
 
-    main_path = loop.main_response(SAMPLES + 2)
-    k0, fast = fitter.fit_measured(change, main_path, loop.FOUR_DELAYS, first=1, step=2.0 * flipped[FLIP])
+    main_path = loop.main_response(SAMPLES + 2, detuning=detuning, quality=quality)
+    k0, fast, errors, residual = fast_path_errors(change, main_path, loop.FOUR_DELAYS, 2.0 * flipped[FLIP],
+                                                  DESIGN_K0, DESIGN_FAST)
     print(f"k0_volts = {k0:.6g}")
-    for index, (tap, design) in enumerate(zip(fast, DESIGN_FAST)):
+    for index, (tap, error) in enumerate(zip(fast, errors)):
         print(f"fc{index}_ratio = {tap / k0:.4f}")
-        print(f"fc_error_pct = {100 * abs(tap / k0 / (design / DESIGN_K0) - 1):.2f}")
-    residual = change + 2.0 * flipped[FLIP] * (k0 * main_path[1:SAMPLES + 1] + sum(
-        tap * (np.arange(1, SAMPLES + 1) == delay) for tap, delay in zip(fast, loop.FOUR_DELAYS)))
-    print(f"fit_residual_pct = {100 * np.abs(residual).max() / np.abs(change).max():.2f}")
+        print(f"fc_error_pct = {error:.2f}")
+    print(f"fit_residual_pct = {residual:.2f}")
 
 
 if __name__ == "__main__":

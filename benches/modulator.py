@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from giabandpassfir import tonefit  # noqa: E402
+from giabandpassfir.measure import SimulationError, log_values, nearest_code, rail_margin, resonance_from  # noqa: E402
 
 PARENTS = ["cells/resonator.spice", "cells/giabandpassfir.spice"]
 F0 = 250e3
@@ -23,11 +23,6 @@ PERIOD = 1e-6
 RESET_CYCLES = 16
 SETTLE_CYCLES = 128
 RECORD_CYCLES = 1024
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 TOP = "XDUT vdd 0 vrefp vrefn ibias inp inn clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 dout giabandpassfir"
@@ -49,15 +44,9 @@ def run_deck(folder, name, params, control, temp=None, circuit=(TOP,)):
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", line)
-           and not line.startswith("Error: measure")]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{name}: {bad[:2] or ['exit code ' + str(done.returncode)]}; see {folder / name}.log")
-    values = {}
-    for key, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})", log):
-        values[key.lower()] = float(value)
-    return values
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: exit code {done.returncode}; see {folder / name}.log")
+    return log_values(log, f"{name} (see {folder / name}.log)")
 
 
 def stimulus(supply, code, steady):
@@ -70,8 +59,6 @@ def stimulus(supply, code, steady):
 def resonance(folder, code, supply, temp=None):
     """Centre frequency and Q of the resonator in place, from the input to the first integrator.
 
-    f0 is the geometric mean of the -3 dB points. The phase of x1 against the input falls through
-    the peak when Q > 0 and rises when Q < 0.
     """
     control = [
         "ac lin 4801 120k 600k",
@@ -86,36 +73,19 @@ def resonance(folder, code, supply, temp=None):
         "meas ac phaseright find phase at=$&fright",
     ]
     values = run_deck(folder, f"trim_{code}", stimulus(supply, code, 1), control, temp)
-    if not {"fleft", "fright", "phaseleft", "phaseright"} <= values.keys():
-        raise SimulationError(f"trim_{code}: no resonance between 120 and 600 kHz")
-    f0 = (values["fleft"] * values["fright"]) ** 0.5
-    quality = f0 / (values["fright"] - values["fleft"])
-    return f0, quality if values["phaseright"] < values["phaseleft"] else -quality
+    return resonance_from(values)
 
 
 def search_trim(folder, supply, temp):
-    """The code whose centre frequency lies nearest fs/4. 1/f0 is nearly linear in the code."""
-    tried = {code: resonance(folder, code, supply, temp) for code in (0, 255)}
-    low, high = tried[0][0], tried[255][0]
-    code = min(max(round(255 * (1 / F0 - 1 / low) / (1 / high - 1 / low)), 0), 255)
+    """The code whose centre frequency lies nearest fs/4, with its f0 and Q and the f0 at both ends."""
+    found = {}
 
-    # walk until fs/4 is bracketed; a higher code means more capacitance and a lower f0
-    for _ in range(8):
-        if code not in tried:
-            tried[code] = resonance(folder, code, supply, temp)
-        step = 1 if tried[code][0] > F0 else -1
-        neighbour = code + step
-        if not 0 <= neighbour <= 255:
-            break
-        if neighbour not in tried:
-            tried[neighbour] = resonance(folder, neighbour, supply, temp)
-        if (tried[neighbour][0] > F0) != (tried[code][0] > F0):
-            break
-        code = neighbour
-    else:
-        raise SimulationError("trim search did not bracket fs/4 in 8 steps")
-    best = min(tried, key=lambda key: abs(tried[key][0] - F0))
-    return best, tried[best], (low, high)
+    def frequency_of(code):
+        found[code] = resonance(folder, code, supply, temp)
+        return found[code][0]
+
+    code, _ = nearest_code(frequency_of, F0)
+    return code, found[code], (found[0][0], found[255][0])
 
 
 def transient(folder, supply, code):
@@ -132,10 +102,9 @@ def transient(folder, supply, code):
         control += [f"meas tran top{index} max v({node}) {window}", f"meas tran bottom{index} min v({node}) {window}"]
     control += ["wrdata dout.txt v(dout)"]
     values = run_deck(folder, "modulator", stimulus(supply, code, 0), control)
-    margins = []
-    for index in range(len(outputs)):
-        margins += [values[f"bottom{index}"], supply - values[f"top{index}"]]
-    return values, min(margins), start
+    tops = [values[f"top{index}"] for index in range(len(outputs))]
+    bottoms = [values[f"bottom{index}"] for index in range(len(outputs))]
+    return values, rail_margin(tops, bottoms, supply), start
 
 
 def main():

@@ -20,7 +20,7 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
    * - 2
      - The two integrators can start each other with both input pairs cut off (outputs at VSS at ss, 0 °C).
      - critical
-     - Reset switches tie both virtual grounds and all four outputs to VCM while RST_N is low. The common-mode loop acts on the output stage.
+     - While RST_N is low, switches short each integrating capacitor, so both OTAs sit in unity gain and their CMFB brings outputs and virtual grounds to VCM. The CMFB acts on the output stage and can raise the outputs while the input pair is off. Switches from the virtual grounds to VCM were tried as well and were taken out, because they pulled VCM 120 mV high at ff_70c_1v98.
      - The ``startup`` bench at every corner, from a supply ramp and from every node at 0 V, against the locked start-up row.
    * - 3
      - Pass devices at 1.62 V: a pfet_01v8 pull-up to 0.95 V and an nfet_01v8 trim switch at 0.8 V have too little overdrive at ss, 0 °C.
@@ -30,8 +30,8 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
    * - 4
      - The Q rule had the wrong sign and no GBW window. A fixed Rz set for one end of the GBW spread leaves Q near +90 at the other.
      - major
-     - \|Q\| of 200 or more at every corner, Rz set from the OTA GBW.
-     - The ``resonator`` bench prints f0 and Q at every corner.
+     - \|Q\| of 200 or more at every corner. Rz is 285 Ω and 210 Ω, below the plan's rule of 1.5·f0/GBW, which left Q at 193.
+     - The ``resonator`` bench prints f0 and Q at every corner, against a row of the project's own (\|Q\| of 200 or more).
    * - 5
      - An 8-bit trim cannot reach a ±0.1% residual. One step is 0.27% of nominal C.
      - minor
@@ -56,7 +56,7 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
      - Every corner was trimmed again at its own temperature and supply, so drift after a static trim was never tested. A drift of 200 ppm/K moves f0 by 0.86% over 0 to 70 °C.
      - major
      - The trim search runs at 27 °C and 1.8 V with the corner's process and passives. The code found there is kept at the corner's own temperature and supply.
-     - The ``modulator``, ``impulse`` and ``resonator`` benches. The ``resonator`` bench prints the detuning left at each corner. The SNDR row that it feeds waits for the model.
+     - The ``modulator``, ``impulse`` and ``resonator`` benches. The ``resonator`` bench shows 1.25% left at ss_0c_1v62 and 2.44% at ff_70c_1v98, against a row of the project's own of 0.5%, so the case holds and stays open in ``signoff/pending``. Every resistor of the kit that simulates correctly in ngspice has a positive temperature coefficient (res_xhigh_po, the one with a negative coefficient, loses it in ngspice), so the suggested compensation is not built. The SNDR row that the detuning feeds waits for the model.
    * - 10
      - The rows that the specification states after extraction can pass with the schematic DAC array, since the modulator bench is judged on schematics.
      - major

@@ -1,0 +1,118 @@
+import numpy as np
+import pytest
+
+from giabandpassfir import loop
+from giabandpassfir.measure import (SimulationError, fast_path_errors, log_values, nearest_code, rail_margin,
+                                    resonance_from)
+
+K0 = -np.sqrt(2) / 3
+FAST = np.array([-7, 5, -3, 1]) / 12
+
+
+def test_log_values_reads_measures_and_skips_failed_ones():
+    log = "\n".join([
+        "peak                =  1.439120e+02 at=  3.600000e+05",
+        " meas ac fall0 when phase=0 fall=1 failed!",
+        "Error: measure  fall0  when(WHEN) : out of interval",
+        "fleft = 3.594366e+05",
+    ])
+    values = log_values(log)
+    assert values == {"peak": 143.912, "fleft": 359436.6}
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector v(x)", "doAnalyses: Timestep too small", "simulation(s) aborted"])
+def test_log_values_fails_on_errors(line):
+    with pytest.raises(SimulationError):
+        log_values(f"x = 1\n{line}\n")
+
+
+def test_resonance_known_answer_and_sign():
+    values = {"fleft": 249e3, "fright": 251e3, "phaseleft": 80.0, "phaseright": -80.0}
+    f0, quality = resonance_from(values)
+    assert f0 == pytest.approx(np.sqrt(249e3 * 251e3), rel=1e-12)
+    assert quality == pytest.approx(f0 / 2e3, rel=1e-12)
+    values["phaseleft"], values["phaseright"] = -80.0, 80.0
+    assert resonance_from(values)[1] == pytest.approx(-f0 / 2e3, rel=1e-12)
+
+
+def test_resonance_fails_on_missing_or_swapped_points():
+    with pytest.raises(ValueError):
+        resonance_from({"fleft": 249e3, "phaseleft": 1.0, "phaseright": 0.0})
+    with pytest.raises(ValueError):
+        resonance_from({"fleft": 251e3, "fright": 249e3, "phaseleft": 1.0, "phaseright": 0.0})
+
+
+@pytest.mark.parametrize("answer", [3, 117, 200, 252])
+def test_nearest_code_known_answer(answer):
+    # f0 = 1/(a + b code), with fs/4 falling between two codes near the answer
+    slope = 1e-8
+    offset = 1 / 250e3 - slope * (answer + 0.2)
+    calls = []
+
+    def frequency_of(code):
+        calls.append(code)
+        return 1 / (offset + slope * code)
+
+    code, tried = nearest_code(frequency_of, 250e3)
+    assert code == answer
+    assert len(calls) <= 6
+
+
+def test_nearest_code_walks_from_a_poor_first_guess():
+    # a top end that reads 2% high puts the first guess several codes off the answer
+    slope = 1e-8
+    table = 1 / (1 / 250e3 - slope * 120.2 + slope * np.arange(256))
+    table[255] *= 1.02
+    calls = []
+
+    def frequency_of(code):
+        calls.append(code)
+        return table[code]
+
+    code, _ = nearest_code(frequency_of, 250e3)
+    assert code == 120
+    assert calls[2] != 120
+
+
+def test_nearest_code_fails_when_frequency_rises_with_code():
+    with pytest.raises(ValueError):
+        nearest_code(lambda code: 200e3 + 1e3 * code, 250e3)
+
+
+def test_rail_margin_takes_the_worst_in_either_order():
+    assert rail_margin([1.2, 1.5], [0.3, 0.2], 1.8) == pytest.approx(0.2)
+    assert rail_margin([1.5, 1.2], [0.2, 0.3], 1.8) == pytest.approx(0.2)
+    assert rail_margin([1.7, 1.2], [0.3, 0.3], 1.8) == pytest.approx(0.1)
+    assert rail_margin([1.2, 1.7], [0.3, 0.3], 1.8) == pytest.approx(0.1)
+    with pytest.raises(ValueError):
+        rail_margin([], [], 1.8)
+
+
+def synthetic_change(k0, fast, step, scale=0.1):
+    main = loop.main_response(14)
+    samples = np.arange(1, 13)
+    return -step * scale * (k0 * main[samples] + sum(tap * (samples == delay) for tap, delay in zip(fast, loop.FOUR_DELAYS)))
+
+
+def test_fast_path_errors_known_answer():
+    main = loop.main_response(14)
+    k0, fast, errors, residual = fast_path_errors(synthetic_change(K0, FAST, -2.0), main, loop.FOUR_DELAYS, -2.0, K0, FAST)
+    assert k0 == pytest.approx(0.1 * K0, rel=1e-9)
+    assert np.allclose(errors, 0, atol=1e-6)
+    assert residual < 1e-6
+
+
+def test_fast_path_errors_catch_a_swapped_sign_and_a_factor_of_two():
+    main = loop.main_response(14)
+    wrong = FAST * np.array([1, -1, 2, 1])
+    _, _, errors, _ = fast_path_errors(synthetic_change(K0, wrong, 2.0), main, loop.FOUR_DELAYS, 2.0, K0, FAST)
+    assert errors[0] < 1e-6 and errors[3] < 1e-6
+    assert errors[1] == pytest.approx(200)
+    assert errors[2] == pytest.approx(100)
+
+
+def test_fast_path_errors_with_the_wrong_step_sign_reads_a_negative_k0():
+    main = loop.main_response(14)
+    k0, _, errors, _ = fast_path_errors(synthetic_change(K0, FAST, 2.0), main, loop.FOUR_DELAYS, -2.0, K0, FAST)
+    assert k0 > 0
+    assert np.allclose(errors, 0, atol=1e-6)

@@ -30,20 +30,27 @@ All figures are from schematic simulations (no layout is drawn yet) by `signoff 
 
 | Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V | Bench |
 |---|---|---|---|---|---|
-| Fitted -6 dBFS tone against its input | 1 dB at most | TT_TONE | SS_TONE | FF_TONE | modulator |
-| Least OTA output distance from either rail | 0.15 V at least | TT_MARGIN | SS_MARGIN | FF_MARGIN | modulator |
-| Supply current | 750 µA at most (tt) | TT_IDD | SS_IDD | FF_IDD | modulator |
+| Fitted -6 dBFS tone against its input | 1 dB at most | 0.05 dB | 0.05 dB | 0.36 dB | modulator |
+| Least OTA output distance from either rail | 0.15 V at least | 0.29 V | 0.42 V | 0.46 V | modulator |
+| Supply current | 750 µA at most (tt) | 431 µA | 422 µA | 440 µA | modulator |
 | OTA DC gain, OTA1 / OTA2 | 60 dB at least | 70.6 / 77.4 dB | 73.0 / 79.1 dB | 66.0 / 73.5 dB | ota |
 | OTA GBW in its integrator | 10 MHz at least | 42.8 / 53.5 MHz | 45.3 / 58.6 MHz | 39.8 / 49.1 MHz | ota |
 | OTA phase margin, next stage as load | 60° at least | 77.0 / 86.3° | 84.0 / 94.0° | 70.1 / 77.6° | ota |
 | CMFB phase margin | 45° at least | 85.1 / 86.1° | 98.3 / 99.3° | 77.2 / 77.8° | ota |
-| Output common mode from VCM when reset is released | 50 mV at most | TT_START | SS_START | FF_START | startup |
+| Output common mode from VCM when reset is released | 50 mV at most | 12 mV | 19 mV | 11 mV | startup |
 | Trim code, f0 at the trim condition | | 117, 249.75 kHz | 39, 249.82 kHz | 233, 249.88 kHz | resonator |
 | f0 at the corner after the static trim | | 249.75 kHz | 253.12 kHz | 243.91 kHz | resonator |
 | Resonator Q in place | 200 at least (own) | 567 | 807 | 430 | resonator |
 | Detuning left after the static trim | 0.5% at most (own) | 0.10% | 1.25% | 2.44% | resonator |
+| Fast-path taps against k0, worst error from the design | 10% at most (own) | 1.7% | 1.4% | 2.3% | impulse |
+| Trim bank branch time constant, worst bit | 0.6 ns at most (own) | 0.11 ns | 0.55 ns | 0.07 ns | capbank |
+| Tap driver error against VREFP, VREFN | 1 mV at most (own) | 0.31, 0.22 mV | 0.34, 0.36 mV | 0.31, 0.20 mV | tap_driver |
+| Comparator delay, wrong decisions at ±1 mV | 50 ns, none (own) | 0.66 ns, 0 | 1.08 ns, 0 | 0.48 ns, 0 | comparator |
+| IB1 and IB2 | 9.5 to 10.5 µA (own) | 10.05 µA | 9.90 µA | 10.18 µA | bias |
 
-The model rows (SNDR after trim, SNDR over mismatch, the two stretch rows and the agreement of the model with the transistors) have no figure yet. The modulator bench takes MODULATOR_MINUTES minutes of one core at tt_27c_1v80 (the plan allowed 15), of which the trim search takes about one.
+The CMFB margin is read at the error amplifier, as the sensed common mode over the error voltage, because the loop closes inside the OTA cell. A cut of that loop at the error amplifier's gate, run once at tt_27c_1v80 outside the bench, gave 77° where the bench reads 86°. Both clear the 45° limit.
+
+The model rows (SNDR after trim, SNDR over mismatch, the two stretch rows and the agreement of the model with the transistors) have no figure yet. The modulator bench takes 29 minutes of one core at tt_27c_1v80 (the plan allowed 15), of which the trim search takes about one.
 
 ## Pins
 
@@ -74,7 +81,7 @@ make test             # unit tests of the loop model, the fitter and the tone fi
 - The bias block has no ICMP output, because the StrongARM comparator draws no static current.
 - The capacitor bank has no VDD pin. Its switches need only VSS for their bodies.
 - Rz is 285 Ω with C1 and 210 Ω with C2, not 1.5·f0/GBW of R (354 and 280 Ω). The rule ignores the lead that the rest of the loop already gives, and it left Q at 193.
-- The integrator outputs are reset by shorting the integrating capacitors, while the virtual grounds are tied to VCM. Tying the outputs to VCM made the OTAs fight the switches.
+- The integrators are reset by shorting their capacitors, so the OTAs settle in unity gain and their CMFB brings everything to VCM. Switches from the outputs or the virtual grounds to VCM made the OTAs fight the switches or pulled VCM off by up to 120 mV.
 - Each OTA draws 199 µA (the plan allotted 200 and 160 µA), so both share one cell.
 - The benches drive the references through 100 Ω. Through 1 kΩ the fast-path current drops 10 mV on each reference, which moves the DAC full scale by 0.6 dB.
 - The benches clock the circuit with 200 ps edges. With 1 ns edges the kit's flip-flops, simulated at ngspice's default tolerances, passed data through on the rising clock edge in some runs.
