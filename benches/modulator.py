@@ -57,9 +57,7 @@ def stimulus(supply, code, steady):
 
 
 def resonance(folder, code, supply, temp=None):
-    """Centre frequency and Q of the resonator in place, from the input to the first integrator.
-
-    """
+    """Centre frequency and Q of the resonator in place, from the input to the first integrator."""
     control = [
         "ac lin 4801 120k 600k",
         "let h = (v(xdut.xcore.x1p) - v(xdut.xcore.x1n)) / (v(inp) - v(inn))",
@@ -102,6 +100,10 @@ def transient(folder, supply, code):
         control += [f"meas tran top{index} max v({node}) {window}", f"meas tran bottom{index} min v({node}) {window}"]
     control += ["wrdata dout.txt v(dout)"]
     values = run_deck(folder, "modulator", stimulus(supply, code, 0), control)
+    missing = [name for name in ["isupply", *(f"{side}{index}" for side in ("top", "bottom") for index in range(4))]
+               if name not in values]
+    if missing:
+        raise SimulationError(f"modulator: the measures {missing} found nothing")
     tops = [values[f"top{index}"] for index in range(len(outputs))]
     bottoms = [values[f"bottom{index}"] for index in range(len(outputs))]
     return values, rail_margin(tops, bottoms, supply), start

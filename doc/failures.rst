@@ -31,7 +31,12 @@ The reset switches first tied every virtual ground and every integrator output t
 Flip-flops passing data on the rising clock edge
 ------------------------------------------------
 
-The first ``impulse`` runs, with the loop opened at the register and one decision flipped, showed a response at the odd samples that no DAC tap can give. The tap register had shifted a bit twice in one cycle: a falling-edge flip-flop of the kit passed its input through on the rising edge of a 1 ns clock. The same register alone behaved or failed depending on ngspice's maximum step, and passed at every step with a tighter truncation tolerance or with 200 ps clock edges. The benches now drive CLK with 200 ps edges, as a clock buffer gives, and the ``impulse`` bench at tt_27c_1v80 fits every fast-path tap within 2% of the design with a residual of 3.7%.
+The first ``impulse`` runs, with the loop opened at the register and one decision flipped, showed a response at the odd samples that no DAC tap can give. The tap register had shifted a bit twice in one cycle: a falling-edge flip-flop of the kit passed its input through on the rising edge of a 1 ns clock. The same register alone behaved or failed depending on ngspice's maximum step. At the step where it failed, it passed with a tighter truncation tolerance (trtol of 1 or 3) or with clock edges of 100 or 200 ps. The benches now drive CLK with 200 ps edges, as a clock buffer gives, and the ``impulse`` bench fits every fast-path tap within 2.3% of the design at every corner, with a residual below 3.3%.
+
+Impulse fit against an ideal resonator
+--------------------------------------
+
+The ``impulse`` bench first fitted the change of Y onto the main-path response of a resonator tuned exactly to fs/4. With the static trim, the resonator sits 2.44% low at ff_70c_1v98, and the fit left a residual of 24% with fast-path errors up to 25%. The bench now measures f0 and Q at the corner with the trimmed code and builds the main-path response from them, which brings the residual below 3.3% at every corner.
 
 DAC gain lost in the reference source
 -------------------------------------

@@ -7,31 +7,31 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices. The 
 ## Block diagram
 
 ```
-             Rin 85k                     R2 39.8k
- INP/INN ───/\/\──┬──► OTA1 ─┬─ X1 ───/\/\──► OTA2 ─┬─ X2
-                  │   C1 bank (+Rz)  │   C2 bank (+Rz)  │
-                  │◄─────────────────┘ ◄────────────────┘
-                  │◄──────────── Rfb 39.8k, crossed ────┘
-                  │                  │
-        FIR units │                  │ Rx 28k
-   (1 per tap end)│                  ▼
-                  │        Fc units ─► Y ──► StrongARM + SR latch ──► Q
-                  │     (7, 5, 3, 1)              │ CLK rise
-                  │                               ▼
-                  └── tap drivers ◄── TAP/TAPB ◄─ taps register (CLK fall) ──► DOUT
-                     (VREFP/VREFN)     q1 q3 q5 q7
+                   ┌──────────────── Rfb 39.8k, crossed ◄───────────────────┐
+                   ▼                                                         │
+ INP/INN ── Rin ──► VG1 ── OTA1 ──► X1 ── R2 39.8k ──► VG2 ── OTA2 ──► X2 ───┘
+            85k     ▲   C1 bank + Rz   │                   C2 bank + Rz
+                    │                  └── Rx 28k ──► Y ◄── fast-path units
+          FIR units │                                 │     (7, 5, 3, 1)
+       (one per end)│                                 ▼          ▲
+                    │                     StrongARM + SR latch   │
+                    │                        (CLK rise)  │ Q     │
+                    │                                    ▼       │
+                    └── tap drivers ◄── TAP, TAPB ◄── tap register ──► DOUT (q0)
+                      (VREFP, VREFN)   q1 q3 q5 q7     (CLK fall)
+                               └─────────────────────────────────┘
 ```
 
 The comparator decides at the rising clock edge. Eight falling-edge flip-flops q0 to q7 shift the decision, q0 is DOUT, and q1, q3, q5 and q7 with their registered complements drive both DACs, so tap k starts 1.5 + 2k cycles after the decision. The FIR taps enter the first virtual ground with alternating signs. The fast-path taps enter node Y with weights of 7, 5, 3 and 1 units, also alternating, beside the first integrator output through Rx.
 
 ## Results
 
-All figures are from schematic simulations (no layout is drawn yet) by `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER`, run on this tree. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
+All figures are from schematic simulations (no layout is drawn yet), taken from the `signoff run` that `.ci/run` made on this tree; `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER` repeats any one of them. Rows marked own are the project's, beside the specification's. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
 
 | Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V | Bench |
 |---|---|---|---|---|---|
-| Fitted -6 dBFS tone against its input | 1 dB at most | 0.05 dB | 0.05 dB | 0.36 dB | modulator |
-| Least OTA output distance from either rail | 0.15 V at least | 0.29 V | 0.42 V | 0.46 V | modulator |
+| Fitted -6 dBFS tone against its input | 1 dB at most | 0.11 dB | 0.11 dB | 0.36 dB | modulator |
+| Least OTA output distance from either rail | 0.15 V at least | 0.41 V | 0.34 V | 0.49 V | modulator |
 | Supply current | 750 µA at most (tt) | 431 µA | 422 µA | 440 µA | modulator |
 | OTA DC gain, OTA1 / OTA2 | 60 dB at least | 70.6 / 77.4 dB | 73.0 / 79.1 dB | 66.0 / 73.5 dB | ota |
 | OTA GBW in its integrator | 10 MHz at least | 42.8 / 53.5 MHz | 45.3 / 58.6 MHz | 39.8 / 49.1 MHz | ota |
@@ -48,9 +48,13 @@ All figures are from schematic simulations (no layout is drawn yet) by `signoff 
 | Comparator delay, wrong decisions at ±1 mV | 50 ns, none (own) | 0.66 ns, 0 | 1.08 ns, 0 | 0.48 ns, 0 | comparator |
 | IB1 and IB2 | 9.5 to 10.5 µA (own) | 10.05 µA | 9.90 µA | 10.18 µA | bias |
 
+![Spectrum of DOUT at tt_27c_1v80](doc/plots/spectrum_tt.png)
+
+The spectrum is drawn by `scripts/plot_spectrum.py` from the DOUT waveform of the modulator bench at tt_27c_1v80 in that run (1024 samples, Blackman-Harris window).
+
 The CMFB margin is read at the error amplifier, as the sensed common mode over the error voltage, because the loop closes inside the OTA cell. A cut of that loop at the error amplifier's gate, run once at tt_27c_1v80 outside the bench, gave 77° where the bench reads 86°. Both clear the 45° limit.
 
-The model rows (SNDR after trim, SNDR over mismatch, the two stretch rows and the agreement of the model with the transistors) have no figure yet. The modulator bench takes 29 minutes of one core at tt_27c_1v80 (the plan allowed 15), of which the trim search takes about one.
+The model rows (SNDR after trim, SNDR over mismatch, the two stretch rows and the agreement of the model with the transistors) have no figure yet. The modulator bench took 23 minutes of one core at tt_27c_1v80 in that run (the plan allowed 15), of which the trim search takes about one, and the whole `signoff run` took 25 minutes on 8 cores.
 
 ## Pins
 
@@ -70,6 +74,7 @@ The model rows (SNDR after trim, SNDR over mismatch, the two stretch rows and th
 The project needs the machine's ngspice, Yosys, the sky130A kit under `PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While items stand in `signoff/pending` the run ends SIGNOFF OPEN.
 
 ```
+python3 -m pip install -r requirements.txt
 make modulator        # build the register netlist, then the whole modulator at tt_27c_1v80
 make test             # unit tests of the loop model, the fitter and the tone fit
 ```
