@@ -54,7 +54,7 @@ The spectrum is drawn by `scripts/plot_spectrum.py` from the DOUT waveform of th
 
 The CMFB margin is read at the error amplifier, as the sensed common mode over the error voltage, because the loop closes inside the OTA cell. A cut of that loop at the error amplifier's gate, run once at tt_27c_1v80 outside the bench, gave 77° where the bench reads 86°. Both clear the 45° limit.
 
-The model rows (SNDR after trim, SNDR over mismatch, the two stretch rows and the agreement of the model with the transistors) have no figure yet. The modulator bench took 23 minutes of one core at tt_27c_1v80 in that run (the plan allowed 15), of which the trim search takes about one, and the whole `signoff run` took 25 minutes on 8 cores.
+The model rows (SNDR after trim, SNDR over mismatch, the two stretch rows and the agreement of the model with the transistors) have no figure yet. The modulator bench took 21 minutes of one core at tt_27c_1v80 in that run (the plan allowed 15), of which the trim search takes about one, and the whole `signoff run` took 23 minutes on 8 cores.
 
 ## Pins
 
