@@ -20,8 +20,6 @@ CORE = ("XDUT vdd 0 vrefp vrefn ibias inp inn clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 
 RELEASE_CYCLES = 4
 FLIP = 40
 SAMPLES = 12
-DESIGN_K0 = -np.sqrt(2) / 3
-DESIGN_FAST = np.array([-7, 5, -3, 1]) / 12
 
 
 def pattern(bits, supply):
@@ -60,14 +58,14 @@ def main():
     print(f"detune_pct = {100 * detuning:.3f}")
 
     # an idle bitstream of the ideal loop keeps every state in range
-    bits, _, _ = loop.simulate(FLIP + SAMPLES + 1, 0.0, 0.25, DESIGN_K0, DESIGN_FAST, loop.FOUR_DELAYS)
+    bits, _, _ = loop.simulate(FLIP + SAMPLES + 1, 0.0, 0.25, loop.FOUR_K0, loop.FOUR_FAST, loop.FOUR_DELAYS)
     flipped = bits.copy()
     flipped[FLIP] = -flipped[FLIP]
     change = sampled_y(folder, "flipped", supply, code, flipped) - sampled_y(folder, "base", supply, code, bits)
 
     main_path = loop.main_response(SAMPLES + 2, detuning=detuning, quality=quality)
     k0, fast, errors, residual = fast_path_errors(change, main_path, loop.FOUR_DELAYS, 2.0 * flipped[FLIP],
-                                                  DESIGN_K0, DESIGN_FAST)
+                                                  loop.FOUR_K0, loop.FOUR_FAST)
     print(f"k0_volts = {k0:.6g}")
     for index, (tap, error) in enumerate(zip(fast, errors)):
         print(f"fc{index}_ratio = {tap / k0:.4f}")

@@ -100,8 +100,8 @@ def transient(folder, supply, code):
         control += [f"meas tran top{index} max v({node}) {window}", f"meas tran bottom{index} min v({node}) {window}"]
     control += ["wrdata dout.txt v(dout)"]
     values = run_deck(folder, "modulator", stimulus(supply, code, 0), control)
-    missing = [name for name in ["isupply", *(f"{side}{index}" for side in ("top", "bottom") for index in range(4))]
-               if name not in values]
+    wanted = ["isupply", *(f"{side}{index}" for side in ("top", "bottom") for index in range(len(outputs)))]
+    missing = [name for name in wanted if name not in values]
     if missing:
         raise SimulationError(f"modulator: the measures {missing} found nothing")
     tops = [values[f"top{index}"] for index in range(len(outputs))]
