@@ -7,11 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from modulator import F0, PERIOD, resonance, run_deck, search_trim, stimulus
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giabandpassfir import loop  # noqa: E402
+from giabandpassfir.decks import F0, PERIOD, resonance, run_deck, search_trim, stimulus  # noqa: E402
 from giabandpassfir.measure import SimulationError, fast_path_errors  # noqa: E402
 
 CORE = ("XDUT vdd 0 vrefp vrefn ibias inp inn clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 d q dout giabandpassfir_core",
@@ -50,7 +49,7 @@ def sampled_y(folder, name, supply, code, bits):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
-    code, _, _ = search_trim(folder, 1.8, 27.0)
+    code, _, _ = search_trim(folder)
 
     # the main-path basis takes the resonator as it is at this corner, after the static trim
     f0, quality = resonance(folder, code, supply)

@@ -5,14 +5,17 @@ import os
 import sys
 from pathlib import Path
 
-from modulator import F0, SimulationError, resonance, search_trim
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from giabandpassfir.decks import F0, resonance, search_trim  # noqa: E402
+from giabandpassfir.measure import SimulationError  # noqa: E402
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
 
-    code, (trimmed, _), _ = search_trim(folder, 1.8, 27.0)
+    code, (trimmed, _), _ = search_trim(folder)
     f0, quality = resonance(folder, code, supply)
     print(f"trim_code = {code}")
     print(f"f0_at_trim_khz = {trimmed / 1e3:.4f}")

@@ -94,3 +94,68 @@ def fast_path_errors(change, main, delays, step, design_k0, design_fast):
     model = -step * (k0 * np.asarray(main)[samples] + sum(tap * (samples == delay) for tap, delay in zip(fast, delays)))
     residual = 100 * np.abs(change - model).max() / np.abs(change).max()
     return k0, fast, errors, residual
+
+
+def read_columns(path, count):
+    """Time and count waveforms from an ngspice wrdata file of count vectors (time, value pairs)."""
+    rows = []
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * count:
+                raise ValueError(f"{path}:{number}: expected {2 * count} columns, found {len(fields)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a row of numbers") from None
+    data = np.array(rows)
+    if len(data) < 2 or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: fewer than two rows, or a value that is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0) or np.any(data[:, 2::2] != time[:, None]):
+        raise ValueError(f"{path}: the time columns differ or do not rise")
+    return time, data[:, 1::2].T
+
+
+def crossings(time, value, threshold):
+    """Instants at which a waveform crosses the threshold, by linear interpolation."""
+    above = np.asarray(value) >= threshold
+    index = np.flatnonzero(above[1:] != above[:-1])
+    v0, v1 = value[index], value[index + 1]
+    return time[index] + (threshold - v0) / (v1 - v0) * (time[index + 1] - time[index])
+
+
+def feedback_errors(time, dout, taps, complements, supply, period, first, cycles, settle=25e-9):
+    """Wrong bits and stray moves of the tap register, from its waveforms.
+
+    The clock rises at whole periods and falls half a period later. Cycle n of the
+    record is read at (first + n + 3/4) period, in the low phase after the shift.
+    Tap k must equal DOUT of 2k + 1 cycles before, each complement the inverse of its
+    tap, and every output may cross mid-supply only within settle after a falling edge.
+    Returns (stray moves, wrong taps, wrong complements).
+    """
+    time = np.asarray(time, float)
+    instants = (first + np.arange(cycles) + 0.75) * period
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise ValueError(f"record {time[0]:.9g} to {time[-1]:.9g} s does not hold cycles {first} to {first + cycles}")
+    threshold = supply / 2
+    high = lambda wave: np.interp(instants, time, wave) >= threshold  # noqa: E731
+
+    bits = high(dout)
+    wrong_taps = wrong_complements = 0
+    for k, (tap, complement) in enumerate(zip(taps, complements)):
+        delay = 2 * k + 1
+        level = high(tap)
+        wrong_taps += int(np.count_nonzero(level[delay:] != bits[:-delay]))
+        wrong_complements += int(np.count_nonzero(high(complement) == level))
+
+    start, stop = instants[0] - 0.75 * period, instants[-1] + 0.25 * period
+    stray = 0
+    for wave in (dout, *taps, *complements):
+        moves = crossings(time, np.asarray(wave, float), threshold)
+        moves = moves[(moves >= start) & (moves < stop)]
+        since_fall = np.mod(moves / period - 0.5, 1.0) * period
+        stray += int(np.count_nonzero(since_fall > settle))
+    return stray, wrong_taps, wrong_complements

@@ -1,0 +1,81 @@
+"""Decks around the top cell, run through the netlist that signoff supplies."""
+
+import os
+import subprocess
+from pathlib import Path
+
+from .measure import SimulationError, log_values, nearest_code, resonance_from
+
+ROOT = Path(__file__).resolve().parents[1]
+PARENTS = ["cells/resonator.spice", "cells/giabandpassfir.spice"]
+
+F0 = 250e3
+TONE = 251302.0
+FULL_SCALE = 0.3
+PERIOD = 1e-6
+RESET_CYCLES = 16
+
+TRIM_VDD = 1.8
+TRIM_TEMP = 27.0
+
+TOP = "XDUT vdd 0 vrefp vrefn ibias inp inn clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 dout giabandpassfir"
+
+
+def run_deck(folder, name, params, control, temp=None, circuit=(TOP,), options=("klu",)):
+    """Write and run one deck around the top cell; return {measure: value}."""
+    lines = [f"* {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"']
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    lines.append(f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
+    lines += [f'.include "{ROOT / parent}"' for parent in PARENTS]
+    lines.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))
+    lines.append(f'.include "{ROOT / "benches/fixtures/sources.cir"}"')
+    lines += [*circuit, ".option " + " ".join(options)]
+    lines += [".control", *control, ".endc", ".end"]
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: exit code {done.returncode}; see {deck.with_suffix('.log')}")
+    return log_values(log, f"{name} (see {deck.with_suffix('.log')})")
+
+
+def stimulus(supply, code, steady, amplitude_dbfs=-6.0):
+    """Parameters of benches/fixtures/sources.cir."""
+    params = {"supply": supply, "steady": steady, "running": steady, "ramp": "5u",
+              "release": f"{RESET_CYCLES * PERIOD}", "period": f"{PERIOD}", "tone": TONE,
+              "amplitude": FULL_SCALE * 10 ** (amplitude_dbfs / 20), "phase": 0}
+    params |= {f"bit{index}": (code >> index) & 1 for index in range(8)}
+    return params
+
+
+def resonance(folder, code, supply, temp=None):
+    """Centre frequency and Q of the resonator in place, from the input to the first integrator."""
+    control = [
+        "ac lin 4801 120k 600k",
+        "let h = (v(xdut.xcore.x1p) - v(xdut.xcore.x1n)) / (v(inp) - v(inn))",
+        "let gain = mag(h)",
+        "let phase = 180 / pi * cph(h)",
+        "meas ac peak max gain",
+        "let edge = peak / sqrt(2)",
+        "meas ac fleft when gain=$&edge rise=1",
+        "meas ac fright when gain=$&edge fall=1",
+        "meas ac phaseleft find phase at=$&fleft",
+        "meas ac phaseright find phase at=$&fright",
+    ]
+    values = run_deck(folder, f"trim_{code}", stimulus(supply, code, 1), control, temp)
+    return resonance_from(values)
+
+
+def search_trim(folder, supply=TRIM_VDD, temp=TRIM_TEMP):
+    """The code whose centre frequency lies nearest fs/4, its f0 and Q, and the f0 at codes 0 and 255."""
+    found = {}
+
+    def frequency_of(code):
+        found[code] = resonance(folder, code, supply, temp)
+        return found[code][0]
+
+    code, _ = nearest_code(frequency_of, F0)
+    return code, found[code], (found[0][0], found[255][0])
