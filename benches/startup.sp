@@ -1,7 +1,8 @@
 start-up of the two integrators from a supply ramp and from every node at 0 V
 .include ../cells/resonator.spice
 .include ../cells/giabandpassfir.spice
-.param supply={vdd}
+.param supply={vdd} period=1u
+.include fixtures/edge_steps.cir
 
 * a: supply ramp with bias and references already on
 * b: supply on from the start, every node of the circuit starting at 0 V
@@ -16,11 +17,13 @@ VREFN refn 0 0.65
 RREFN refn vrefn 100
 IBIASA 0 ibiasa 10u
 IBIASB 0 ibiasb 10u
-VIN vin 0 0.8
-RINPA vin inpa 1k
-RINNA vin inna 1k
-RINPB vin inpb 1k
-RINNB vin innb 1k
+* -6 dbfs tone, so that the loop converts once reset is released
+VINP sinp 0 SIN(0.8 0.075 251.302k)
+VINN sinn 0 SIN(0.8 -0.075 251.302k)
+RINPA sinp inpa 1k
+RINNA sinn inna 1k
+RINPB sinp inpb 1k
+RINNB sinn innb 1k
 VCLK sclk 0 PULSE(0 {supply} 1u 200p 200p 499.8n 1u)
 RCLK sclk clk 50
 VRST srst 0 PWL(0 0 16u 0 16.002u {supply})
@@ -36,25 +39,28 @@ CDB doutb 0 20f
 
 .control
 save v(xa.xcore.x1p) v(xa.xcore.x1n) v(xa.xcore.xres.x2p) v(xa.xcore.xres.x2n) v(xa.xcore.vcm)
-+ v(xb.xcore.x1p) v(xb.xcore.x1n) v(xb.xcore.xres.x2p) v(xb.xcore.xres.x2n) v(xb.xcore.vcm)
-tran 5n 15.9u 0 50n uic
-meas tran ax1p find v(xa.xcore.x1p) at=15.9u
-meas tran ax1n find v(xa.xcore.x1n) at=15.9u
-meas tran ax2p find v(xa.xcore.xres.x2p) at=15.9u
-meas tran ax2n find v(xa.xcore.xres.x2n) at=15.9u
-meas tran avcm find v(xa.xcore.vcm) at=15.9u
-meas tran bx1p find v(xb.xcore.x1p) at=15.9u
-meas tran bx1n find v(xb.xcore.x1n) at=15.9u
-meas tran bx2p find v(xb.xcore.xres.x2p) at=15.9u
-meas tran bx2n find v(xb.xcore.xres.x2n) at=15.9u
-meas tran bvcm find v(xb.xcore.vcm) at=15.9u
-let error1 = abs((ax1p + ax1n) / 2 - avcm)
-let error2 = abs((ax2p + ax2n) / 2 - avcm)
-let error3 = abs((bx1p + bx1n) / 2 - bvcm)
-let error4 = abs((bx2p + bx2n) / 2 - bvcm)
-echo "cm_error_v = $&error1"
-echo "cm_error_v = $&error2"
-echo "cm_error_v = $&error3"
-echo "cm_error_v = $&error4"
++ v(xb.xcore.x1p) v(xb.xcore.x1n) v(xb.xcore.xres.x2p) v(xb.xcore.xres.x2n) v(xb.xcore.vcm) v(rst_n)
+tran 5n 30u 0 50n uic
+
+* reset is released at 16 us; each ota's output common mode is read after it
+let cm1a = (v(xa.xcore.x1p) + v(xa.xcore.x1n)) / 2 - v(xa.xcore.vcm)
+let cm2a = (v(xa.xcore.xres.x2p) + v(xa.xcore.xres.x2n)) / 2 - v(xa.xcore.vcm)
+let cm1b = (v(xb.xcore.x1p) + v(xb.xcore.x1n)) / 2 - v(xb.xcore.vcm)
+let cm2b = (v(xb.xcore.xres.x2p) + v(xb.xcore.xres.x2n)) / 2 - v(xb.xcore.vcm)
+let dm1a = v(xa.xcore.x1p) - v(xa.xcore.x1n)
+let dm2a = v(xa.xcore.xres.x2p) - v(xa.xcore.xres.x2n)
+let dm1b = v(xb.xcore.x1p) - v(xb.xcore.x1n)
+let dm2b = v(xb.xcore.xres.x2p) - v(xb.xcore.xres.x2n)
+foreach at 16.5u 20u 30u
+  foreach node cm1a cm2a cm1b cm2b
+    meas tran error find $node at=$at
+    let error = abs(error)
+    echo "cm_error_v = $&error"
+  end
+  foreach node dm1a dm2a dm1b dm2b
+    meas tran diff find $node at=$at
+    echo "diff_out_v = $&diff"
+  end
+end
 .endc
 .end

@@ -21,13 +21,16 @@ TRIM_TEMP = 27.0
 TOP = "XDUT vdd 0 vrefp vrefn ibias inp inn clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 dout giabandpassfir"
 
 
-def run_deck(folder, name, params, control, temp=None, circuit=(TOP,), options=("klu",)):
-    """Write and run one deck around the top cell; return {measure: value}."""
+def run_deck(folder, name, params, control, temp=None, circuit=(TOP,), options=("klu",), parents=None):
+    """Write and run one deck around the top cell; return {measure: value}.
+
+    parents replaces the project's resonator and top files, for a bench that cuts a loop in a copy.
+    """
     lines = [f"* {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"']
     if temp is not None:
         lines.append(f".temp {temp}")
     lines.append(f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
-    lines += [f'.include "{ROOT / parent}"' for parent in PARENTS]
+    lines += [f'.include "{ROOT / parent}"' for parent in (PARENTS if parents is None else parents)]
     lines.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))
     lines.append(f'.include "{ROOT / "benches/fixtures/sources.cir"}"')
     lines += [*circuit, ".option " + " ".join(options)]

@@ -159,3 +159,9 @@ def feedback_errors(time, dout, taps, complements, supply, period, first, cycles
         since_fall = np.mod(moves / period - 0.5, 1.0) * period
         stray += int(np.count_nonzero(since_fall > settle))
     return stray, wrong_taps, wrong_complements
+
+
+def phase_margin(phase_rad):
+    """Phase margin in degrees, (-180, 180], from the loop gain's phase at its unity crossing."""
+    margin = (180.0 + np.degrees(phase_rad)) % 360.0
+    return float(margin - 360.0 if margin > 180.0 else margin)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from giabandpassfir import loop
-from giabandpassfir.measure import (SimulationError, fast_path_errors, log_values, nearest_code, rail_margin,
+from giabandpassfir.measure import (SimulationError, fast_path_errors, log_values, nearest_code, phase_margin, rail_margin,
                                     resonance_from)
 
 K0 = -np.sqrt(2) / 3
@@ -116,3 +116,8 @@ def test_fast_path_errors_with_the_wrong_step_sign_reads_a_negative_k0():
     k0, _, errors, _ = fast_path_errors(synthetic_change(K0, FAST, 2.0), main, loop.FOUR_DELAYS, -2.0, K0, FAST)
     assert k0 > 0
     assert np.allclose(errors, 0, atol=1e-6)
+
+
+@pytest.mark.parametrize("phase_deg, margin", [(-100, 80), (260, 80), (-460, 80), (-190, -10), (170, -10), (0, 180)])
+def test_phase_margin_known_answers_across_branches(phase_deg, margin):
+    assert phase_margin(np.radians(phase_deg)) == pytest.approx(margin)

@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+"""OTA bench: both integrators in the modulator as designed, each loop cut in a copy of the resonator."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from giabandpassfir import cuts  # noqa: E402
+from giabandpassfir.decks import ROOT, run_deck, search_trim, stimulus  # noqa: E402
+from giabandpassfir.measure import SimulationError, phase_margin  # noqa: E402
+
+# largest output swing about vcm on each side, above the modulator's own at -6 dBFS
+SWING = 0.3
+R2 = 39.8e3
+
+CORE = "xdut.xcore"
+RES = f"{CORE}.xres"
+NODES = {
+    1: {"instance": "XOTA1", "ground": (f"{CORE}.vgp", f"{CORE}.vgn"), "out": (f"{CORE}.x1p", f"{CORE}.x1n"),
+        "push": ("VG2P", "VG2N"), "ota": f"{RES}.xota1"},
+    2: {"instance": "XOTA2", "ground": (f"{RES}.vg2p", f"{RES}.vg2n"), "out": (f"{RES}.x2p", f"{RES}.x2n"),
+        "push": ("VGN", "VGP"), "ota": f"{RES}.xota2"},
+}
+
+
+def resonator_with(folder, name, lines):
+    path = Path(folder) / f"{name}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return [str(path), "cells/giabandpassfir.spice"]
+
+
+def differential(folder, supply, code, which, swing):
+    """Loop gain and open-loop gain of one OTA, its input pins cut from the virtual ground."""
+    node = NODES[which]
+    lines = cuts.subcircuit((ROOT / "cells/resonator.spice").read_text(), "resonator")
+    lines = cuts.differential_break(lines, node["instance"], "VGP" if which == 1 else "VG2P",
+                                    "VGN" if which == 1 else "VG2N", 2)
+    if swing:
+        # a dc current out of the next virtual ground sets this output off vcm
+        current = swing / R2
+        lines = cuts.insert(lines, [f"ipushp {node['push'][0]} 0 dc {current:.6g}",
+                                    f"ipushn {node['push'][1]} 0 dc {-current:.6g}"])
+    name = f"loop{which}" + ("_swing" if swing else "")
+    (gp, gn), (op, on), ota = node["ground"], node["out"], node["ota"]
+    control = [
+        "op",
+        f"let outp = v({op})",
+        f"let outn = v({on})",
+        f"let tail = v({ota}.s)",
+        f"let pair_vds = v({ota}.da) - v({ota}.s)",
+        'echo "out_p_v = $&outp"',
+        'echo "out_n_v = $&outn"',
+        'echo "tail_v = $&tail"',
+        'echo "pair_vds_v = $&pair_vds"',
+        "ac dec 40 100 1g",
+        f"let loop = -(v({gp}) - v({gn}))",
+        f"let open = v({op}) - v({on})",
+        "let phase = cph(loop)",
+        "meas ac gain_db find vdb(open) at=1k",
+        "meas ac gbw_hz when vdb(loop)=0 fall=last",
+        "meas ac pm_rad find phase when vdb(loop)=0 fall=last",
+    ]
+    return run_deck(folder, name, stimulus(supply, code, 1), control, parents=resonator_with(folder, name, lines))
+
+
+def common_mode(folder, supply, code, which):
+    """Common-mode loop gain of one OTA, cut at the gate of its error amplifier in a copy of the cell."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    cell = cuts.rename(cuts.subcircuit(netlist, "ota"), "ota_cut")
+    cell = cuts.rewire(cell, "XMA", {1: "cmg"})
+    # the sense node loses the gate capacitance of XMA, a few tens of fF beside 0.2 pF
+    cell = cuts.insert(cell, ["lcut cms cmg 1g", "ccut cmg cmtest 1", "vcmtest cmtest 0 dc 0 ac 1"])
+    lines = cuts.subcircuit((ROOT / "cells/resonator.spice").read_text(), "resonator")
+    words = [line.split() for line in lines]
+    index = next(i for i, w in enumerate(words) if w and w[0].upper() == NODES[which]["instance"])
+    lines[index] = " ".join(words[index][:-1] + ["ota_cut"])
+    name = f"cm{which}"
+    ota = NODES[which]["ota"]
+    control = [
+        "ac dec 40 100 1g",
+        f"let loop = -v({ota}.cms)",
+        "let phase = cph(loop)",
+        "meas ac cm_gbw_hz when vdb(loop)=0 fall=last",
+        "meas ac cm_pm_rad find phase when vdb(loop)=0 fall=last",
+        "meas ac cm_gain_db find vdb(loop) at=1k",
+    ]
+    return run_deck(folder, name, stimulus(supply, code, 1), control, parents=resonator_with(folder, name, lines + cell))
+
+
+def need(values, names, deck):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"{deck}: the measures {missing} found nothing")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    code, _, _ = search_trim(folder)
+    print(f"trim_code = {code}")
+
+    for which in (1, 2):
+        values = differential(folder, supply, code, which, 0.0)
+        need(values, ["gain_db", "gbw_hz", "pm_rad", "tail_v", "pair_vds_v"], f"loop{which}")
+        print(f"gain_db = {values['gain_db']:.3f}")
+        print(f"gbw_mhz = {values['gbw_hz'] / 1e6:.3f}")
+        print(f"pm_deg = {phase_margin(values['pm_rad']):.2f}")
+        print(f"ota{which}_tail_v = {values['tail_v']:.4f}")
+        print(f"ota{which}_pair_vds_v = {values['pair_vds_v']:.4f}")
+
+        swung = differential(folder, supply, code, which, SWING)
+        need(swung, ["gain_db", "out_p_v", "out_n_v"], f"loop{which}_swing")
+        print(f"ota{which}_swing_v = {swung['out_p_v'] - swung['out_n_v']:.4f}")
+        print(f"ota{which}_gain_at_swing_db = {swung['gain_db']:.3f}")
+
+        common = common_mode(folder, supply, code, which)
+        need(common, ["cm_gbw_hz", "cm_pm_rad", "cm_gain_db"], f"cm{which}")
+        print(f"cmfb_gain_db = {common['cm_gain_db']:.2f}")
+        print(f"cmfb_ugf_mhz = {common['cm_gbw_hz'] / 1e6:.3f}")
+        print(f"cmfb_pm_deg = {phase_margin(common['cm_pm_rad']):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, OSError, ValueError, StopIteration) as error:
+        sys.exit(f"ota: {error}")
