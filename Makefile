@@ -3,12 +3,13 @@ CORNER   ?= tt_27c_1v80
 KIT_HD   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build test signoff modulator bench gmid ci clean
+.PHONY: all build layout layout_plot test signoff modulator bench gmid ci clean
 
 all: build
 
-build: build/taps/taps.spice
+build: build/taps/taps.spice build/layout/dac_array.gds
 
 build/taps/taps.json: rtl/taps.sv
 	mkdir -p build/taps
@@ -17,6 +18,14 @@ build/taps/taps.json: rtl/taps.sv
 
 build/taps/taps.spice: build/taps/taps.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@ --top taps
+
+layout: build/layout/dac_array.gds
+
+build/layout/dac_array.gds: scripts/draw_dac_array.py
+	$(KLAYOUT_PYTHON) scripts/draw_dac_array.py $@
+
+layout_plot:
+	$(KLAYOUT_PYTHON) scripts/draw_dac_array.py build/layout/dac_array.gds --png doc/plots/dac_array.png
 
 gmid:
 	$(PYTHON) scripts/gmid.py build/gmid
