@@ -10,7 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giabandpassfir import loop  # noqa: E402
-from giabandpassfir.decks import F0, PERIOD, resonance, run_deck, search_trim, stimulus  # noqa: E402
+from giabandpassfir.decks import (F0, GUIDES, PERIOD, SOLVER, count_feedback_errors, register_nodes,  # noqa: E402
+                                  resonance, run_deck, search_trim, stimulus)
 from giabandpassfir.measure import SimulationError, fast_path_errors  # noqa: E402
 
 CORE = ("XDUT vdd 0 vrefp vrefn ibias inp inn clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 d q dout giabandpassfir_core",
@@ -33,17 +34,21 @@ def pattern(bits, supply):
 
 def sampled_y(folder, name, supply, code, bits):
     first = RELEASE_CYCLES + FLIP + 1
-    control = ["save v(xdut.yp) v(xdut.yn)", f"tran 10n {(first + SAMPLES) * PERIOD} 0 100n",
+    register = register_nodes("xdut")
+    control = ["save v(xdut.yp) v(xdut.yn) " + " ".join(f"v({node})" for node in register),
+               f"tran 10n {(first + SAMPLES) * PERIOD} 0 100n",
+               f"wrdata {name}_register.txt " + " ".join(f"v({node})" for node in register),
                "let y = v(xdut.yp) - v(xdut.yn)"]
     # just ahead of each rising edge, where the comparator takes y, and before its kickback
     control += [f"meas tran y{index} find y at={(first + index) * PERIOD - 5e-9}" for index in range(SAMPLES)]
     params = stimulus(supply, code, 1) | {"running": 0, "release": f"{RELEASE_CYCLES * PERIOD}", "amplitude": 0}
-    circuit = (CORE[0], CORE[1].format(pattern=pattern(bits, supply)), CORE[2])
-    values = run_deck(folder, name, params, control, circuit=circuit)
+    circuit = (CORE[0], CORE[1].format(pattern=pattern(bits, supply)), CORE[2], GUIDES)
+    values = run_deck(folder, name, params, control, circuit=circuit, options=SOLVER)
     missing = [index for index in range(SAMPLES) if f"y{index}" not in values]
     if missing:
         raise SimulationError(f"{name}: no sample of y at {missing}")
-    return np.array([values[f"y{index}"] for index in range(SAMPLES)])
+    errors = sum(count_feedback_errors(Path(folder) / f"{name}_register.txt", supply, RELEASE_CYCLES + 2))
+    return np.array([values[f"y{index}"] for index in range(SAMPLES)]), errors
 
 
 def main():
@@ -60,7 +65,10 @@ def main():
     bits, _, _ = loop.simulate(FLIP + SAMPLES + 1, 0.0, 0.25, loop.FOUR_K0, loop.FOUR_FAST, loop.FOUR_DELAYS)
     flipped = bits.copy()
     flipped[FLIP] = -flipped[FLIP]
-    change = sampled_y(folder, "flipped", supply, code, flipped) - sampled_y(folder, "base", supply, code, bits)
+    flipped_y, flipped_errors = sampled_y(folder, "flipped", supply, code, flipped)
+    base_y, base_errors = sampled_y(folder, "base", supply, code, bits)
+    change = flipped_y - base_y
+    print(f"feedback_errors = {flipped_errors + base_errors}")
 
     main_path = loop.main_response(SAMPLES + 2, detuning=detuning, quality=quality)
     k0, fast, errors, residual = fast_path_errors(change, main_path, loop.FOUR_DELAYS, 2.0 * flipped[FLIP],

@@ -10,18 +10,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giabandpassfir import tonefit  # noqa: E402
-from giabandpassfir.decks import PERIOD, RESET_CYCLES, ROOT, TONE, run_deck, search_trim, stimulus  # noqa: E402
-from giabandpassfir.measure import SimulationError, feedback_errors, rail_margin, read_columns  # noqa: E402
+from giabandpassfir.decks import (GUIDES, PERIOD, RESET_CYCLES, SOLVER, TONE, count_feedback_errors,  # noqa: E402
+                                  register_nodes, run_deck, search_trim, stimulus)
+from giabandpassfir.measure import SimulationError, rail_margin, read_columns  # noqa: E402
 
 SETTLE_CYCLES = 48
 RECORD_CYCLES = 1024
 
-# the kit's flip-flops flip on a steady clock when one step spans a decision
-SOLVER = ("klu", "trtol=1")
-GUIDES = f'.include "{ROOT / "benches/fixtures/edge_steps.cir"}"'
-
 OUTPUTS = ["xdut.xcore.x1p", "xdut.xcore.x1n", "xdut.xcore.xres.x2p", "xdut.xcore.xres.x2n"]
-REGISTER = ["dout"] + [f"xdut.xcore.tap{k}" for k in range(4)] + [f"xdut.xcore.tapb{k}" for k in range(4)]
+REGISTER = register_nodes("xdut.xcore")
 
 
 def transient(folder, supply, code):
@@ -63,16 +60,13 @@ def main():
     print(f"ota_margin_v = {margin:.4f}")
 
     # every cycle from two after the reset release is checked
-    time, waves = read_columns(folder / "register.txt", len(REGISTER))
-    first = RESET_CYCLES + 2
-    cycles = int(round(time[-1] / PERIOD)) - first - 1
-    stray, wrong_taps, wrong_complements = feedback_errors(time, waves[0], waves[1:5], waves[5:9], supply, PERIOD,
-                                                           first, cycles)
+    stray, wrong_taps, wrong_complements = count_feedback_errors(folder / "register.txt", supply, RESET_CYCLES + 2)
     print(f"register_stray_moves = {stray}")
     print(f"register_wrong_taps = {wrong_taps}")
     print(f"register_wrong_complements = {wrong_complements}")
     print(f"feedback_errors = {stray + wrong_taps + wrong_complements}")
 
+    time, waves = read_columns(folder / "register.txt", len(REGISTER))
     instants = start + PERIOD * np.arange(RECORD_CYCLES)
     bits = tonefit.sample_bits(time, waves[0], instants, supply / 2)
     amplitude, _ = tonefit.fit_tone(bits, instants, TONE)

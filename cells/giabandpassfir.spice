@@ -33,22 +33,24 @@ XDRV3N VDD VSS VREFP VREFN TAPB3 DN3 tap_driver units=2
 
 XDAC DP0 DP1 DP2 DP3 DN0 DN1 DN2 DN3 VGP VGN YP YN VSS dac_array
 
-* wire loads
-CWGP VGP VSS 60f
-CWGN VGN VSS 60f
+* wire loads of the schematic nets
+* the array's own tracks are extracted with it; these are the routes to the otas,
+* the comparator and the drivers
+CWGP VGP VSS 30f
+CWGN VGN VSS 30f
 CWXP X1P VSS 40f
 CWXN X1N VSS 40f
-CWYP YP VSS 30f
-CWYN YN VSS 30f
+CWYP YP VSS 15f
+CWYN YN VSS 15f
 CWQ Q VSS 5f
-CWDP0 DP0 VSS 30f
-CWDN0 DN0 VSS 30f
-CWDP1 DP1 VSS 30f
-CWDN1 DN1 VSS 30f
-CWDP2 DP2 VSS 30f
-CWDN2 DN2 VSS 30f
-CWDP3 DP3 VSS 30f
-CWDN3 DN3 VSS 30f
+CWDP0 DP0 VSS 10f
+CWDN0 DN0 VSS 10f
+CWDP1 DP1 VSS 10f
+CWDN1 DN1 VSS 10f
+CWDP2 DP2 VSS 10f
+CWDN2 DN2 VSS 10f
+CWDP3 DP3 VSS 10f
+CWDN3 DN3 VSS 10f
 CWT0 TAP0 VSS 10f
 CWT1 TAP1 VSS 10f
 CWT2 TAP2 VSS 10f

@@ -4,7 +4,7 @@ import os
 import subprocess
 from pathlib import Path
 
-from .measure import SimulationError, log_values, nearest_code, resonance_from
+from .measure import SimulationError, feedback_errors, log_values, nearest_code, read_columns, resonance_from
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ["cells/resonator.spice", "cells/giabandpassfir.spice"]
@@ -17,6 +17,10 @@ RESET_CYCLES = 16
 
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
+
+# the kit's flip-flops flip on a steady clock when one step spans a decision
+SOLVER = ("klu", "trtol=1")
+GUIDES = f'.include "{ROOT / "benches/fixtures/edge_steps.cir"}"'
 
 TOP = "XDUT vdd 0 vrefp vrefn ibias inp inn clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 dout giabandpassfir"
 
@@ -82,3 +86,15 @@ def search_trim(folder, supply=TRIM_VDD, temp=TRIM_TEMP):
 
     code, _ = nearest_code(frequency_of, F0)
     return code, found[code], (found[0][0], found[255][0])
+
+
+def register_nodes(core):
+    """DOUT, the four taps and their complements, with core the path of the core instance."""
+    return ["dout"] + [f"{core}.tap{k}" for k in range(4)] + [f"{core}.tapb{k}" for k in range(4)]
+
+
+def count_feedback_errors(path, supply, first):
+    """Stray moves, wrong taps and wrong complements in a wrdata file of register_nodes, from cycle first on."""
+    time, waves = read_columns(path, 9)
+    cycles = int(round(time[-1] / PERIOD)) - first - 1
+    return feedback_errors(time, waves[0], waves[1:5], waves[5:9], supply, PERIOD, first, cycles)
