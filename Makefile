@@ -43,6 +43,7 @@ bench: build
 
 signoff: build
 	signoff run $(CONFIG)
+	signoff run signoff/dac_array.toml
 
 ci: build test signoff
 

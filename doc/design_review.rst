@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan was reviewed before any circuit work by reviewers who had no part in it. They worked concrete cases through the plan and recomputed its budgets with ideal loop models; no circuit was simulated in the review. A second reading of the plan and the specification added cases 9 and 10. The table keeps each finding with its fix and the test or run of this project that covers it.
+The architecture plan was reviewed before any circuit work by reviewers who had no part in it. They worked concrete cases through the plan and recomputed its budgets with ideal loop models; no circuit was simulated in the review. A second reading of the plan and the specification added cases 9 and 10, and a review of the first landing added cases 11 to 16. The table keeps each finding with its fix and the test or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -60,5 +60,35 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
    * - 10
      - The rows that the specification states after extraction can pass with the schematic DAC array, since the modulator bench is judged on schematics.
      - major
-     - When the array is drawn, its analog configuration must run the modulator bench at all three corners with the extracted array inside the schematic modulator and hold the tone and headroom rows there.
-     - Not built yet. The drawn array and that run are listed in ``signoff/pending``.
+     - The drawn array is listed with its layout in ``signoff/giabandpassfir.toml``, so every bench of that configuration, the modulator at every corner included, simulates the array extracted by Magic inside the schematic circuit. The array's own configuration (``signoff/dac_array.toml``) holds its DRC, LVS and matching.
+     - The ``modulator`` bench at every corner against the tone and headroom rows, on the extracted array. ``signoff/dac_array.toml``: DRC, LVS and the locked ``array_matching`` row.
+   * - 11
+     - The tap register took a wrong bit in the modulator run. At default tolerances ngspice took one step across a whole clock edge and a comparator decision, and a flip-flop of the kit changed state while its clock was steady. DOUT moved back at the next falling edge, so the tone fit could not see it, but q1 had taken the wrong bit and every DAC tap used it.
+     - critical
+     - The modulator and impulse benches run with a truncation tolerance of 1 and with breakpoints from 0.25 to 16 ns after every clock edge (``benches/fixtures/edge_steps.cir``), and the kit's cells carry their junction and wire capacitance (case 12). The benches count feedback errors: each tap against DOUT delayed by 2k + 1 cycles, each complement against its tap, and every register output moving away from a falling edge.
+     - Rows of the project's own, ``feedback_errors`` (``modulator``) and ``impulse_feedback_errors`` (``impulse``), at most 0 at every corner. ``tests/test_register.py`` tests the count on synthetic waveforms with a known glitch, a clean register, a register on the wrong edge, taps one cycle early and a garbled file.
+   * - 12
+     - The kit's logic cells were simulated without junction areas, so the flip-flops' internal nodes had too little capacitance and rang under the trapezoidal rule.
+     - major
+     - The kit cells of the register and the reset inverter (dfrtn_1, dfstp_1, clkinv_1, inv_1, inv_2) are listed with ``parasitics = "c"``, so every bench simulates the kit's own layout of them extracted by Magic, with junction areas and wire capacitance.
+     - Every bench that contains the register. The netlists of each run (``build/signoff/*/netlists``) show the extracted cells.
+   * - 13
+     - The start-up bench read the common mode at 15.9 µs, while RST_N was still low, so the release was never seen.
+     - major
+     - The bench runs to 30 µs with a -6 dBFS tone at the input, so that the loop converts after the release at 16 µs, and reads the common mode of both OTAs of both cases at 16.5, 20 and 30 µs, with the differential outputs printed beside it.
+     - The ``startup`` bench at every corner, against the locked start-up row.
+   * - 14
+     - The CMFB phase margin was read at the error amplifier, where VCM drives the amplifier directly, so it was not a loop gain.
+     - minor
+     - The ``ota`` bench cuts the common-mode loop at the gate of the error amplifier in a copy of the OTA cell, taken from the netlist that the run simulates, with an inductor for the DC path and a capacitor for the test signal.
+     - The locked ``cmfb_phase_margin`` row at every corner. ``tests/test_cuts.py`` tests the netlist edits.
+   * - 15
+     - The OTA bench built its own integrators (a fixed 16 pF, other resistor widths, a lighter node Y), so its figures did not follow the design.
+     - minor
+     - The ``ota`` bench cuts each OTA's input pins in a copy of the project's resonator, inside the whole core with the capacitor banks at the code that the corner's trim finds. It prints the tail voltage, the input pair's drain-source voltage and the open-loop gain with the outputs held 0.3 V off VCM on each side.
+     - The locked OTA rows at every corner. The ``ota_compensation`` fault.
+   * - 16
+     - The impulse and resonator benches imported the deck runner and the trim search from the modulator bench.
+     - style
+     - The deck runner, the stimulus and the trim search are in ``giabandpassfir/decks.py``, and every bench is a leaf.
+     - Not a figure. Each bench imports only the package.

@@ -42,3 +42,13 @@ DAC gain lost in the reference source
 -------------------------------------
 
 The first benches drove VREFP and VREFN through 1 kΩ. The fast-path units draw about 10 µA from each reference, so the reference span falls by about 20 mV and the DAC full scale by about 0.6 dB, a gain error of the fitted tone that has nothing to do with the modulator. The benches drive the references through 100 Ω, and the pin table states the reference current.
+
+Tap register taking a wrong bit
+-------------------------------
+
+The modulator runs of the first landing at every corner showed DOUT moving 1 to 16 ns after a rising clock edge about four times in 1150 cycles, and moving back at the next falling edge. q1 takes q0 at that edge, so a wrong bit ran through every DAC tap while DOUT looked right and the tone row passed. At tt_27c_1v80 ngspice had taken one step of 0.99 ns across the whole clock edge and the comparator decision, and at another instant Q and DOUT alternated by ±0.03 V from one time point to the next, the ringing of the trapezoidal rule on nodes with little capacitance. The kit's logic cells are now simulated from their extracted layout, and the modulator and impulse benches run with time-step settings that resolve every clock edge. Both benches count the register's errors against rows of the project's own.
+
+Loop at rest without an input
+-----------------------------
+
+The first start-up run that went past the release of RST_N held DOUT low for all 14 cycles, with node Y at a constant -44 mV and both integrator outputs still. With every bit equal, the FIR DAC gives no current (F(1) = 0), and the fast path's DC weight (-1/3 of a loop unit) keeps the comparator on the same side, so a constant bitstream is a fixed point of the loop. The project's loop model shows the same with no input, and stays there for 3000 cycles with an input of 0.001 of full scale. The start-up bench now applies the -6 dBFS tone, with which the loop converts from the release on. Inputs below about -40 dBFS on a circuit that starts from rest are not characterised yet.
