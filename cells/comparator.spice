@@ -4,9 +4,9 @@
 XN0 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
-* lvt for overdrive at 0.7 v common mode, 4 um2 each for about 4 mv offset sigma at 25 ff input capacitance
-XN1 DP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN2 DN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* lvt for overdrive at 0.7 v common mode, 32 um2 each for an offset sigma near 2 mv
+XN1 DP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2 DN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * cross-coupled latch, l=0.3 to keep its share of the offset below the pair
 XN3 SETB RESETB DP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -42,3 +42,8 @@ DAC gain lost in the reference source
 -------------------------------------
 
 The first benches drove VREFP and VREFN through 1 kΩ. The fast-path units draw about 10 µA from each reference, so the reference span falls by about 20 mV and the DAC full scale by about 0.6 dB, a gain error of the fitted tone that has nothing to do with the modulator. The benches drive the references through 100 Ω, and the pin table states the reference current.
+
+Comparator offset under mismatch
+--------------------------------
+
+The input pair was first 8 µm by 0.5 µm. The ``offset`` bench over 20 mismatch samples at tt_27c_1v80 gave a sigma of 4.65 mV and a largest offset of 10.97 mV, beyond the 7.98 mV that the loop tolerates at node Y. With the pair at 16 µm by 1 µm the sigma was 2.48 mV, which showed that the pair dominates. The pair is now 16 µm by 2 µm, and the same samples give a sigma of 1.88 mV and at most 3.59 mV. The decision at ss_0c_1v62 takes 2.33 ns in place of 1.08 ns, far inside its 50 ns row.
