@@ -4,7 +4,7 @@ KIT_HD   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON   ?= python3
 
-.PHONY: all build test signoff modulator bench gmid ci clean
+.PHONY: all build test signoff modulator bench gmid ci clean crossings
 
 all: build
 
@@ -36,6 +36,15 @@ signoff: build
 	signoff run $(CONFIG)
 
 ci: build test signoff
+
+# each block's shortest bench at every corner crossing, outside ci. A run that
+# misses a row still belongs in the document, so the exit status is ignored.
+crossings: build
+	-signoff sim crossings/crossings.toml ota comparator offset tap_driver bias capbank startup resonator \
+	    --corner ss_0c_1v62_low,ff_70c_1v62_low,ff_70c_1v98_high,ss_70c_1v62_high,sf_27c_1v62,fs_27c_1v62 \
+	    --samples 0 -j 4 --out build/crossings | tee build/crossings.log
+	$(PYTHON) scripts/crossings_report.py build/crossings crossings/crossings.toml build/crossings.log > build/crossings.rst
+	mv build/crossings.rst doc/crossings.rst
 
 clean:
 	rm -rf build
