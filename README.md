@@ -100,3 +100,4 @@ make test             # unit tests of the loop model, the fitter and the tone fi
 
 - `doc/design_review.rst`: the findings of the design review and the test or run that covers each.
 - `doc/failures.rst`: each design failure met so far, with its cause and fix.
+- `doc/crossings.rst`: the shortest bench of each block at six corner crossings beyond the specification's corners, outside CI. `make crossings` runs them and generates the document.
