@@ -52,3 +52,8 @@ Loop at rest without an input
 -----------------------------
 
 The first start-up run that went past the release of RST_N held DOUT low for all 14 cycles, with node Y at a constant -44 mV and both integrator outputs still. With every bit equal, the FIR DAC gives no current (F(1) = 0), and the fast path's DC weight (-1/3 of a loop unit) keeps the comparator on the same side, so a constant bitstream is a fixed point of the loop. The project's loop model shows the same with no input, and stays there for 3000 cycles with an input of 0.001 of full scale. The start-up bench now applies the -6 dBFS tone, with which the loop converts from the release on. Inputs below about -40 dBFS on a circuit that starts from rest are not characterised yet.
+
+Comparator offset under mismatch
+--------------------------------
+
+The input pair was first 8 µm by 0.5 µm. The ``offset`` bench over 20 mismatch samples at tt_27c_1v80 gave a sigma of 4.65 mV and a largest offset of 10.97 mV, beyond the 7.98 mV that the loop tolerates at node Y. With the pair at 16 µm by 1 µm the sigma was 2.48 mV, which showed that the pair dominates. The pair is now 16 µm by 2 µm, and the same samples give a sigma of 1.88 mV and at most 3.59 mV. The decision at ss_0c_1v62 takes 2.33 ns in place of 1.08 ns, far inside its 50 ns row.
