@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from giabandpassfir.decks import F0, resonance, run_deck, search_trim, stimulus  # noqa: E402
+from giabandpassfir.decks import F0, NODESET, TOP, resonance, run_deck, search_trim, stimulus  # noqa: E402
 from giabandpassfir.measure import SimulationError  # noqa: E402
 
 RESONATOR = "xdut.xcore.xres"
@@ -20,7 +20,7 @@ def body_voltages(folder, code, supply):
     for name in XHIGH:
         control += [f"let body = v({RESONATOR}.{name}.t1) - v({RESONATOR}.{name}.t2)",
                     f'echo "body_{name[1:]} = $&body"']
-    values = run_deck(folder, "bodies", stimulus(supply, code, 1), control)
+    values = run_deck(folder, "bodies", stimulus(supply, code, 1), control, circuit=(TOP, NODESET))
     found = {key: value for key, value in values.items() if key.startswith("body_")}
     if len(found) != len(XHIGH):
         raise SimulationError(f"bodies: {sorted(found)} measured")
