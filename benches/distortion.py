@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giabandpassfir import loop  # noqa: E402
-from giabandpassfir.decks import FULL_SCALE, PERIOD, TONE, run_deck, search_trim, stimulus  # noqa: E402
+from giabandpassfir.decks import FULL_SCALE, PERIOD, TONE, nodeset, run_deck, search_trim, stimulus  # noqa: E402
 from giabandpassfir.measure import SimulationError, read_columns  # noqa: E402
 
 # the resonator between its input resistors and the bias cell, no dac and no clock.
@@ -19,7 +19,8 @@ CIRCUIT = ("XBIAS vdd 0 ibias vrefp vrefn vcm ib1 ib2 bias",
            "XRINP inp vgp 0 sky130_fd_pr__res_high_po w=0.69 l=179.4",
            "XRINN inn vgn 0 sky130_fd_pr__res_high_po w=0.69 l=179.4",
            "XRES vdd 0 rst_n vgp vgn x1p x1n vcm ib1 ib2 t0 t1 t2 t3 t4 t5 t6 t7 resonator",
-           "RDOUT dout 0 1meg")
+           "RDOUT dout 0 1meg",
+           nodeset(""))
 RFB = 39.8e3
 RIN = 85e3
 

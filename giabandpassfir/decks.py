@@ -18,8 +18,8 @@ RESET_CYCLES = 16
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 
-# the kit's flip-flops flip on a steady clock when one step spans a decision
-SOLVER = ("klu", "trtol=1")
+# a kit flip-flop can change state on a steady clock when one time step spans a
+# clock edge and a comparator decision, so clocked runs take breakpoints after every edge
 GUIDES = f'.include "{ROOT / "benches/fixtures/edge_steps.cir"}"'
 
 CORE = "xdut.xcore"
@@ -34,7 +34,8 @@ def nodeset(core=CORE):
     """
     nodes = ["x1p", "x1n", "xres.x2p", "xres.x2n", "xres.r2p", "xres.r2n", "xres.rfbp", "xres.rfbn"]
     nodes += [f"xres.{pair}.{end}" for pair in ("xr2px", "xr2nx", "xrfbpx", "xrfbnx") for end in ("t1", "t2")]
-    return ".nodeset " + " ".join(f"v({core}.{node})=0.8" for node in nodes)
+    prefix = f"{core}." if core else ""
+    return ".nodeset " + " ".join(f"v({prefix}{node})=0.8" for node in nodes)
 
 
 NODESET = nodeset()
