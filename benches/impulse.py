@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giabandpassfir import loop  # noqa: E402
-from giabandpassfir.decks import (F0, GUIDES, PERIOD, count_feedback_errors, nodeset, register_nodes,  # noqa: E402
+from giabandpassfir.decks import (F0, GUIDES, PERIOD, count_feedback_errors, register_nodes,  # noqa: E402
                                   resonance, run_deck, search_trim, stimulus)
 from giabandpassfir.measure import SimulationError, fast_path_errors  # noqa: E402
 
@@ -42,7 +42,7 @@ def sampled_y(folder, name, supply, code, bits):
     # just ahead of each rising edge, where the comparator takes y, and before its kickback
     control += [f"meas tran y{index} find y at={(first + index) * PERIOD - 5e-9}" for index in range(SAMPLES)]
     params = stimulus(supply, code, 1) | {"running": 0, "release": f"{RELEASE_CYCLES * PERIOD}", "amplitude": 0}
-    circuit = (CORE[0], CORE[1].format(pattern=pattern(bits, supply)), CORE[2], GUIDES, nodeset("xdut"))
+    circuit = (CORE[0], CORE[1].format(pattern=pattern(bits, supply)), CORE[2], GUIDES)
     values = run_deck(folder, name, params, control, circuit=circuit)
     missing = [index for index in range(SAMPLES) if f"y{index}" not in values]
     if missing:

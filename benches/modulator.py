@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giabandpassfir import tonefit  # noqa: E402
-from giabandpassfir.decks import (GUIDES, NODESET, PERIOD, RESET_CYCLES, TONE, TOP, count_feedback_errors,  # noqa: E402
+from giabandpassfir.decks import (GUIDES, PERIOD, RESET_CYCLES, TONE, TOP, count_feedback_errors,  # noqa: E402
                                   register_nodes, run_deck, search_trim, stimulus)
 from giabandpassfir.measure import SimulationError, rail_margin, read_columns  # noqa: E402
 
@@ -33,7 +33,7 @@ def transient(folder, supply, code):
     for index, node in enumerate(OUTPUTS):
         control += [f"meas tran top{index} max v({node}) {window}", f"meas tran bottom{index} min v({node}) {window}"]
     control += ["wrdata register.txt " + " ".join(f"v({node})" for node in REGISTER)]
-    circuit = (TOP, GUIDES, NODESET)
+    circuit = (TOP, GUIDES)
     values = run_deck(folder, "modulator", stimulus(supply, code, 0), control, circuit=circuit)
     wanted = ["isupply", *(f"{side}{index}" for side in ("top", "bottom") for index in range(len(OUTPUTS)))]
     missing = [name for name in wanted if name not in values]

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giabandpassfir import cuts  # noqa: E402
-from giabandpassfir.decks import NODESET, ROOT, TOP, run_deck, search_trim, stimulus  # noqa: E402
+from giabandpassfir.decks import ROOT, run_deck, search_trim, stimulus  # noqa: E402
 from giabandpassfir.measure import SimulationError, phase_margin  # noqa: E402
 
 # largest output swing about vcm on each side, above the modulator's own at -6 dBFS
@@ -62,7 +62,7 @@ def differential(folder, supply, code, which, swing):
         "meas ac gbw_hz when vdb(loop)=0 fall=last",
         "meas ac pm_rad find phase when vdb(loop)=0 fall=last",
     ]
-    return run_deck(folder, name, stimulus(supply, code, 1), control, circuit=(TOP, NODESET),
+    return run_deck(folder, name, stimulus(supply, code, 1), control,
                     parents=resonator_with(folder, name, lines))
 
 
@@ -87,7 +87,7 @@ def common_mode(folder, supply, code, which):
         "meas ac cm_pm_rad find phase when vdb(loop)=0 fall=last",
         "meas ac cm_gain_db find vdb(loop) at=1k",
     ]
-    return run_deck(folder, name, stimulus(supply, code, 1), control, circuit=(TOP, NODESET),
+    return run_deck(folder, name, stimulus(supply, code, 1), control,
                     parents=resonator_with(folder, name, lines + cell))
 
 

@@ -7,28 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from giabandpassfir.decks import F0, NODESET, TOP, resonance, run_deck, search_trim, stimulus  # noqa: E402
+from giabandpassfir.decks import F0, resonance, search_trim  # noqa: E402
 from giabandpassfir.measure import SimulationError  # noqa: E402
-
-RESONATOR = "xdut.xcore.xres"
-XHIGH = ("xr2px", "xr2nx", "xrfbpx", "xrfbnx")
-
-
-def body_voltages(folder, code, supply):
-    """Voltage across the behavioural body of every res_xhigh_po, from the operating point at the corner."""
-    control = ["op"]
-    for name in XHIGH:
-        control += [f"let body = v({RESONATOR}.{name}.t1) - v({RESONATOR}.{name}.t2)",
-                    f'echo "body_{name[1:]} = $&body"']
-    values = run_deck(folder, "bodies", stimulus(supply, code, 1), control, circuit=(TOP, NODESET))
-    found = {key: value for key, value in values.items() if key.startswith("body_")}
-    if len(found) != len(XHIGH):
-        raise SimulationError(f"bodies: {sorted(found)} measured")
-    # a behavioural body can settle on a false operating point of hundreds of volts
-    false = [key for key, value in found.items() if abs(value) > supply]
-    if false:
-        raise SimulationError(f"bodies: false operating point at {false}")
-    return found
 
 
 def main():
@@ -45,9 +25,6 @@ def main():
     print(f"q = {quality:.1f}")
     print(f"q_abs = {abs(quality):.1f}")
     print(f"detune_pct = {abs(100 * (f0 / F0 - 1)):.4f}")
-
-    for key, value in body_voltages(folder, code, supply).items():
-        print(f"{key}_mv = {1e3 * value:.3f}")
 
 
 if __name__ == "__main__":

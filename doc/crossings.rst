@@ -3,7 +3,7 @@ Corner crossings
 
 The blocks are run at corners beyond the three of the specification, in which process, supply,
 temperature and passives move apart. These runs are not part of the sign-off. Every figure comes
-from the schematic, run on 2026-12-21 from commit 9b227ddf0cb0 by ``make crossings``, which runs the
+from the schematic, run on 2026-12-21 from commit f2bf074e0541 with uncommitted changes by ``make crossings``, which runs the
 shortest bench of each block once at each crossing, without mismatch. This document is generated
 by ``scripts/crossings_report.py`` from those runs and is not edited by hand.
 
@@ -59,6 +59,14 @@ are judged here on the nominal run.
 ``ota``
 ~~~~~~~
 
+The run at ff_70c_1v62_low failed: ``the command of bench ota exited with 1: ota: loop1: the measures ['gbw_hz', 'pm_rad'] found nothing; see build/crossings/spec/ota/ff_70c_1v62_low/command.log``.
+
+The run at ss_70c_1v62_high failed: ``the command of bench ota exited with 1: ota: trim_30 (see /work/main/build/crossings/spec/ota/ss_70c_1v62_high/trim_30.log): ['Error: &fright: no such variable.', 'Error: RHS "" invalid']; see build/crossings/spec/ota/ss_70c_1v62_high/command.log``.
+
+The run at sf_27c_1v62 failed: ``the command of bench ota exited with 1: ota: loop1: the measures ['gbw_hz', 'pm_rad'] found nothing; see build/crossings/spec/ota/sf_27c_1v62/command.log``.
+
+The run at fs_27c_1v62 failed: ``the command of bench ota exited with 1: ota: trim_0 (see /work/main/build/crossings/spec/ota/fs_27c_1v62/trim_0.log): ['Error: &fright: no such variable.', 'Error: RHS "" invalid']; see build/crossings/spec/ota/fs_27c_1v62/command.log``.
+
 .. list-table::
    :header-rows: 1
 
@@ -70,78 +78,126 @@ are judged here on the nominal run.
      - ss_70c_1v62_high
      - sf_27c_1v62
      - fs_27c_1v62
-   * - ``idd_ota_ua``
+   * - ``trim_code``
      -
-     - 196.3, 196.1
-     - 199.8, 199.5
-     - 202, 201.7
-     - 197.9, 197.7
-     - 198.3, 198.2
-     - 197.6, 197.2
+     - 247
+     - 235
+     - 29
+     - none
+     - 117
+     - none
    * - ``gain_db``
      - at least 60 dB
-     - 71.39, 78.65
-     - 65.93, 73.2
-     - 67.65, 74.1
-     - 70.39, 76.89
-     - 71.72, 78.21
-     - 68.24, 75.12
-   * - ``gbw_hz``
-     -
-     - 4.628e+07, 5.689e+07
-     - 3.939e+07, 4.862e+07
-     - 3.844e+07, 4.92e+07
-     - 3.675e+07, 4.564e+07
-     - 4.428e+07, 5.529e+07
-     - 4.062e+07, 5.082e+07
-   * - ``pm_rad``
-     -
-     - -1.884, -1.744
-     - -1.923, -1.793
-     - -1.717, -1.545
-     - -1.715, -1.549
-     - -1.766, -1.599
-     - -1.843, -1.692
-   * - ``cmgbw_hz``
-     -
-     - 1.051e+07, 1.14e+07
-     - 9.307e+06, 1.017e+07
-     - 6.124e+06, 6.532e+06
-     - 6.17e+06, 6.58e+06
-     - 8.064e+06, 8.625e+06
-     - 7.565e+06, 8.169e+06
-   * - ``cmpm_rad``
-     -
-     - -1.724, -1.712
-     - -1.796, -1.785
-     - -1.61, -1.591
-     - -1.514, -1.497
-     - -1.697, -1.679
-     - -1.577, -1.56
+     - 71.78, 78.53
+     - none
+     - 67.93, 74.07
+     - none
+     - none
+     - none
    * - ``gbw_mhz``
      - at least 10 MHz
-     - 46.28, 56.89
-     - 39.39, 48.62
-     - 38.44, 49.2
-     - 36.75, 45.64
-     - 44.28, 55.29
-     - 40.62, 50.82
+     - 49.57, 57.07
+     - none
+     - 42.64, 52.46
+     - none
+     - none
+     - none
    * - ``pm_deg``
      - at least 60 deg
-     - 72.08, 80.07
-     - 69.84, 77.26
-     - 81.65, 91.47
-     - 81.76, 91.26
-     - 78.81, 88.4
-     - 74.41, 83.06
+     - 76.62, 78.72
+     - none
+     - 91.99, 95.67
+     - none
+     - none
+     - none
+   * - ``ota1_tail_v``
+     -
+     - 0.2521
+     - none
+     - 0.3372
+     - none
+     - none
+     - none
+   * - ``ota1_pair_vds_v``
+     -
+     - 0.2027
+     - none
+     - 0.3359
+     - none
+     - none
+     - none
+   * - ``ota1_swing_v``
+     -
+     - 0.5005
+     - none
+     - 0.705
+     - none
+     - none
+     - none
+   * - ``ota1_gain_at_swing_db``
+     -
+     - 71.33
+     - none
+     - 67.19
+     - none
+     - none
+     - none
+   * - ``cmfb_gain_db``
+     -
+     - 50.66, 56.18
+     - none
+     - 57.23, 64.72
+     - none
+     - none
+     - none
+   * - ``cmfb_ugf_mhz``
+     -
+     - 11.51, 12.53
+     - none
+     - 6.719, 7.199
+     - none
+     - none
+     - none
    * - ``cmfb_pm_deg``
      - at least 45 deg
-     - 81.21, 81.94
-     - 77.1, 77.73
-     - 87.77, 88.85
-     - 93.27, 94.22
-     - 82.79, 83.81
-     - 89.67, 90.63
+     - 74.06, 73.01
+     - none
+     - 82.17, 82.34
+     - none
+     - none
+     - none
+   * - ``ota2_tail_v``
+     -
+     - 0.2241
+     - none
+     - 0.3125
+     - none
+     - none
+     - none
+   * - ``ota2_pair_vds_v``
+     -
+     - 0.2037
+     - none
+     - 0.3367
+     - none
+     - none
+     - none
+   * - ``ota2_swing_v``
+     -
+     - 0.5005
+     - none
+     - 0.705
+     - none
+     - none
+     - none
+   * - ``ota2_gain_at_swing_db``
+     -
+     - 78.22
+     - none
+     - 73.52
+     - none
+     - none
+     - none
 
 ``comparator``
 ~~~~~~~~~~~~~~
@@ -504,97 +560,45 @@ are judged here on the nominal run.
      - ss_70c_1v62_high
      - sf_27c_1v62
      - fs_27c_1v62
-   * - ``ax1p``
+   * - ``error``
      -
-     - 0.8093
-     - 0.8116
-     - 0.8177
-     - 0.8113
-     - 0.8066
-     - 0.8217
-   * - ``ax1n``
-     -
-     - 0.8092
-     - 0.8116
-     - 0.8177
-     - 0.8113
-     - 0.8066
-     - 0.8216
-   * - ``ax2p``
-     -
-     - 0.8095
-     - 0.8118
-     - 0.8177
-     - 0.8116
-     - 0.8067
-     - 0.8223
-   * - ``ax2n``
-     -
-     - 0.8095
-     - 0.8118
-     - 0.8177
-     - 0.8115
-     - 0.8067
-     - 0.8222
-   * - ``avcm``
-     -
-     - 0.8001
-     - 0.8001
-     - 0.8001
-     - 0.8001
-     - 0.8
-     - 0.8001
-   * - ``bx1p``
-     -
-     - 0.8092
-     - 0.8116
-     - 0.8177
-     - 0.8113
-     - 0.8066
-     - 0.8217
-   * - ``bx1n``
-     -
-     - 0.8092
-     - 0.8116
-     - 0.8177
-     - 0.8113
-     - 0.8066
-     - 0.8216
-   * - ``bx2p``
-     -
-     - 0.8095
-     - 0.8118
-     - 0.8177
-     - 0.8116
-     - 0.8067
-     - 0.8223
-   * - ``bx2n``
-     -
-     - 0.8094
-     - 0.8118
-     - 0.8177
-     - 0.8115
-     - 0.8067
-     - 0.8222
-   * - ``bvcm``
-     -
-     - 0.8001
-     - 0.8001
-     - 0.8001
-     - 0.8001
-     - 0.8
-     - 0.8001
+     - 0.5659, 0.5292, 0.00919, 0.009374, 0.5598, 0.5297, 0.009185, 0.009449, 0.5296, 0.009182, 0.00945
+     - 0.01143, 0.01168, 0.01142
+     - 0.01727, 0.01761, 0.01714, 0.0176
+     - 0.01116, 0.01146, 0.01115, 0.01149, 0.01148
+     - 0.006499, 0.006646, 0.006488, 0.006641, 0.006514, 0.006638
+     - 0.02145, 0.02191, 0.02148, 0.02211, 0.0215
    * - ``cm_error_v``
      - at most 0.05 V
-     - 0.009173, 0.009411
-     - 0.01154, 0.01169
-     - 0.01757, 0.01763
-     - 0.01123, 0.01149
-     - 0.006585, 0.006664
-     - 0.02152, 0.02212
+     - 0.5659, 0.5292, 0.00919, 0.009374, 0.5598, 0.5297, 0.009185, 0.009449, 0.5296, 0.009182, 0.00945 (miss)
+     - 0.01143, 0.01168, 0.01142
+     - 0.01727, 0.01761, 0.01714, 0.0176
+     - 0.01116, 0.01146, 0.01115, 0.01149, 0.01148
+     - 0.006499, 0.006646, 0.006488, 0.006641, 0.006514, 0.006638
+     - 0.02145, 0.02191, 0.02148, 0.02211, 0.0215
+   * - ``diff``
+     -
+     - -2.66, -2.736, 0.1077, 0.0408, -2.672, -2.735, 0.1385, -0.01415, -0.1476, -0.05004
+     - 0.0335, 0.006282, 0.1947, -0.1032, -0.2026, 0.123
+     - 0.0195, 0.004646, -0.1, -0.1337, -0.0009567, 0.1136
+     - 0.02107, -0.03744, -0.1338, -0.1273, 0.07088, 0.1441
+     - 0.02528, 0.001874, 0.02754, -0.2188, -0.1339, 0.3138
+     - 0.1178, -0.0899, 0.1179, -0.09011, 0.02686, -0.3485, 0.02678, -0.3488, -0.13, 0.3345, -0.1299, 0.3347
+   * - ``diff_out_v``
+     -
+     - -2.66, -2.736, 0.1077, 0.0408, -2.672, -2.735, 0.1385, -0.01415, -0.1476, -0.05004
+     - 0.0335, 0.006282, 0.1947, -0.1032, -0.2026, 0.123
+     - 0.0195, 0.004646, -0.1, -0.1337, -0.0009567, 0.1136
+     - 0.02107, -0.03744, -0.1338, -0.1273, 0.07088, 0.1441
+     - 0.02528, 0.001874, 0.02754, -0.2188, -0.1339, 0.3138
+     - 0.1178, -0.0899, 0.1179, -0.09011, 0.02686, -0.3485, 0.02678, -0.3488, -0.13, 0.3345, -0.1299, 0.3347
 
 ``resonator``
 ~~~~~~~~~~~~~
+
+The run at ss_70c_1v62_high failed: ``the command of bench resonator exited with 1: resonator: trim_30 (see /work/main/build/crossings/spec/resonator/ss_70c_1v62_high/trim_30.log): ['Error: &fright: no such variable.', 'Error: RHS "" invalid']; see build/crossings/spec/resonator/ss_70c_1v62_high/command.log``.
+
+The run at fs_27c_1v62 failed: ``the command of bench resonator exited with 1: resonator: trim_0 (see /work/main/build/crossings/spec/resonator/fs_27c_1v62/trim_0.log): ['Error: &fright: no such variable.', 'Error: RHS "" invalid']; see build/crossings/spec/resonator/fs_27c_1v62/command.log``.
 
 .. list-table::
    :header-rows: 1
@@ -609,52 +613,100 @@ are judged here on the nominal run.
      - fs_27c_1v62
    * - ``trim_code``
      -
-     - 249
-     - 233
+     - 247
+     - 235
      - 29
-     - 39
+     - none
      - 117
-     - 117
+     - none
    * - ``f0_at_trim_khz``
      -
+     - 250
+     - 250.1
+     - 250.7
+     - none
      - 249.9
-     - 249.9
-     - 250.2
-     - 249.8
-     - 249.8
-     - 249.7
+     - none
+   * - ``f0_code0_khz``
+     -
+     - 481.9
+     - 470.9
+     - 278.7
+     - none
+     - 360.2
+     - none
+   * - ``f0_code255_khz``
+     -
+     - 246.2
+     - 240.5
+     - 142
+     - none
+     - 183.7
+     - none
    * - ``f0_khz``
      -
-     - 253.2
-     - 243.9
-     - 244.2
-     - 243.9
+     - 252.5
+     - 245.6
+     - 246.2
+     - none
      - 249.8
-     - 249.7
+     - none
    * - ``q``
      -
-     - 249.3
-     - 413.2
-     - -3534
-     - -1474
-     - 568.7
-     - 428
+     - 258.5
+     - 409.1
+     - -2810
+     - none
+     - 590
+     - none
    * - ``q_abs``
      - at least 200
-     - 249.3
-     - 413.2
-     - 3534
-     - 1474
-     - 568.7
-     - 428
+     - 258.5
+     - 409.1
+     - 2810
+     - none
+     - 590
+     - none
    * - ``detune_pct``
      - at most 0.5 %
-     - 1.266 (miss)
-     - 2.444 (miss)
-     - 2.32 (miss)
-     - 2.454 (miss)
-     - 0.0922
-     - 0.1319
+     - 0.9872 (miss)
+     - 1.743 (miss)
+     - 1.52 (miss)
+     - none
+     - 0.0623
+     - none
+   * - ``body_r2px_mv``
+     -
+     - 0
+     - 0
+     - 0.001
+     - none
+     - 0
+     - none
+   * - ``body_r2nx_mv``
+     -
+     - 0
+     - 0
+     - 0.001
+     - none
+     - 0
+     - none
+   * - ``body_rfbpx_mv``
+     -
+     - -9.126
+     - -8.33
+     - -7.679
+     - none
+     - -9.286
+     - none
+   * - ``body_rfbnx_mv``
+     -
+     - -9.126
+     - -8.33
+     - -7.679
+     - none
+     - -9.286
+     - none
 
 Misses
 ------
@@ -667,24 +719,54 @@ Misses
      - Limit
      - Crossing
      - Worst value
+   * - ``startup.cm_error_v``
+     - startup
+     - at most 0.05 V
+     - ss_0c_1v62_low
+     - 0.5659
    * - ``resonator.detune_pct``
      - resonator_detuning
      - at most 0.5 %
      - ss_0c_1v62_low
-     - 1.266
+     - 0.9872
    * - ``resonator.detune_pct``
      - resonator_detuning
      - at most 0.5 %
      - ff_70c_1v62_low
-     - 2.444
+     - 1.743
    * - ``resonator.detune_pct``
      - resonator_detuning
      - at most 0.5 %
      - ff_70c_1v98_high
-     - 2.32
-   * - ``resonator.detune_pct``
-     - resonator_detuning
-     - at most 0.5 %
+     - 1.52
+   * - ``ota``
+     - run failed
+     -
+     - ff_70c_1v62_low
+     - the command of bench ota exited with 1: ota: loop1: the measures ['gbw_hz', 'pm_rad'] found nothing; see build/crossings/spec/ota/ff_70c_1v62_low/command.log
+   * - ``ota``
+     - run failed
+     -
      - ss_70c_1v62_high
-     - 2.454
+     - the command of bench ota exited with 1: ota: trim_30 (see /work/main/build/crossings/spec/ota/ss_70c_1v62_high/trim_30.log): ['Error: &fright: no such variable.', 'Error: RHS "" invalid']; see build/crossings/spec/ota/ss_70c_1v62_high/command.log
+   * - ``ota``
+     - run failed
+     -
+     - sf_27c_1v62
+     - the command of bench ota exited with 1: ota: loop1: the measures ['gbw_hz', 'pm_rad'] found nothing; see build/crossings/spec/ota/sf_27c_1v62/command.log
+   * - ``ota``
+     - run failed
+     -
+     - fs_27c_1v62
+     - the command of bench ota exited with 1: ota: trim_0 (see /work/main/build/crossings/spec/ota/fs_27c_1v62/trim_0.log): ['Error: &fright: no such variable.', 'Error: RHS "" invalid']; see build/crossings/spec/ota/fs_27c_1v62/command.log
+   * - ``resonator``
+     - run failed
+     -
+     - ss_70c_1v62_high
+     - the command of bench resonator exited with 1: resonator: trim_30 (see /work/main/build/crossings/spec/resonator/ss_70c_1v62_high/trim_30.log): ['Error: &fright: no such variable.', 'Error: RHS "" invalid']; see build/crossings/spec/resonator/ss_70c_1v62_high/command.log
+   * - ``resonator``
+     - run failed
+     -
+     - fs_27c_1v62
+     - the command of bench resonator exited with 1: resonator: trim_0 (see /work/main/build/crossings/spec/resonator/fs_27c_1v62/trim_0.log): ['Error: &fright: no such variable.', 'Error: RHS "" invalid']; see build/crossings/spec/resonator/fs_27c_1v62/command.log
 

@@ -65,7 +65,7 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
    * - 11
      - The tap register took a wrong bit in the modulator run. At default tolerances ngspice took one step across a whole clock edge and a comparator decision, and a flip-flop of the kit changed state while its clock was steady. DOUT moved back at the next falling edge, so the tone fit could not see it, but q1 had taken the wrong bit and every DAC tap used it.
      - critical
-     - The modulator and impulse benches run with a truncation tolerance of 1 and with breakpoints from 0.25 to 16 ns after every clock edge (``benches/fixtures/edge_steps.cir``), and the kit's cells carry their junction and wire capacitance (case 12). The benches count feedback errors: each tap against DOUT delayed by 2k + 1 cycles, each complement against its tap, and every register output moving away from a falling edge.
+     - The clocked benches (modulator, impulse, startup) set breakpoints from 0.25 to 16 ns after every clock edge (``benches/fixtures/edge_steps.cir``), so that no time step spans a decision or a flip-flop transition, and the kit's cells carry their junction and wire capacitance (case 12). The truncation tolerance stays at its default, because a tolerance of 1 cost as much and constrained every step. The benches count feedback errors: each tap against DOUT delayed by 2k + 1 cycles, each complement against its tap, and every register output moving away from a falling edge.
      - Rows of the project's own, ``feedback_errors`` (``modulator``) and ``impulse_feedback_errors`` (``impulse``), at most 0 at every corner. ``tests/test_register.py`` tests the count on synthetic waveforms with a known glitch, a clean register, a register on the wrong edge, taps one cycle early and a garbled file.
    * - 12
      - The kit's logic cells were simulated without junction areas, so the flip-flops' internal nodes had too little capacitance and rang under the trapezoidal rule.

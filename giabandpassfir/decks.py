@@ -22,23 +22,7 @@ TRIM_TEMP = 27.0
 # clock edge and a comparator decision, so clocked runs take breakpoints after every edge
 GUIDES = f'.include "{ROOT / "benches/fixtures/edge_steps.cir"}"'
 
-CORE = "xdut.xcore"
 TOP = "XDUT vdd 0 vrefp vrefn ibias inp inn clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 dout giabandpassfir"
-
-
-def nodeset(core=CORE):
-    """Start every operating point from the integrators at vcm.
-
-    The body of res_xhigh_po has a second solution hundreds of volts away, which ngspice
-    finds from a cold start, so its inner nodes are set as well.
-    """
-    nodes = ["x1p", "x1n", "xres.x2p", "xres.x2n", "xres.r2p", "xres.r2n", "xres.rfbp", "xres.rfbn"]
-    nodes += [f"xres.{pair}.{end}" for pair in ("xr2px", "xr2nx", "xrfbpx", "xrfbnx") for end in ("t1", "t2")]
-    prefix = f"{core}." if core else ""
-    return ".nodeset " + " ".join(f"v({prefix}{node})=0.8" for node in nodes)
-
-
-NODESET = nodeset()
 
 
 def run_deck(folder, name, params, control, temp=None, circuit=(TOP,), options=("klu",), parents=None):
@@ -88,7 +72,7 @@ def resonance(folder, code, supply, temp=None):
         "meas ac phaseleft find phase at=$&fleft",
         "meas ac phaseright find phase at=$&fright",
     ]
-    values = run_deck(folder, f"trim_{code}", stimulus(supply, code, 1), control, temp, circuit=(TOP, NODESET))
+    values = run_deck(folder, f"trim_{code}", stimulus(supply, code, 1), control, temp)
     return resonance_from(values)
 
 
