@@ -61,11 +61,10 @@ The input pair was first 8 µm by 0.5 µm. The ``offset`` bench over 20 mismatch
 Resonator drift after the static trim
 -------------------------------------
 
-The resonator was first set by single res_high_po resistors, which drift +514 ppm/K against MIM capacitors that do not drift. Trimmed at 27 °C and 1.8 V, the ``resonator`` bench left 1.25% of detuning at ss_0c_1v62 and 2.44% at ff_70c_1v98, against the project's 0.5%. R2 and Rfb are now series pairs in which res_xhigh_po (body tc1 of -1.47e-3/K) carries 26% of the 39.8 kΩ. In the kit's ``libs.tech/ngspice`` models, which apply that coefficient, a pair drifts +0.19% at 0 °C and +0.20% at 70 °C.
+R2 and Rfb are single res_high_po resistors, which drift +514 ppm/K against MIM capacitors that do not drift. Trimmed at 27 °C and 1.8 V, the ``resonator`` bench leaves about 1.25% of detuning at ss_0c_1v62 and 2.44% at ff_70c_1v98, against the project's 0.5%. The cure is a series pair in each of R2 and Rfb, in which res_xhigh_po (body tc1 of -1.47e-3/K) carries 26% of the 39.8 kΩ (res_xhigh_po w = 2.85 µm, l = 14.45 µm, with res_high_po w = 0.69 µm, l = 61.33 µm). In the kit's ``libs.tech/ngspice`` models, which apply that coefficient, such a pair drifts +0.19% at 0 °C and +0.20% at 70 °C. The pair was built and taken out again for two reasons, both of the simulation models.
 
-The sign-off benches read the kit's ``libs.tech/combined`` models. There the body of res_xhigh_po is a behavioural resistor whose temperature coefficient sits on its ``.model`` card, and ngspice applies none to such a resistor (reported to the kit's maintainers as "ngspice does not apply tc1, tc2 to resistors with equation for r"). A lone res_xhigh_po then moves by less than 0.06% from 0 to 70 °C, the ``drift`` bench gives -0.93% and +1.74% for each pair, and the ``resonator`` bench still leaves 0.94% at ss_0c_1v62 and 1.74% at ff_70c_1v98. The two model sets also disagree on the coefficient itself: the combined card writes tc1 = -1.47e-3 - 5e-7·Rs, which is -2.47e-3/K at 2 kΩ/sq. Both rows stay pending until the models that the sign-off reads give the body its coefficient.
+First, the sign-off reads the kit's ``libs.tech/combined`` models. There the body of res_xhigh_po is a behavioural resistor whose temperature coefficient sits on its ``.model`` card, and ngspice applies none to such a resistor (reported to the kit's maintainers as "ngspice does not apply tc1, tc2 to resistors with equation for r"). A lone res_xhigh_po then moves by less than 0.06% from 0 to 70 °C, each pair drifted -0.93% and +1.74%, and the ``resonator`` bench still left 0.94% at ss_0c_1v62 and 1.74% at ff_70c_1v98. The two model sets also disagree on the coefficient itself: the combined card writes tc1 = -1.47e-3 - 5e-7·Rs, which is -2.47e-3/K at 2 kΩ/sq.
 
-False operating point of res_xhigh_po
--------------------------------------
+Second, the body's resistance falls to zero at about 94 V across it and turns negative beyond, so the circuit has a second operating point, in which the virtual ground of OTA2 sat at +193 V, the midpoint of R2 at +502 V and X1 at -0.79 V and +2.61 V. ngspice found it under the sign-off's settings in the AC runs of the trim search and of the ``ota`` bench at ss_0c_1v62 and at four of the six crossings. A nodeset on every integrator node and on the bodies, an operating point taken with reset held and then released, and resistors that pulled the integrator outputs to VCM and were stepped from 100 Ω up to 1 TΩ each ended on a false point in at least one run.
 
-The body of res_xhigh_po is a behavioural resistor whose value falls to zero at about 94 V across it and turns negative beyond, so the circuit has a second operating point. It was met once the body carried its temperature coefficient (the kit's ``libs.tech/ngspice`` text of the device placed in the resonator, run outside the benches at ff with codes 235 and 236): the Rfb bodies settled at -480 to -495 V with X2 at -0.5 V, and the resonance read 496 kHz at 27 °C and none at 70 °C. A nodeset of X1 and X2 at 0.8 V gave the true point, 8 mV across each Rfb body. The ``resonator`` bench now prints the voltage across every body at the trimmed code and the corner, and fails on any above the supply. The AC runs of the trim search set the same nodeset on X1 and X2.
+The resonator therefore keeps single res_high_po resistors, and ``resonator_detuning`` stays in ``signoff/pending`` with its figures. ``scripts/drift_sndr.py`` gives the loop model's SNDR for the detuning that is left.
