@@ -21,7 +21,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("wrdata")
     parser.add_argument("output")
-    parser.add_argument("--start", type=float, default=144e-6)
+    parser.add_argument("--start", type=float, default=64e-6)
     parser.add_argument("--period", type=float, default=1e-6)
     parser.add_argument("--count", type=int, default=1024)
     parser.add_argument("--threshold", type=float, default=0.9)

@@ -2,7 +2,7 @@
 
 giabandpassfir is a second-order, single-bit, continuous-time bandpass delta-sigma modulator for the SKY130 process. It digitizes a 250 kHz bioimpedance carrier at fs/4 with a 1 MHz clock and an oversampling ratio of 128 (a band of 3.906 kHz), so that the bitstream yields I and Q without an analog demodulator. The single-bit feedback passes through a semi-digital bandpass FIR DAC of four equal taps, F(z) = (1 - z^-2 + z^-4 - z^-6)/4, which keeps the error at the resonator input small. A second resistive DAC, the fast path Fc, restores the target noise transfer function NTF(z) = (1 + z^-2)/(1 + z^-2/3). Its taps were found by closed-loop fitting of sampled impulse responses ("On the Use of FIR Feedback in Bandpass Delta-Sigma Modulators", Section III-B).
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices. The tap register is SystemVerilog, synthesised onto sky130_fd_sc_hd and simulated as the kit's transistor netlists. This release is the first cut: the whole circuit converts at every corner on schematics. The real-number model, the drawn DAC array and the register's own flow are not built yet (see Open items).
+Every analog block is a hand-written SPICE subcircuit on the kit's devices. The tap register is SystemVerilog, synthesised onto sky130_fd_sc_hd and simulated as the kit's cells, each from its own layout extracted by Magic. The FIR and fast-path unit array is drawn (`doc/dac_array.rst`), and every bench of the modulator simulates it extracted. The part is trimmed once, at 27 °C and 1.8 V, and then runs from 0 to 70 °C and 1.62 to 1.98 V. The real-number model, the register's own bench and flow, and the datasheet are not built yet (see Open items).
 
 ## Block diagram
 
@@ -71,15 +71,16 @@ The model rows (SNDR after trim, SNDR over mismatch, the two stretch rows and th
 
 ## Use
 
-The project needs the machine's ngspice, Yosys, the sky130A kit under `PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While items stand in `signoff/pending` the run ends SIGNOFF OPEN.
+The project needs the machine's ngspice, Yosys, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), the sky130A kit under `PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While items stand in `signoff/pending` the run ends SIGNOFF OPEN.
 
 ```
 python3 -m pip install -r requirements.txt
-make modulator        # build the register netlist, then the whole modulator at tt_27c_1v80
-make test             # unit tests of the loop model, the fitter and the tone fit
+make modulator        # build the register netlist and the array's GDS, then the whole modulator at tt_27c_1v80
+make test             # unit tests of the loop model, the fitter, the tone fit and the bench measurements
+make crossings        # the shortest bench of each block at six corner crossings, into doc/crossings.rst
 ```
 
-`make bench BENCH=ota CORNER=ss_0c_1v62` runs any one bench at one corner, and `make signoff` runs every check at every corner, as `.ci/run` does.
+`make bench BENCH=ota CORNER=ss_0c_1v62` runs any one bench at one corner, and `make signoff` runs every check of both configurations (`signoff/giabandpassfir.toml` and `signoff/dac_array.toml`) at every corner, as `.ci/run` does. The array's GDS is drawn by `make layout` into `build/layout` and is never committed.
 
 ## Changes from the plan
 
@@ -91,6 +92,11 @@ make test             # unit tests of the loop model, the fitter and the tone fi
 - The benches drive the references through 100 Ω. Through 1 kΩ the fast-path current drops 10 mV on each reference, which moves the DAC full scale by 0.6 dB.
 - The benches clock the circuit with 200 ps edges. With 1 ns edges the kit's flip-flops, simulated at ngspice's default tolerances, passed data through on the rising clock edge in some runs.
 - The trim search runs at 27 °C and 1.8 V, and the code found there is kept at every corner (a static trim on pins).
+- R2 and Rfb stay single res_high_po resistors. A series pair with res_xhigh_po cancels their +514 ppm/K in the kit's `libs.tech/ngspice` models, but ngspice drops that coefficient in the combined models that the sign-off reads, and the pair's behavioural body gave false operating points (`doc/failures.rst`).
+- Rin, Rx and the DAC units stay res_high_po. Rin against the DAC units sets the signal gain, and both drift alike. A main-path weight moved by +1.5% and -2.1% (the drift of the resonator resistors against Rx from 27 °C to 0 °C and 70 °C, if the resonator were compensated) gives 59.9 and 59.0 dB against 59.5 dB tuned in the loop model (`scripts/drift_sndr.py`, worst of three input phases), so Rx need not follow.
+- The comparator's input pair is 16 µm by 2 µm, not 8 µm by 0.5 µm, to bring its offset under mismatch inside what the loop tolerates (see below). Its decision takes up to 2.3 ns and its kickback at node Y is larger.
+- Each DAC unit is four res_high_po segments of 161.3 µm in series, 305.98 kΩ at 27 °C, as drawn.
+- The wire loads on the DAC nets are only the routes outside the drawn array. The array's own tracks (31 to 78 fF a port) come with its extraction.
 
 ## Open items
 
@@ -101,3 +107,4 @@ make test             # unit tests of the loop model, the fitter and the tone fi
 - `doc/design_review.rst`: the findings of the design review and the test or run that covers each.
 - `doc/failures.rst`: each design failure met so far, with its cause and fix.
 - `doc/crossings.rst`: the shortest bench of each block at six corner crossings beyond the specification's corners, outside CI. `make crossings` runs them and generates the document.
+- `doc/dac_array.rst`: the drawn FIR and fast-path unit array, its placement, ports and matching.
