@@ -3,7 +3,8 @@ Corner crossings
 
 The blocks are run at corners beyond the three of the specification, in which process, supply,
 temperature and passives move apart. These runs are not part of the sign-off. Every figure comes
-from the schematic, run on 2026-12-21 from commit f2bf074e0541 with uncommitted changes by ``make crossings``, which runs the
+from the schematic cells, with the DAC array extracted from its drawn layout wherever a bench holds
+it, run on 2026-12-21 from commit 78921b44a432 by ``make crossings``, which runs the
 shortest bench of each block once at each crossing, without mismatch. This document is generated
 by ``scripts/crossings_report.py`` from those runs and is not edited by hand.
 
@@ -59,14 +60,6 @@ are judged here on the nominal run.
 ``ota``
 ~~~~~~~
 
-The run at ff_70c_1v62_low failed: ``the command of bench ota exited with 1: ota: loop1: the measures ['gbw_hz', 'pm_rad'] found nothing; see build/crossings/spec/ota/ff_70c_1v62_low/command.log``.
-
-The run at ss_70c_1v62_high failed: ``the command of bench ota exited with 1: ota: trim_30 (see /work/main/build/crossings/spec/ota/ss_70c_1v62_high/trim_30.log): ['Error: &fright: no such variable.', 'Error: RHS "" invalid']; see build/crossings/spec/ota/ss_70c_1v62_high/command.log``.
-
-The run at sf_27c_1v62 failed: ``the command of bench ota exited with 1: ota: loop1: the measures ['gbw_hz', 'pm_rad'] found nothing; see build/crossings/spec/ota/sf_27c_1v62/command.log``.
-
-The run at fs_27c_1v62 failed: ``the command of bench ota exited with 1: ota: trim_0 (see /work/main/build/crossings/spec/ota/fs_27c_1v62/trim_0.log): ['Error: &fright: no such variable.', 'Error: RHS "" invalid']; see build/crossings/spec/ota/fs_27c_1v62/command.log``.
-
 .. list-table::
    :header-rows: 1
 
@@ -80,124 +73,124 @@ The run at fs_27c_1v62 failed: ``the command of bench ota exited with 1: ota: tr
      - fs_27c_1v62
    * - ``trim_code``
      -
-     - 247
-     - 235
+     - 249
+     - 233
      - 29
-     - none
+     - 39
      - 117
-     - none
+     - 117
    * - ``gain_db``
      - at least 60 dB
-     - 71.78, 78.53
-     - none
-     - 67.93, 74.07
-     - none
-     - none
-     - none
+     - 71.77, 78.53
+     - 66.14, 73.34
+     - 67.94, 74.07
+     - 70.82, 76.81
+     - 72.02, 78.09
+     - 68.58, 75.12
    * - ``gbw_mhz``
      - at least 10 MHz
-     - 49.57, 57.07
-     - none
-     - 42.64, 52.46
-     - none
-     - none
-     - none
+     - 49.55, 57.04
+     - 42.55, 49.46
+     - 42.69, 52.53
+     - 39.48, 46.91
+     - 48.12, 56.92
+     - 44.15, 52.14
    * - ``pm_deg``
      - at least 60 deg
-     - 76.62, 78.72
-     - none
-     - 91.99, 95.67
-     - none
-     - none
-     - none
+     - 76.65, 78.76
+     - 75.28, 77.23
+     - 92.02, 95.71
+     - 89.65, 93.3
+     - 87.53, 91.15
+     - 81.16, 83.69
    * - ``ota1_tail_v``
      -
-     - 0.2521
-     - none
-     - 0.3372
-     - none
-     - none
-     - none
+     - 0.252
+     - 0.3332
+     - 0.3373
+     - 0.2922
+     - 0.317
+     - 0.265
    * - ``ota1_pair_vds_v``
      -
      - 0.2027
-     - none
+     - 0.2385
      - 0.3359
-     - none
-     - none
-     - none
+     - 0.2797
+     - 0.2398
+     - 0.2649
    * - ``ota1_swing_v``
      -
-     - 0.5005
-     - none
-     - 0.705
-     - none
-     - none
-     - none
+     - 0.4972
+     - 0.5323
+     - 0.7107
+     - 0.6884
+     - 0.6001
+     - 0.6001
    * - ``ota1_gain_at_swing_db``
      -
      - 71.33
-     - none
+     - 65.46
      - 67.19
-     - none
-     - none
-     - none
+     - 70.02
+     - 71.48
+     - 67.87
    * - ``cmfb_gain_db``
      -
-     - 50.66, 56.18
-     - none
-     - 57.23, 64.72
-     - none
-     - none
-     - none
+     - 50.65, 56.14
+     - 55.33, 65.63
+     - 57.27, 64.81
+     - 53.33, 57.72
+     - 52.7, 58.92
+     - 53.39, 55.96
    * - ``cmfb_ugf_mhz``
      -
-     - 11.51, 12.53
-     - none
-     - 6.719, 7.199
-     - none
-     - none
-     - none
+     - 11.51, 12.52
+     - 9.417, 10.35
+     - 6.723, 7.203
+     - 7.446, 7.986
+     - 8.466, 9.101
+     - 8.905, 9.673
    * - ``cmfb_pm_deg``
      - at least 45 deg
-     - 74.06, 73.01
-     - none
-     - 82.17, 82.34
-     - none
-     - none
-     - none
+     - 74.07, 73.03
+     - 75.76, 74.98
+     - 82.18, 82.35
+     - 80.22, 80.11
+     - 78.89, 78.77
+     - 77.63, 77.16
    * - ``ota2_tail_v``
      -
      - 0.2241
-     - none
+     - 0.3058
      - 0.3125
-     - none
-     - none
-     - none
+     - 0.2652
+     - 0.2875
+     - 0.2422
    * - ``ota2_pair_vds_v``
      -
      - 0.2037
-     - none
+     - 0.2395
      - 0.3367
-     - none
-     - none
-     - none
+     - 0.2809
+     - 0.241
+     - 0.2658
    * - ``ota2_swing_v``
      -
-     - 0.5005
-     - none
-     - 0.705
-     - none
-     - none
-     - none
+     - 0.4972
+     - 0.5323
+     - 0.7107
+     - 0.6884
+     - 0.6001
+     - 0.6001
    * - ``ota2_gain_at_swing_db``
      -
      - 78.22
-     - none
-     - 73.52
-     - none
-     - none
-     - none
+     - 72.8
+     - 73.51
+     - 75.93
+     - 77.61
+     - 74.46
 
 ``comparator``
 ~~~~~~~~~~~~~~
@@ -562,43 +555,39 @@ The run at fs_27c_1v62 failed: ``the command of bench ota exited with 1: ota: tr
      - fs_27c_1v62
    * - ``error``
      -
-     - 0.5659, 0.5292, 0.00919, 0.009374, 0.5598, 0.5297, 0.009185, 0.009449, 0.5296, 0.009182, 0.00945
+     - 0.009152, 0.009343, 0.009153, 0.009418, 0.009149
      - 0.01143, 0.01168, 0.01142
-     - 0.01727, 0.01761, 0.01714, 0.0176
+     - 0.01727, 0.01761, 0.01713, 0.0176, 0.01714
      - 0.01116, 0.01146, 0.01115, 0.01149, 0.01148
      - 0.006499, 0.006646, 0.006488, 0.006641, 0.006514, 0.006638
      - 0.02145, 0.02191, 0.02148, 0.02211, 0.0215
    * - ``cm_error_v``
      - at most 0.05 V
-     - 0.5659, 0.5292, 0.00919, 0.009374, 0.5598, 0.5297, 0.009185, 0.009449, 0.5296, 0.009182, 0.00945 (miss)
+     - 0.009152, 0.009343, 0.009153, 0.009418, 0.009149
      - 0.01143, 0.01168, 0.01142
-     - 0.01727, 0.01761, 0.01714, 0.0176
+     - 0.01727, 0.01761, 0.01713, 0.0176, 0.01714
      - 0.01116, 0.01146, 0.01115, 0.01149, 0.01148
      - 0.006499, 0.006646, 0.006488, 0.006641, 0.006514, 0.006638
      - 0.02145, 0.02191, 0.02148, 0.02211, 0.0215
    * - ``diff``
      -
-     - -2.66, -2.736, 0.1077, 0.0408, -2.672, -2.735, 0.1385, -0.01415, -0.1476, -0.05004
-     - 0.0335, 0.006282, 0.1947, -0.1032, -0.2026, 0.123
-     - 0.0195, 0.004646, -0.1, -0.1337, -0.0009567, 0.1136
-     - 0.02107, -0.03744, -0.1338, -0.1273, 0.07088, 0.1441
-     - 0.02528, 0.001874, 0.02754, -0.2188, -0.1339, 0.3138
-     - 0.1178, -0.0899, 0.1179, -0.09011, 0.02686, -0.3485, 0.02678, -0.3488, -0.13, 0.3345, -0.1299, 0.3347
+     - 0.1059, 0.04267, 0.106, 0.04274, 0.1309, -0.008544, 0.1308, -0.008384, -0.1379, -0.06308, -0.138, -0.06322
+     - 0.03345, 0.006077, 0.193, -0.1146, -0.1756, 0.1068
+     - 0.01951, 0.004612, -0.1024, -0.1314, -0.003736, 0.1252
+     - 0.02108, -0.03743, 0.02109, -0.1337, -0.1274, 0.07098, 0.1439
+     - 0.02528, 0.001874, 0.02739, -0.2188, -0.1327, 0.3138
+     - 0.1177, -0.08999, 0.1178, -0.0902, 0.02643, -0.3485, 0.02635, -0.3487, -0.1284, 0.3344, -0.1283, 0.3346
    * - ``diff_out_v``
      -
-     - -2.66, -2.736, 0.1077, 0.0408, -2.672, -2.735, 0.1385, -0.01415, -0.1476, -0.05004
-     - 0.0335, 0.006282, 0.1947, -0.1032, -0.2026, 0.123
-     - 0.0195, 0.004646, -0.1, -0.1337, -0.0009567, 0.1136
-     - 0.02107, -0.03744, -0.1338, -0.1273, 0.07088, 0.1441
-     - 0.02528, 0.001874, 0.02754, -0.2188, -0.1339, 0.3138
-     - 0.1178, -0.0899, 0.1179, -0.09011, 0.02686, -0.3485, 0.02678, -0.3488, -0.13, 0.3345, -0.1299, 0.3347
+     - 0.1059, 0.04267, 0.106, 0.04274, 0.1309, -0.008544, 0.1308, -0.008384, -0.1379, -0.06308, -0.138, -0.06322
+     - 0.03345, 0.006077, 0.193, -0.1146, -0.1756, 0.1068
+     - 0.01951, 0.004612, -0.1024, -0.1314, -0.003736, 0.1252
+     - 0.02108, -0.03743, 0.02109, -0.1337, -0.1274, 0.07098, 0.1439
+     - 0.02528, 0.001874, 0.02739, -0.2188, -0.1327, 0.3138
+     - 0.1177, -0.08999, 0.1178, -0.0902, 0.02643, -0.3485, 0.02635, -0.3487, -0.1284, 0.3344, -0.1283, 0.3346
 
 ``resonator``
 ~~~~~~~~~~~~~
-
-The run at ss_70c_1v62_high failed: ``the command of bench resonator exited with 1: resonator: trim_30 (see /work/main/build/crossings/spec/resonator/ss_70c_1v62_high/trim_30.log): ['Error: &fright: no such variable.', 'Error: RHS "" invalid']; see build/crossings/spec/resonator/ss_70c_1v62_high/command.log``.
-
-The run at fs_27c_1v62 failed: ``the command of bench resonator exited with 1: resonator: trim_0 (see /work/main/build/crossings/spec/resonator/fs_27c_1v62/trim_0.log): ['Error: &fright: no such variable.', 'Error: RHS "" invalid']; see build/crossings/spec/resonator/fs_27c_1v62/command.log``.
 
 .. list-table::
    :header-rows: 1
@@ -613,100 +602,68 @@ The run at fs_27c_1v62 failed: ``the command of bench resonator exited with 1: r
      - fs_27c_1v62
    * - ``trim_code``
      -
-     - 247
-     - 235
+     - 249
+     - 233
      - 29
-     - none
+     - 39
      - 117
-     - none
+     - 117
    * - ``f0_at_trim_khz``
      -
-     - 250
-     - 250.1
-     - 250.7
-     - none
      - 249.9
-     - none
+     - 249.9
+     - 250.2
+     - 249.9
+     - 249.8
+     - 249.7
    * - ``f0_code0_khz``
      -
-     - 481.9
-     - 470.9
-     - 278.7
-     - none
-     - 360.2
-     - none
+     - 483.5
+     - 468.5
+     - 278.2
+     - 287.1
+     - 360.1
+     - 360
    * - ``f0_code255_khz``
      -
-     - 246.2
-     - 240.5
-     - 142
-     - none
+     - 247
+     - 239.3
+     - 141.7
+     - 146.3
      - 183.7
-     - none
+     - 183.6
    * - ``f0_khz``
      -
-     - 252.5
-     - 245.6
-     - 246.2
-     - none
+     - 253.2
+     - 243.9
+     - 244.2
+     - 243.9
      - 249.8
-     - none
+     - 249.7
    * - ``q``
      -
-     - 258.5
-     - 409.1
-     - -2810
-     - none
-     - 590
-     - none
+     - 250.6
+     - 413.5
+     - -2404
+     - -2546
+     - 580.1
+     - 434.3
    * - ``q_abs``
      - at least 200
-     - 258.5
-     - 409.1
-     - 2810
-     - none
-     - 590
-     - none
+     - 250.6
+     - 413.5
+     - 2404
+     - 2546
+     - 580.1
+     - 434.3
    * - ``detune_pct``
      - at most 0.5 %
-     - 0.9872 (miss)
-     - 1.743 (miss)
-     - 1.52 (miss)
-     - none
-     - 0.0623
-     - none
-   * - ``body_r2px_mv``
-     -
-     - 0
-     - 0
-     - 0.001
-     - none
-     - 0
-     - none
-   * - ``body_r2nx_mv``
-     -
-     - 0
-     - 0
-     - 0.001
-     - none
-     - 0
-     - none
-   * - ``body_rfbpx_mv``
-     -
-     - -9.126
-     - -8.33
-     - -7.679
-     - none
-     - -9.286
-     - none
-   * - ``body_rfbnx_mv``
-     -
-     - -9.126
-     - -8.33
-     - -7.679
-     - none
-     - -9.286
-     - none
+     - 1.274 (miss)
+     - 2.436 (miss)
+     - 2.316 (miss)
+     - 2.442 (miss)
+     - 0.0829
+     - 0.1228
 
 Misses
 ------
@@ -719,54 +676,24 @@ Misses
      - Limit
      - Crossing
      - Worst value
-   * - ``startup.cm_error_v``
-     - startup
-     - at most 0.05 V
-     - ss_0c_1v62_low
-     - 0.5659
    * - ``resonator.detune_pct``
      - resonator_detuning
      - at most 0.5 %
      - ss_0c_1v62_low
-     - 0.9872
+     - 1.274
    * - ``resonator.detune_pct``
      - resonator_detuning
      - at most 0.5 %
      - ff_70c_1v62_low
-     - 1.743
+     - 2.436
    * - ``resonator.detune_pct``
      - resonator_detuning
      - at most 0.5 %
      - ff_70c_1v98_high
-     - 1.52
-   * - ``ota``
-     - run failed
-     -
-     - ff_70c_1v62_low
-     - the command of bench ota exited with 1: ota: loop1: the measures ['gbw_hz', 'pm_rad'] found nothing; see build/crossings/spec/ota/ff_70c_1v62_low/command.log
-   * - ``ota``
-     - run failed
-     -
+     - 2.316
+   * - ``resonator.detune_pct``
+     - resonator_detuning
+     - at most 0.5 %
      - ss_70c_1v62_high
-     - the command of bench ota exited with 1: ota: trim_30 (see /work/main/build/crossings/spec/ota/ss_70c_1v62_high/trim_30.log): ['Error: &fright: no such variable.', 'Error: RHS "" invalid']; see build/crossings/spec/ota/ss_70c_1v62_high/command.log
-   * - ``ota``
-     - run failed
-     -
-     - sf_27c_1v62
-     - the command of bench ota exited with 1: ota: loop1: the measures ['gbw_hz', 'pm_rad'] found nothing; see build/crossings/spec/ota/sf_27c_1v62/command.log
-   * - ``ota``
-     - run failed
-     -
-     - fs_27c_1v62
-     - the command of bench ota exited with 1: ota: trim_0 (see /work/main/build/crossings/spec/ota/fs_27c_1v62/trim_0.log): ['Error: &fright: no such variable.', 'Error: RHS "" invalid']; see build/crossings/spec/ota/fs_27c_1v62/command.log
-   * - ``resonator``
-     - run failed
-     -
-     - ss_70c_1v62_high
-     - the command of bench resonator exited with 1: resonator: trim_30 (see /work/main/build/crossings/spec/resonator/ss_70c_1v62_high/trim_30.log): ['Error: &fright: no such variable.', 'Error: RHS "" invalid']; see build/crossings/spec/resonator/ss_70c_1v62_high/command.log
-   * - ``resonator``
-     - run failed
-     -
-     - fs_27c_1v62
-     - the command of bench resonator exited with 1: resonator: trim_0 (see /work/main/build/crossings/spec/resonator/fs_27c_1v62/trim_0.log): ['Error: &fright: no such variable.', 'Error: RHS "" invalid']; see build/crossings/spec/resonator/fs_27c_1v62/command.log
+     - 2.442
 

@@ -26,35 +26,49 @@ The comparator decides at the rising clock edge. Eight falling-edge flip-flops q
 
 ## Results
 
-All figures are from schematic simulations (no layout is drawn yet), taken from the `signoff run` that `.ci/run` made on this tree; `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER` repeats any one of them. Rows marked own are the project's, beside the specification's. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
+Every figure below comes from one `signoff run signoff/giabandpassfir.toml` of this tree, made on 2026-12-21 in a clean clone with the same commands as `.ci/run`; `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER` repeats any one of them. The source column says what was simulated: schematic means the hand-written cells, with the kit's logic cells from their own extracted layout, and extracted array means that the DAC unit array inside that circuit is the netlist that Magic extracted from its drawn layout. Rows marked own are the project's, beside the specification's. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
 
-| Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V | Bench |
-|---|---|---|---|---|---|
-| Fitted -6 dBFS tone against its input | 1 dB at most | 0.11 dB | 0.11 dB | 0.36 dB | modulator |
-| Least OTA output distance from either rail | 0.15 V at least | 0.41 V | 0.34 V | 0.49 V | modulator |
-| Supply current | 750 µA at most (tt) | 431 µA | 422 µA | 440 µA | modulator |
-| OTA DC gain, OTA1 / OTA2 | 60 dB at least | 70.6 / 77.4 dB | 73.0 / 79.1 dB | 66.0 / 73.5 dB | ota |
-| OTA GBW in its integrator | 10 MHz at least | 42.8 / 53.5 MHz | 45.3 / 58.6 MHz | 39.8 / 49.1 MHz | ota |
-| OTA phase margin, next stage as load | 60° at least | 77.0 / 86.3° | 84.0 / 94.0° | 70.1 / 77.6° | ota |
-| CMFB phase margin | 45° at least | 85.1 / 86.1° | 98.3 / 99.3° | 77.2 / 77.8° | ota |
-| Output common mode from VCM when reset is released | 50 mV at most | 12 mV | 19 mV | 11 mV | startup |
-| Trim code, f0 at the trim condition | | 117, 249.75 kHz | 39, 249.82 kHz | 233, 249.88 kHz | resonator |
-| f0 at the corner after the static trim | | 249.75 kHz | 253.12 kHz | 243.91 kHz | resonator |
-| Resonator Q in place | 200 at least (own) | 567 | 807 | 430 | resonator |
-| Detuning left after the static trim | 0.5% at most (own) | 0.10% | 1.25% | 2.44% | resonator |
-| Fast-path taps against k0, worst error from the design | 10% at most (own) | 1.7% | 1.4% | 2.3% | impulse |
-| Trim bank branch time constant, worst bit | 0.6 ns at most (own) | 0.11 ns | 0.55 ns | 0.07 ns | capbank |
-| Tap driver error against VREFP, VREFN | 1 mV at most (own) | 0.31, 0.22 mV | 0.34, 0.36 mV | 0.31, 0.20 mV | tap_driver |
-| Comparator delay, wrong decisions at ±1 mV | 50 ns, none (own) | 0.66 ns, 0 | 1.08 ns, 0 | 0.48 ns, 0 | comparator |
-| IB1 and IB2 | 9.5 to 10.5 µA (own) | 10.05 µA | 9.90 µA | 10.18 µA | bias |
+| Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V | Source | Bench |
+|---|---|---|---|---|---|---|
+| Fitted -6 dBFS tone against its input | 1 dB at most | @TONE_TT | @TONE_SS | @TONE_FF | extracted array | modulator |
+| Least OTA output distance from either rail | 0.15 V at least | @MARGIN_TT | @MARGIN_SS | @MARGIN_FF | extracted array | modulator |
+| Supply current | 750 µA at most (tt) | @IDD_TT | @IDD_SS | @IDD_FF | extracted array | modulator |
+| Register bits against DOUT, moves off a falling edge | none (own) | @ERR_TT | @ERR_SS | @ERR_FF | extracted array | modulator |
+| OTA DC gain, OTA1 / OTA2 | 60 dB at least | 71.0 / 77.4 dB | 73.4 / 79.0 dB | 66.2 / 73.6 dB | extracted array | ota |
+| OTA GBW in its integrator | 10 MHz at least | 46.7 / 55.2 MHz | 49.5 / 60.7 MHz | 43.1 / 50.0 MHz | extracted array | ota |
+| OTA phase margin, next stage as load | 60° at least | 84.6 / 87.6° | 93.0 / 96.4° | 75.2 / 77.1° | extracted array | ota |
+| CMFB loop phase margin, cut at the error amplifier | 45° at least | 78.8 / 78.6° | 80.8 / 80.8° | 75.9 / 75.1° | extracted array | ota |
+| Open-loop gain with the outputs 0.3 V off VCM | | 70.5 / 77.0 dB | 72.8 / 78.4 dB | 65.7 / 73.3 dB | extracted array | ota |
+| Output common mode from VCM after reset is released | 50 mV at most | 12 mV | 19 mV | 11 mV | extracted array | startup |
+| Trim code, f0 at the trim condition | | 117, 249.77 kHz | 39, 249.85 kHz | 233, 249.90 kHz | extracted array | resonator |
+| f0 at codes 0 and 255 | | 360.1, 183.7 kHz | 287.1, 146.3 kHz | 468.5, 239.3 kHz | extracted array | resonator |
+| f0 at the corner after the static trim | | 249.77 kHz | 253.14 kHz | 243.93 kHz | extracted array | resonator |
+| Resonator Q in place | 200 at least (own) | 584 | 767 | 425 | extracted array | resonator |
+| Detuning left after the static trim | 0.5% at most (own) | 0.09% | 1.26% (unmet) | 2.43% (unmet) | extracted array | resonator |
+| Fast-path taps against k0, worst error from the design | 10% at most (own) | 2.2% | 1.6% | 3.3% | extracted array | impulse |
+| Register errors with the loop opened | none (own) | 0 | 0 | 0 | extracted array | impulse |
+| Comparator offset, 20 mismatch samples, largest | 5.4 mV at most (own) | 3.59 mV | 3.66 mV | 3.59 mV | schematic | offset |
+| OTA2 offset at node Y, 20 mismatch samples, largest | 2.5 mV at most (own) | 2.07 mV | 2.08 mV | 2.06 mV | extracted array | ota_offset |
+| Trim bank branch time constant, worst bit | 0.6 ns at most (own) | 0.11 ns | 0.55 ns | 0.07 ns | schematic | capbank |
+| Tap driver error against VREFP, VREFN | 1 mV at most (own) | 0.31, 0.22 mV | 0.34, 0.37 mV | 0.31, 0.20 mV | schematic | tap_driver |
+| Comparator delay, wrong decisions at ±1 mV | 50 ns, none (own) | 1.73 ns, 0 | 2.33 ns, 0 | 1.37 ns, 0 | schematic | comparator |
+| IB1 and IB2 | 9.5 to 10.5 µA (own) | 10.05 µA | 9.90 µA | 10.18 µA | schematic | bias |
+
+The drawn array has its own configuration, `signoff/dac_array.toml`, judged on its extracted netlist alone: @ARRAY.
 
 ![Spectrum of DOUT at tt_27c_1v80](doc/plots/spectrum_tt.png)
 
 The spectrum is drawn by `scripts/plot_spectrum.py` from the DOUT waveform of the modulator bench at tt_27c_1v80 in that run (1024 samples, Blackman-Harris window).
 
-The CMFB margin is read at the error amplifier, as the sensed common mode over the error voltage, because the loop closes inside the OTA cell. A cut of that loop at the error amplifier's gate, run once at tt_27c_1v80 outside the bench, gave 77° where the bench reads 86°. Both clear the 45° limit.
+The comparator offset over the 20 samples has a mean of 0.28 mV and a sigma of 1.88 mV at tt_27c_1v80 (0.30 and 1.85 mV at ss_0c_1v62, 0.27 and 1.94 mV at ff_70c_1v98). OTA2's offset at node Y has a sigma of 1.18 mV at every corner. The 7.98 mV that the two rows share is the offset at node Y that costs 1 dB of SNDR in the loop model, with the impulse bench's k0 of -62.7 mV at tt_27c_1v80. The OTA cell's tail, output and bias devices are written with `m`, so each of them draws one mismatch for all its copies and their share of the OTA offset is overstated.
 
-The model rows (SNDR after trim, SNDR over mismatch, the two stretch rows and the agreement of the model with the transistors) have no figure yet. The modulator bench took 21 minutes of one core at tt_27c_1v80 in that run (the plan allowed 15), of which the trim search takes about one, and the whole `signoff run` took 23 minutes on 8 cores.
+The detuning row is unmet. A static trim cannot hold f0 against the +514 ppm/K of res_high_po, and the compensation with res_xhigh_po cannot be simulated by the sign-off (see Changes from the plan). In the loop model the detuning left costs the SNDR: 50.5 dB at +0.94% and 46.4 dB at -1.74%, against 59.5 dB tuned (`scripts/drift_sndr.py`). At +1.26% and -2.43% it is lower still. The SNDR row itself waits for the model.
+
+### Simulation settings and their cost
+
+The kit's logic cells are simulated from their own layout extracted by Magic (`parasitics = "c"`), so every junction and wire of the register carries its capacitance. The clocked benches (modulator, impulse, startup) add breakpoints 0.25, 0.5, 1, 1.5, 2.5, 4, 8 and 16 ns after every clock edge (`benches/fixtures/edge_steps.cir`), and ngspice shortens its step after each one, so that no step spans a comparator decision or a flip-flop transition. The truncation tolerance stays at its default. Three runs of the modulator bench at tt_27c_1v80, made side by side on a loaded machine with the kit cells and the array extracted and with the comparator and resistors of the first landing, all counted no register error. They took 24 min at default settings, 35 min with the breakpoints and 37 min with trtol = 1. At default settings one step of 1.45 ns still crossed the instant 0.7 ns after a rising edge, where the comparator decides. With the breakpoints no step longer than 0.17 ns crossed it, so the breakpoints are kept for 46% more time. The modulator bench shortened its settling from 128 to 48 cycles and keeps its record of 1024 cycles.
+
+@TIMES
 
 ## Pins
 
