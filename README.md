@@ -30,10 +30,10 @@ Every figure below comes from one `signoff run signoff/giabandpassfir.toml` of t
 
 | Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V | Source | Bench |
 |---|---|---|---|---|---|---|
-| Fitted -6 dBFS tone against its input | 1 dB at most | @TONE_TT | @TONE_SS | @TONE_FF | extracted array | modulator |
-| Least OTA output distance from either rail | 0.15 V at least | @MARGIN_TT | @MARGIN_SS | @MARGIN_FF | extracted array | modulator |
-| Supply current | 750 µA at most (tt) | @IDD_TT | @IDD_SS | @IDD_FF | extracted array | modulator |
-| Register bits against DOUT, moves off a falling edge | none (own) | @ERR_TT | @ERR_SS | @ERR_FF | extracted array | modulator |
+| Fitted -6 dBFS tone against its input | 1 dB at most | 0.10 dB | 0.13 dB | 0.32 dB | extracted array | modulator |
+| Least OTA output distance from either rail | 0.15 V at least | 0.60 V | 0.57 V | 0.60 V | extracted array | modulator |
+| Supply current | 750 µA at most (tt) | 432 µA | 423 µA | 441 µA | extracted array | modulator |
+| Register bits against DOUT, moves off a falling edge | none (own) | 0 | 0 | 0 | extracted array | modulator |
 | OTA DC gain, OTA1 / OTA2 | 60 dB at least | 71.0 / 77.4 dB | 73.4 / 79.0 dB | 66.2 / 73.6 dB | extracted array | ota |
 | OTA GBW in its integrator | 10 MHz at least | 46.7 / 55.2 MHz | 49.5 / 60.7 MHz | 43.1 / 50.0 MHz | extracted array | ota |
 | OTA phase margin, next stage as load | 60° at least | 84.6 / 87.6° | 93.0 / 96.4° | 75.2 / 77.1° | extracted array | ota |
@@ -54,7 +54,7 @@ Every figure below comes from one `signoff run signoff/giabandpassfir.toml` of t
 | Comparator delay, wrong decisions at ±1 mV | 50 ns, none (own) | 1.73 ns, 0 | 2.33 ns, 0 | 1.37 ns, 0 | schematic | comparator |
 | IB1 and IB2 | 9.5 to 10.5 µA (own) | 10.05 µA | 9.90 µA | 10.18 µA | schematic | bias |
 
-The drawn array has its own configuration, `signoff/dac_array.toml`, judged on its extracted netlist alone: @ARRAY.
+The drawn array has its own configuration, `signoff/dac_array.toml`, judged on its extracted netlist alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 162 devices and 13 ports, and a worst tap weight error of 0.166% over 20 mismatch samples at tt_27c_1v80 against 0.5% (`doc/dac_array.rst` has the other corners).
 
 ![Spectrum of DOUT at tt_27c_1v80](doc/plots/spectrum_tt.png)
 
@@ -62,13 +62,13 @@ The spectrum is drawn by `scripts/plot_spectrum.py` from the DOUT waveform of th
 
 The comparator offset over the 20 samples has a mean of 0.28 mV and a sigma of 1.88 mV at tt_27c_1v80 (0.30 and 1.85 mV at ss_0c_1v62, 0.27 and 1.94 mV at ff_70c_1v98). OTA2's offset at node Y has a sigma of 1.18 mV at every corner. The 7.98 mV that the two rows share is the offset at node Y that costs 1 dB of SNDR in the loop model, with the impulse bench's k0 of -62.7 mV at tt_27c_1v80. The OTA cell's tail, output and bias devices are written with `m`, so each of them draws one mismatch for all its copies and their share of the OTA offset is overstated.
 
-The detuning row is unmet. A static trim cannot hold f0 against the +514 ppm/K of res_high_po, and the compensation with res_xhigh_po cannot be simulated by the sign-off (see Changes from the plan). In the loop model the detuning left costs the SNDR: 50.5 dB at +0.94% and 46.4 dB at -1.74%, against 59.5 dB tuned (`scripts/drift_sndr.py`). At +1.26% and -2.43% it is lower still. The SNDR row itself waits for the model.
+The detuning row is unmet. A static trim cannot hold f0 against the +514 ppm/K of res_high_po, and the compensation with res_xhigh_po cannot be simulated by the sign-off (see Changes from the plan). In the loop model (|Q| = 500, worst of three input phases, `scripts/drift_sndr.py`) the detuning left takes the SNDR at -6 dBFS from 59.5 dB tuned to 47.8 dB at +1.26% and 43.4 dB at -2.43%, below the 50 dB of the specification's SNDR row, which waits for the real-number model.
 
 ### Simulation settings and their cost
 
 The kit's logic cells are simulated from their own layout extracted by Magic (`parasitics = "c"`), so every junction and wire of the register carries its capacitance. The clocked benches (modulator, impulse, startup) add breakpoints 0.25, 0.5, 1, 1.5, 2.5, 4, 8 and 16 ns after every clock edge (`benches/fixtures/edge_steps.cir`), and ngspice shortens its step after each one, so that no step spans a comparator decision or a flip-flop transition. The truncation tolerance stays at its default. Three runs of the modulator bench at tt_27c_1v80, made side by side on a loaded machine with the kit cells and the array extracted and with the comparator and resistors of the first landing, all counted no register error. They took 24 min at default settings, 35 min with the breakpoints and 37 min with trtol = 1. At default settings one step of 1.45 ns still crossed the instant 0.7 ns after a rising edge, where the comparator decides. With the breakpoints no step longer than 0.17 ns crossed it, so the breakpoints are kept for 46% more time. The modulator bench shortened its settling from 128 to 48 cycles and keeps its record of 1024 cycles.
 
-@TIMES
+In that run the whole `signoff run signoff/giabandpassfir.toml` took 32 minutes on 8 cores, of which the modulator bench took 31 minutes of one core at tt_27c_1v80 (28 and 26 minutes at ss_0c_1v62 and ff_70c_1v98), with every shorter bench running beside it. `signoff run signoff/dac_array.toml` took 9 seconds. The planted OTA compensation fault was caught (67 s), and so was the layout fault of the array.
 
 ## Pins
 
