@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from giabandpassfir import loop  # noqa: E402
 from giabandpassfir.decks import (F0, GUIDES, PERIOD, count_feedback_errors, register_nodes,  # noqa: E402
                                   resonance, run_deck, search_trim, stimulus)
-from giabandpassfir.measure import SimulationError, fast_path_errors  # noqa: E402
+from giabandpassfir.measure import SimulationError, fast_path_errors, read_columns  # noqa: E402
 
 CORE = ("XDUT vdd 0 vrefp vrefn ibias inp inn clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 d q dout giabandpassfir_core",
         "VD sd 0 PWL({pattern})",
@@ -47,7 +47,8 @@ def sampled_y(folder, name, supply, code, bits):
     missing = [index for index in range(SAMPLES) if f"y{index}" not in values]
     if missing:
         raise SimulationError(f"{name}: no sample of y at {missing}")
-    errors = sum(count_feedback_errors(Path(folder) / f"{name}_register.txt", supply, RELEASE_CYCLES + 2))
+    time, waves = read_columns(Path(folder) / f"{name}_register.txt", len(register))
+    errors = sum(count_feedback_errors(time, waves, supply, RELEASE_CYCLES + 2))
     return np.array([values[f"y{index}"] for index in range(SAMPLES)]), errors
 
 

@@ -60,13 +60,13 @@ def main():
     print(f"ota_margin_v = {margin:.4f}")
 
     # every cycle from two after the reset release is checked
-    stray, wrong_taps, wrong_complements = count_feedback_errors(folder / "register.txt", supply, RESET_CYCLES + 2)
+    time, waves = read_columns(folder / "register.txt", len(REGISTER))
+    stray, wrong_taps, wrong_complements = count_feedback_errors(time, waves, supply, RESET_CYCLES + 2)
     print(f"register_stray_moves = {stray}")
     print(f"register_wrong_taps = {wrong_taps}")
     print(f"register_wrong_complements = {wrong_complements}")
     print(f"feedback_errors = {stray + wrong_taps + wrong_complements}")
 
-    time, waves = read_columns(folder / "register.txt", len(REGISTER))
     instants = start + PERIOD * np.arange(RECORD_CYCLES)
     bits = tonefit.sample_bits(time, waves[0], instants, supply / 2)
     amplitude, _ = tonefit.fit_tone(bits, instants, TONE)

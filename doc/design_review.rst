@@ -76,7 +76,7 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
      - The start-up bench read the common mode at 15.9 µs, while RST_N was still low, so the release was never seen.
      - major
      - The bench runs to 30 µs with a -6 dBFS tone at the input, so that the loop converts after the release at 16 µs, and reads the common mode of both OTAs of both cases at 16.5, 20 and 30 µs, with the differential outputs printed beside it.
-     - The ``startup`` bench at every corner, against the locked start-up row.
+     - The ``startup`` bench at every corner, against the locked start-up row. One run of its tt_27c_1v80 deck with the register's outputs saved, outside the bench, counted no register error after the release with the same count as the modulator bench.
    * - 14
      - The CMFB phase margin was read at the error amplifier, where VCM drives the amplifier directly, so it was not a loop gain.
      - minor

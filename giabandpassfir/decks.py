@@ -4,7 +4,7 @@ import os
 import subprocess
 from pathlib import Path
 
-from .measure import SimulationError, feedback_errors, log_values, nearest_code, read_columns, resonance_from
+from .measure import SimulationError, feedback_errors, log_values, nearest_code, resonance_from
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ["cells/resonator.spice", "cells/giabandpassfir.spice"]
@@ -93,8 +93,7 @@ def register_nodes(core):
     return ["dout"] + [f"{core}.tap{k}" for k in range(4)] + [f"{core}.tapb{k}" for k in range(4)]
 
 
-def count_feedback_errors(path, supply, first):
-    """Stray moves, wrong taps and wrong complements in a wrdata file of register_nodes, from cycle first on."""
-    time, waves = read_columns(path, 9)
+def count_feedback_errors(time, waves, supply, first):
+    """Stray moves, wrong taps and wrong complements from the waveforms of register_nodes, from cycle first on."""
     cycles = int(round(time[-1] / PERIOD)) - first - 1
     return feedback_errors(time, waves[0], waves[1:5], waves[5:9], supply, PERIOD, first, cycles)
