@@ -96,14 +96,15 @@ def fast_path_errors(change, main, delays, step, design_k0, design_fast):
     return k0, fast, errors, residual
 
 
-def read_columns(path, count):
-    """Time and count waveforms from an ngspice wrdata file of count vectors (time, value pairs)."""
+def read_columns(path, count=None):
+    """Time and waveforms from an ngspice wrdata file of (time, value) pairs, count of them or as the first row has."""
     rows = []
     with open(path) as stream:
         for number, line in enumerate(stream, 1):
             fields = line.split()
             if not fields:
                 continue
+            count = count or max(len(fields) // 2, 1)
             if len(fields) != 2 * count:
                 raise ValueError(f"{path}:{number}: expected {2 * count} columns, found {len(fields)}")
             try:
@@ -115,7 +116,7 @@ def read_columns(path, count):
         raise ValueError(f"{path}: fewer than two rows, or a value that is not finite")
     time = data[:, 0]
     if np.any(np.diff(time) < 0) or np.any(data[:, 2::2] != time[:, None]):
-        raise ValueError(f"{path}: the time columns differ or do not rise")
+        raise ValueError(f"{path}: time is not monotonic, or the time columns differ")
     return time, data[:, 1::2].T
 
 

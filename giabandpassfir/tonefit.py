@@ -4,32 +4,13 @@ import sys
 import numpy as np
 from scipy.signal.windows import blackmanharris
 
+from .measure import read_columns
+
 
 def read_wrdata(path):
     """Time and value of the first column pair of an ngspice wrdata file."""
-    rows = []
-    width = None
-    with open(path) as stream:
-        for number, line in enumerate(stream, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not a row of numbers") from None
-            width = width or len(values)
-            if len(values) < 2 or len(values) != width:
-                raise ValueError(f"{path}:{number}: expected {max(width, 2)} columns")
-            if not np.all(np.isfinite(values[:2])):
-                raise ValueError(f"{path}:{number}: value is not finite")
-            rows.append(values[:2])
-    if len(rows) < 2:
-        raise ValueError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise ValueError(f"{path}: time is not monotonic")
-    return data[:, 0], data[:, 1]
+    time, waves = read_columns(path)
+    return time, waves[0]
 
 
 def sample_bits(time, value, instants, threshold):
