@@ -5,7 +5,7 @@ LIBERTY  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build layout layout_plot test signoff modulator bench gmid ci clean crossings
+.PHONY: all build layout layout_plot test signoff modulator bench gmid ci clean crossings long
 
 all: build
 
@@ -55,6 +55,12 @@ crossings: build
 	    --samples 0 -j 4 --out build/crossings | tee build/crossings.log
 	$(PYTHON) scripts/crossings_report.py build/crossings crossings/crossings.toml build/crossings.log > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst
+
+# the whole modulator over 4096 recorded cycles at typical and at the corner
+# where the model's SNDR is lowest, outside ci (about two hours of one core each)
+LONG_CORNERS ?= tt_27c_1v80,ff_70c_1v98
+long: build
+	-MODULATOR_RECORD=4096 signoff sim $(CONFIG) modulator --corner $(LONG_CORNERS) -j 2 --out build/long | tee build/long.log
 
 clean:
 	rm -rf build

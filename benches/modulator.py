@@ -15,7 +15,9 @@ from giabandpassfir.decks import (GUIDES, PERIOD, RESET_CYCLES, TONE, TOP, count
 from giabandpassfir.measure import SimulationError, rail_margin, read_columns  # noqa: E402
 
 SETTLE_CYCLES = 48
-RECORD_CYCLES = 1024
+
+# the long runs outside ci set a longer record
+RECORD_CYCLES = int(os.environ.get("MODULATOR_RECORD", "1024"))
 
 OUTPUTS = ["xdut.xcore.x1p", "xdut.xcore.x1n", "xdut.xcore.xres.x2p", "xdut.xcore.xres.x2n"]
 REGISTER = register_nodes("xdut.xcore")
@@ -69,6 +71,8 @@ def main():
 
     instants = start + PERIOD * np.arange(RECORD_CYCLES)
     bits = tonefit.sample_bits(time, waves[0], instants, supply / 2)
+    np.savetxt(folder / "dout_bits.txt", bits, fmt="%d")
+    print(f"record_cycles = {RECORD_CYCLES}")
     amplitude, _ = tonefit.fit_tone(bits, instants, TONE)
     print(f"tone_amplitude = {amplitude:.5f}")
     print(f"tone_error_db = {tonefit.tone_error_db(amplitude, 10 ** (-6 / 20)):.4f}")
