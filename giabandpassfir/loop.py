@@ -107,10 +107,11 @@ def signal_transfer(frequency, k0, fast, delays, taps=FOUR_TAPS,
 
 def simulate(count, amplitude, frequency, k0, fast, delays, taps=FOUR_TAPS, phase=0.0,
              input_gain=SINC_QUARTER, tap_gains=None, offset=0.0, detuning=0.0,
-             quality=np.inf):
+             quality=np.inf, reset_bit=0.0):
     """Run the loop for count samples.
 
     The input is amplitude*cos(2 pi frequency t + phase) with t in units of T.
+    Every bit before n = 0 is reset_bit, which is -1 for the cleared register.
     Returns the bits v, the comparator input y and the states x1, x2 at t = n.
     """
     taps = np.asarray(taps, float)
@@ -130,10 +131,12 @@ def simulate(count, amplitude, frequency, k0, fast, delays, taps=FOUR_TAPS, phas
     e0, e1, l0, l1 = early[0], early[1], late[0], late[1]
     drive0, drive1 = drive[0].tolist(), drive[1].tolist()
 
-    # bits before n = 0 are zero, so the loop starts at rest
+    # the states start at rest with the register's reset value behind them
     history = int(max(2 * len(weights), delays.max(initial=0))) + 2
     bits = np.zeros(count + history)
     level = np.zeros(count + history)
+    bits[:history] = reset_bit
+    level[:history] = reset_bit * weights.sum()
     y = np.zeros(count)
     x1 = np.zeros(count)
     x2 = np.zeros(count)

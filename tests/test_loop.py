@@ -88,3 +88,13 @@ def test_ideal_sndr():
     k0, fast = coefficients(loop.FOUR_TAPS, loop.FOUR_DELAYS)
     bits, _, _ = loop.simulate(2 ** 16, AMPLITUDE, TONE, k0, fast, loop.FOUR_DELAYS)
     assert 55 < spectrum.sndr_db(bits, TONE) < 75
+
+
+def test_cleared_register_history():
+    # every tap at -1 puts -(7 - 5 + 3 - 1)/12 on y and nothing on the FIR DAC
+    _, y, states = loop.simulate(3, 0.0, TONE, loop.FOUR_K0, loop.FOUR_FAST, loop.FOUR_DELAYS, reset_bit=-1.0)
+    assert y[0] == pytest.approx(-1 / 3)
+    assert np.allclose(states[1], 0.0)
+    rest = loop.simulate(512, AMPLITUDE, TONE, loop.FOUR_K0, loop.FOUR_FAST, loop.FOUR_DELAYS)[0]
+    cleared = loop.simulate(512, AMPLITUDE, TONE, loop.FOUR_K0, loop.FOUR_FAST, loop.FOUR_DELAYS, reset_bit=-1.0)[0]
+    assert not np.array_equal(rest, cleared)
