@@ -1,0 +1,160 @@
+"""Driver of the real-number SystemVerilog model of the modulator, run in Icarus Verilog."""
+
+import hashlib
+import math
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import loop, sndr
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = (ROOT / "model" / "giabandpassfir_model.sv", ROOT / "model" / "giabandpassfir_bench.sv",
+           ROOT / "rtl" / "taps.sv")
+TOP = "giabandpassfir_bench"
+RELEASE_CYCLES = 16
+SETTLE_CYCLES = 1024
+
+# vvp reports some run-time faults on its output and still exits with 0
+FAULT = re.compile(r"^\s*(VVP ERROR|ERROR|FATAL|error|Error)", re.MULTILINE)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Parameters:
+    """Loop coefficients and circuit errors, in the units of loop.simulate."""
+
+    input_gain: float = float(loop.SINC_QUARTER)
+    detuning: float = 0.0
+    quality: float = math.inf
+    k0: float = float(loop.FOUR_K0)
+    fast: tuple = tuple(float(value) for value in loop.FOUR_FAST)
+    fir_gains: tuple = (1.0, 1.0, 1.0, 1.0)
+    offset: float = 0.0
+    limit: float = 1e6
+    noise_rms: float = 0.0
+    jitter_rms: float = 0.0
+    seed: int = 1
+    release: int = RELEASE_CYCLES
+
+
+@dataclass(frozen=True)
+class Tone:
+    """Input amplitude (full scale 1), frequency in units of fs and phase (rad) at t = 0."""
+
+    amplitude: float = sndr.AMPLITUDE
+    frequency: float = sndr.TONE
+    phase: float = 0.0
+
+
+def settings(count, parameters, tone):
+    """The name and value lines of the model's parameter file."""
+    if len(parameters.fast) != 4 or len(parameters.fir_gains) != 4:
+        raise ValueError("the model has four fast-path taps and four FIR taps")
+    for name, value in (("count", count), ("seed", parameters.seed), ("release", parameters.release)):
+        if not isinstance(value, (int, np.integer)) or not 0 <= value < 2 ** 31:
+            raise ValueError(f"{name} must be a whole number from 0 to 2^31 - 1, not {value!r}")
+    if count < 1 or parameters.release < 1:
+        raise ValueError("count and release must be at least 1")
+
+    values = {"count": count, "amplitude": tone.amplitude, "frequency": tone.frequency, "phase": tone.phase,
+              "input_gain": parameters.input_gain, "detuning": parameters.detuning,
+              "quality": parameters.quality, "k0": parameters.k0, "offset": parameters.offset,
+              "limit": parameters.limit, "noise_rms": parameters.noise_rms,
+              "jitter_rms": parameters.jitter_rms, "seed": parameters.seed, "release": parameters.release}
+    values |= {f"fast{k}": value for k, value in enumerate(parameters.fast)}
+    values |= {f"fir_gain{k}": value for k, value in enumerate(parameters.fir_gains)}
+
+    lines = []
+    for name, value in values.items():
+        if isinstance(value, (int, np.integer)):
+            lines.append(f"{name} {int(value)}")
+            continue
+        value = float(value)
+        if math.isnan(value) or (math.isinf(value) and name != "quality"):
+            raise ValueError(f"{name} must be finite, not {value}")
+        lines.append(f"{name} {value!r}")
+    return "\n".join(lines) + "\n"
+
+
+def compile_model(folder):
+    """Compile the model and the register once into folder, named by a hash of the sources."""
+    compiler = shutil.which("iverilog")
+    if compiler is None:
+        raise ModelError("iverilog is not on PATH")
+    digest = hashlib.sha256()
+    for source in SOURCES:
+        digest.update(source.read_bytes())
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / f"giabandpassfir_model_{digest.hexdigest()[:12]}.vvp"
+    if target.exists():
+        return target
+
+    # compile to a private name first so that a parallel run never reads half a file
+    partial = Path(tempfile.mkstemp(dir=folder, suffix=".vvp")[1])
+    result = subprocess.run([compiler, "-g2012", "-s", TOP, "-o", str(partial), *map(str, SOURCES)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or partial.stat().st_size == 0:
+        partial.unlink(missing_ok=True)
+        raise ModelError(f"iverilog failed: {(result.stderr or result.stdout).strip()[:2000]}")
+    partial.replace(target)
+    return target
+
+
+def read_bits(path, count):
+    """The model's bitstream file, exactly count lines of 1 or -1."""
+    lines = Path(path).read_text().split()
+    if len(lines) != count:
+        raise ModelError(f"{path}: {len(lines)} bits, expected {count}")
+    bad = [line for line in lines if line not in ("1", "-1")]
+    if bad:
+        raise ModelError(f"{path}: unreadable bits {bad[:3]}")
+    return np.array([int(line) for line in lines], float)
+
+
+def execute(text, count, folder="build/model"):
+    """Bits of the compiled model run on the text of a parameter file that asks for count bits."""
+    program = compile_model(folder)
+    runner = shutil.which("vvp")
+    if runner is None:
+        raise ModelError("vvp is not on PATH")
+
+    work = Path(tempfile.mkdtemp(dir=program.parent, prefix="run-"))
+    (work / "parameters.txt").write_text(text)
+    result = subprocess.run([runner, "-n", str(program), f"+params={work / 'parameters.txt'}",
+                             f"+bits={work / 'bits.txt'}"], capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or FAULT.search(output):
+        raise ModelError(f"vvp failed in {work} (exit {result.returncode}): {output.strip()[:2000]}")
+    if not (work / "bits.txt").exists():
+        raise ModelError(f"vvp wrote no bits in {work}")
+    bits = read_bits(work / "bits.txt", count)
+    shutil.rmtree(work)
+    return bits
+
+
+def run(count, parameters=Parameters(), tone=Tone(), folder="build/model"):
+    """Bits of count cycles, the first decided at the release edge, t = parameters.release T.
+
+    Bit n is the comparator decision at the rising edge t = (release + n) T. The tone is
+    amplitude cos(2 pi frequency t + phase) with t = 0 at the first rising edge, so bit n
+    equals bit n of loop.simulate with phase + 2 pi frequency release and reset_bit = -1.
+    """
+    return execute(settings(count, parameters, tone), count, folder)
+
+
+def worst_sndr(parameters=Parameters(), phases=sndr.PHASES, amplitude=sndr.AMPLITUDE, folder="build/model"):
+    """Worst SNDR (dB) of the test tone over the input phases, with the figure of each phase."""
+    def record(phase):
+        tone = Tone(amplitude=amplitude, phase=phase)
+        return run(SETTLE_CYCLES + sndr.RECORD, parameters, tone, folder)[SETTLE_CYCLES:]
+    return sndr.worst_over_phases(record, phases)
