@@ -68,6 +68,23 @@ def test_jitter_repeats(folder):
     assert not np.array_equal(first, model.run(4096, replace(jittered, seed=6), folder=folder))
 
 
+def test_jitter_level(folder):
+    # a falling edge moved by d T leaves an error charge of d times the FIR level step. The
+    # charges are white because d is, and they reach the band 1/sinc(1/4) stronger than a held level.
+    sigma = 0.05
+    width = sndr.BAND[1] - sndr.BAND[0]
+    ideal = sndr.bitstream_sndr_db(model.run(LONG, folder=folder)[model.SETTLE_CYCLES:])
+    figures, expected = [], []
+    for seed in (1, 2):
+        bits = model.run(LONG, model.Parameters(jitter_rms=sigma, seed=seed), folder=folder)
+        level = sum(weight * np.roll(bits, 2 * k) for k, weight in enumerate(loop.FOUR_TAPS))
+        steps = np.mean(np.diff(level[model.SETTLE_CYCLES:]) ** 2)
+        jitter = steps * sigma ** 2 / loop.SINC_QUARTER ** 2 * 2 * width / (sndr.AMPLITUDE ** 2 / 2)
+        expected.append(-10 * np.log10(jitter + 10 ** (-ideal / 10)))
+        figures.append(sndr.bitstream_sndr_db(bits[model.SETTLE_CYCLES:]))
+    assert np.mean(figures) == pytest.approx(np.mean(expected), abs=0.5)
+
+
 def test_noise_level(folder):
     # the level held over each cycle reaches the output through sinc(1/4), the tone does not
     sigma = 0.1
