@@ -1,0 +1,93 @@
+Real-number model
+=================
+
+The real-number model describes the whole modulator in SystemVerilog for Icarus Verilog. The resonator, the input, the comparator and both DACs are real-valued equations in ``model/giabandpassfir_model.sv``, and the tap register is the RTL itself (``rtl/taps.sv``). ``model/giabandpassfir_bench.sv`` is the top. It reads the parameter file, generates CLK and RST_N, and writes the bitstream. Every quantity is in the units of the loop model (``giabandpassfir/loop.py``), so that the model and ``loop.simulate`` can be compared bit for bit.
+
+Equations
+---------
+
+The resonator states x1 and x2 obey dx/dt = A x + b (d - u), with t in units of T, w = (π/2)(1 + detuning), A = [[-w/Q, -w], [w, 0]] and b = (w, 0). d is the FIR DAC level and u is the input. Between events the model advances the states exactly. With a = w/(2Q) and wd = sqrt(w² - a²), the homogeneous part is Φ(t) = exp(-a t) [cos(wd t) I + sin(wd t)/wd (A + a I)], and the particular solution is (0, c) for a held drive c plus the real part of a phasor for the tone. Q may have either sign and may be infinite, and |Q| must exceed 0.5.
+
+The input is u(t) = input_gain (amplitude cos(2π frequency t + phase) + n_k), where t = 0 is the first rising clock edge and n_k is a Gaussian level held from rising edge k to rising edge k + 1. The held noise reaches the band at sinc(1/4) of its rms, while the tone is not held.
+
+At each rising edge the comparator decides D = 1 when y + offset ≥ 0, with y = -(k0 x1 + Σ fast_k t_k), where t_k is +1 or -1 for TAP[k] high or low. The FIR level is d = Σ fir_gain_k s_k t_k / 4 with s = (+1, -1, +1, -1). The register shifts on the falling edge, and d follows TAP at that instant. Both OTA outputs are clipped at ±limit after each step.
+
+Timing and reset
+----------------
+
+=================  ==========================  ==================================================
+Event              Time                        Action
+=================  ==========================  ==================================================
+CLK rises          k T                         States advanced, y formed, D decided, noise drawn
+CLK falls          (k + 1/2 + j_k) T           Register shifts, FIR level changes
+RST_N rises        release T, before the edge  States start from zero at this instant
+=================  ==========================  ==================================================
+
+j_k is a Gaussian of rms jitter_rms, drawn for every falling edge. The run stops if an edge would move by more than 0.45 T. While RST_N is low the register is cleared, so every tap reads -1, and the states are held at zero. The fast path then puts -1/3 on y at the design coefficients. The decision at the release edge is the first bit. Bit n is decided at the rising edge (release + n) T, so it equals bit n of ``loop.simulate`` run with phase + 2π frequency release and ``reset_bit = -1``. The transistor bench releases RST_N at 16 µs with its clock rising at every whole microsecond, which is release = 16 on the same time origin.
+
+The noise and the jitter come from two xorshift64 streams, both seeded from ``seed`` through splitmix64, and Box-Muller turns each pair of draws into two Gaussians. A run therefore repeats exactly, and a change of jitter leaves the noise sequence alone.
+
+Parameter file
+--------------
+
+The file has one ``name value`` line per parameter, in any order, and blank lines are allowed. Every name must be given exactly once. An unknown name, a missing one, a repeated one or a value that is not a number stops the run with ``$fatal``.
+
+==============  ========================  ===========================================
+Name            Default in the driver     Meaning
+==============  ========================  ===========================================
+count           (given)                   Bits written, from the release edge
+release         16                        Cycles with RST_N low, at least 1
+amplitude       0.5012 (-6 dBFS)          Tone amplitude, full scale 1
+frequency       0.251302                  Tone frequency in units of fs
+phase           0                         Tone phase at t = 0 (rad)
+input_gain      sinc(1/4) = 0.9003        Weight of the input against the FIR DAC
+detuning        0                         Relative error of the resonance frequency
+quality         inf                       Resonator Q, ``inf`` for none
+k0              -sqrt(2)/3                Weight of x1 at node Y
+fast0..fast3    -7/12, 5/12, -3/12, 1/12  Fast-path weights at samples 2, 4, 6, 8
+fir_gain0..3    1                         Relative weight of each FIR tap
+offset          0                         Comparator offset at node Y, loop units
+limit           1e6                       OTA output limit on x1 and x2, loop units
+noise_rms       0                         Held input noise, rms per cycle, input units
+jitter_rms      0                         Falling edge jitter, rms in units of T
+seed            1                         Seed of the noise and jitter streams
+==============  ========================  ===========================================
+
+The bench is run as ``vvp -n MODEL.vvp +params=FILE +bits=FILE``. The bit file holds one decision per line as ``1`` or ``-1``.
+
+Python driver
+-------------
+
+``giabandpassfir/model.py`` compiles the model with ``iverilog -g2012`` and runs it. ``Parameters`` holds the circuit values above with the design defaults, and ``Tone`` holds amplitude, frequency and phase.
+
+============================================  ================================================================
+Function                                      Returns
+============================================  ================================================================
+``compile_model(folder)``                     Path of the compiled model, built once per source hash
+``run(count, parameters, tone, folder)``      NumPy array of count bits, ±1.0, bit 0 at the release edge
+``execute(text, count, folder)``              The same for the text of a parameter file
+``worst_sndr(parameters, phases, ...)``       Worst SNDR (dB) over the phases and the figure of each
+============================================  ================================================================
+
+A missing iverilog or vvp, a failed compile, a non-zero exit, an error line from vvp, or a bit file of the wrong length or with any other content raises ``ModelError``. Values that cannot be written (NaN, an infinite value other than Q, a count or release below 1) raise ``ValueError``. ``worst_sndr`` runs 1024 cycles of settling ahead of each record.
+
+SNDR
+----
+
+``giabandpassfir/sndr.py`` measures the SNDR of the -6 dBFS tone at 251.302 kHz on a record of 2^16 samples with a Blackman-Harris window, in the band from 248.05 to 251.95 kHz. The eleven bins around the tone are the signal. A record of another length, one with NaN, or a bitstream with values other than ±1 is rejected. The figure of the model is the worst over the input phases 0, 2.1 and 4.2 rad, because the loop is tonal.
+
+Figures
+-------
+
+``scripts/model_sndr.py`` gives these figures at the design parameters.
+
+==========================================  ===========================
+Case                                        SNDR, worst of three phases
+==========================================  ===========================
+Ideal                                       57.0 dB (59.4, 57.0, 60.1)
+1% rms jitter on the falling edge, seed 1   53.2 dB (53.2, 54.0, 53.4)
+==========================================  ===========================
+
+A run of 2^16 cycles takes 1.5 s of CPU ideal and 3.0 s with jitter, because every moved edge needs its own transition matrix.
+
+The tests in ``tests/test_model.py`` check the model against ``loop.simulate`` bit for bit over 4096 bits, with and without circuit errors, and check the levels of noise and jitter against their closed-form SNDR.
