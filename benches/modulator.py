@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Modulator bench: trim search on the resonator, then the whole circuit converting a -6 dBFS tone."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from giabandpassfir import tonefit  # noqa: E402
+from giabandpassfir import blocks, model, tonefit  # noqa: E402
 from giabandpassfir.decks import (GUIDES, PERIOD, RESET_CYCLES, TONE, TOP, count_feedback_errors,  # noqa: E402
                                   register_nodes, run_deck, search_trim, stimulus)
 from giabandpassfir.measure import SimulationError, rail_margin, read_columns  # noqa: E402
@@ -77,9 +78,21 @@ def main():
     print(f"tone_amplitude = {amplitude:.5f}")
     print(f"tone_error_db = {tonefit.tone_error_db(amplitude, 10 ** (-6 / 20)):.4f}")
 
+    # the model on the same tone and window, with parameters from this corner's block runs
+    parameters, figures = blocks.model_parameters(folder, supply, code, float(os.environ["SIGNOFF_TEMP"]))
+    for name, value in figures.items():
+        print(f"model_{name} = {value:.6g}")
+    # the source is a sine, and DOUT read at a rising edge holds the decision of the edge before
+    tone = model.Tone(amplitude=10 ** (-6 / 20), frequency=TONE * PERIOD, phase=-math.pi / 2)
+    modelled = model.run(SETTLE_CYCLES + RECORD_CYCLES, parameters, tone, folder / "model")
+    model_amplitude, _ = tonefit.fit_tone(modelled[SETTLE_CYCLES - 1:SETTLE_CYCLES - 1 + RECORD_CYCLES],
+                                          instants, TONE)
+    print(f"model_tone_amplitude = {model_amplitude:.5f}")
+    print(f"model_error_db = {20 * math.log10(model_amplitude / amplitude):.4f}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, OSError, ValueError) as error:
+    except (SimulationError, model.ModelError, OSError, ValueError) as error:
         sys.exit(f"modulator: {error}")

@@ -9,39 +9,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giabandpassfir import cuts  # noqa: E402
 from giabandpassfir.decks import ROOT, run_deck, search_trim, stimulus  # noqa: E402
+from giabandpassfir.integrators import NODES, R2, cut, resonator_with  # noqa: E402
 from giabandpassfir.measure import SimulationError, phase_margin  # noqa: E402
 
 # largest output swing about vcm on each side, above the modulator's own at -6 dBFS
 SWING = 0.3
-R2 = 39.8e3
-
-CORE = "xdut.xcore"
-RES = f"{CORE}.xres"
-NODES = {
-    1: {"instance": "XOTA1", "ground": (f"{CORE}.vgp", f"{CORE}.vgn"), "out": (f"{CORE}.x1p", f"{CORE}.x1n"),
-        "push": ("VG2P", "VG2N"), "ota": f"{RES}.xota1"},
-    2: {"instance": "XOTA2", "ground": (f"{RES}.vg2p", f"{RES}.vg2n"), "out": (f"{RES}.x2p", f"{RES}.x2n"),
-        "push": ("VGN", "VGP"), "ota": f"{RES}.xota2"},
-}
-
-
-def resonator_with(folder, name, lines):
-    path = Path(folder) / f"{name}.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return [str(path), "cells/giabandpassfir.spice"]
 
 
 def differential(folder, supply, code, which, swing):
     """Loop gain and open-loop gain of one OTA, its input pins cut from the virtual ground."""
     node = NODES[which]
-    lines = cuts.subcircuit((ROOT / "cells/resonator.spice").read_text(), "resonator")
-    lines = cuts.differential_break(lines, node["instance"], "VGP" if which == 1 else "VG2P",
-                                    "VGN" if which == 1 else "VG2N", 2)
+    push = []
     if swing:
         # a dc current out of the next virtual ground sets this output off vcm
         current = swing / R2
-        lines = cuts.insert(lines, [f"ipushp {node['push'][0]} 0 dc {current:.6g}",
-                                    f"ipushn {node['push'][1]} 0 dc {-current:.6g}"])
+        push = [f"ipushp {node['push'][0]} 0 dc {current:.6g}", f"ipushn {node['push'][1]} 0 dc {-current:.6g}"]
     name = f"loop{which}" + ("_swing" if swing else "")
     (gp, gn), (op, on), ota = node["ground"], node["out"], node["ota"]
     control = [
@@ -63,7 +45,7 @@ def differential(folder, supply, code, which, swing):
         "meas ac pm_rad find phase when vdb(loop)=0 fall=last",
     ]
     return run_deck(folder, name, stimulus(supply, code, 1), control,
-                    parents=resonator_with(folder, name, lines))
+                    parents=resonator_with(folder, name, cut(which, push)))
 
 
 def common_mode(folder, supply, code, which):

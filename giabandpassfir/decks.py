@@ -37,8 +37,21 @@ def run_deck(folder, name, params, control, temp=None, circuit=(TOP,), options=(
     lines += [f'.include "{ROOT / parent}"' for parent in (PARENTS if parents is None else parents)]
     lines.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))
     lines.append(f'.include "{ROOT / "benches/fixtures/sources.cir"}"')
-    lines += [*circuit, ".option " + " ".join(options)]
+    lines += [*circuit, ".option " + " ".join(options)] if options else list(circuit)
     lines += [".control", *control, ".endc", ".end"]
+    return run_lines(folder, name, lines)
+
+
+def run_plain(folder, name, source):
+    """Run a plain deck of the project (title, circuit and control) in this corner's environment."""
+    body = (ROOT / source).read_text().splitlines()[1:]
+    lines = [f"* {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+             f'.include "{os.environ["SIGNOFF_NETLIST"]}"', *body]
+    return run_lines(folder, name, lines)
+
+
+def run_lines(folder, name, lines):
+    """Write the deck, run ngspice on it and return {measure: value}."""
     deck = Path(folder) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
@@ -58,8 +71,11 @@ def stimulus(supply, code, steady, amplitude_dbfs=-6.0):
     return params
 
 
-def resonance(folder, code, supply, temp=None):
-    """Centre frequency and Q of the resonator in place, from the input to the first integrator."""
+def resonance(folder, code, supply, temp=None, extra=(), name=None):
+    """Centre frequency and Q of the resonator in place, from the input to the first integrator.
+
+    extra control lines add measures to the same AC run; with them the values come back as well.
+    """
     control = [
         "ac lin 4801 120k 600k",
         "let h = (v(xdut.xcore.x1p) - v(xdut.xcore.x1n)) / (v(inp) - v(inn))",
@@ -71,9 +87,11 @@ def resonance(folder, code, supply, temp=None):
         "meas ac fright when gain=$&edge fall=1",
         "meas ac phaseleft find phase at=$&fleft",
         "meas ac phaseright find phase at=$&fright",
+        *extra,
     ]
-    values = run_deck(folder, f"trim_{code}", stimulus(supply, code, 1), control, temp)
-    return resonance_from(values)
+    values = run_deck(folder, name or f"trim_{code}", stimulus(supply, code, 1), control, temp)
+    found = resonance_from(values)
+    return (found, values) if extra else found
 
 
 def search_trim(folder, supply=TRIM_VDD, temp=TRIM_TEMP):

@@ -166,3 +166,27 @@ def phase_margin(phase_rad):
     """Phase margin in degrees, (-180, 180], from the loop gain's phase at its unity crossing."""
     margin = (180.0 + np.degrees(phase_rad)) % 360.0
     return float(margin - 360.0 if margin > 180.0 else margin)
+
+
+def swing_limit(output, error, threshold):
+    """Least output level, either sign, at which the input error of an amplifier moves by threshold.
+
+    output and error come from one sweep that passes through zero output. The error is taken
+    from its value at the least output magnitude, so an offset does not count, and the region
+    kept is the run of points around that one whose error stays within threshold of it.
+    """
+    output, error = np.asarray(output, float), np.asarray(error, float)
+    if output.shape != error.shape or output.size < 3 or not np.all(np.isfinite(output) & np.isfinite(error)):
+        raise ValueError("need one finite error for each output, at least three points")
+    centre = int(np.argmin(np.abs(output)))
+    inside = np.abs(error - error[centre]) <= threshold
+    low = centre
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    high = centre
+    while high < output.size - 1 and inside[high + 1]:
+        high += 1
+    if low == 0 or high == output.size - 1:
+        raise ValueError("the sweep ends before the error reaches the threshold")
+    reached = output[low:high + 1]
+    return float(min(reached.max(), -reached.min()))

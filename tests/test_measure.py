@@ -3,7 +3,7 @@ import pytest
 
 from giabandpassfir import loop
 from giabandpassfir.measure import (SimulationError, fast_path_errors, log_values, nearest_code, phase_margin, rail_margin,
-                                    resonance_from)
+                                    resonance_from, swing_limit)
 
 K0 = -np.sqrt(2) / 3
 FAST = np.array([-7, 5, -3, 1]) / 12
@@ -121,3 +121,35 @@ def test_fast_path_errors_with_the_wrong_step_sign_reads_a_negative_k0():
 @pytest.mark.parametrize("phase_deg, margin", [(-100, 80), (260, 80), (-460, 80), (-190, -10), (170, -10), (0, 180)])
 def test_phase_margin_known_answers_across_branches(phase_deg, margin):
     assert phase_margin(np.radians(phase_deg)) == pytest.approx(margin)
+
+
+def test_swing_limit_reads_the_nearer_end():
+    push = np.linspace(-1, 1, 201)
+    output = np.clip(2 * push, -1.2, 0.9)
+    error = np.where(np.abs(2 * push) > np.where(push > 0, 0.9, 1.2), 0.05, 1e-4)
+    assert swing_limit(output, error, 0.01) == pytest.approx(0.9, abs=0.02)
+    assert swing_limit(-output[::-1], error[::-1], 0.01) == pytest.approx(0.9, abs=0.02)
+
+
+def test_swing_limit_scales_with_the_output():
+    push = np.linspace(-1, 1, 201)
+    error = np.where(np.abs(push) > 0.5, 0.05, 1e-4)
+    one = swing_limit(push, error, 0.01)
+    two = swing_limit(2 * push, error, 0.01)
+    assert two == pytest.approx(2 * one)
+
+
+def test_swing_limit_refuses_a_short_or_bad_sweep():
+    push = np.linspace(-1, 1, 21)
+    with pytest.raises(ValueError):
+        swing_limit(push, np.full(21, 1e-4), 0.01)
+    with pytest.raises(ValueError):
+        swing_limit(push, np.full(20, 1e-4), 0.01)
+    with pytest.raises(ValueError):
+        swing_limit(push, np.where(np.arange(21) == 3, np.nan, 1e-4), 0.01)
+
+
+def test_swing_limit_ignores_an_offset():
+    push = np.linspace(-1, 1, 201)
+    error = np.where(np.abs(push) > 0.5, 0.05, 1e-4)
+    assert swing_limit(push, error + 0.003, 0.002) == pytest.approx(swing_limit(push, error, 0.002))

@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at the corner set the real-number model's parameters, then its SNDR at -6 dBFS."""
+
+import dataclasses
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from giabandpassfir import blocks, model  # noqa: E402
+from giabandpassfir.decks import F0, resonance, search_trim  # noqa: E402
+from giabandpassfir.measure import SimulationError  # noqa: E402
+
+# the code a part holds before it is trimmed, mid-scale
+UNTRIMMED_CODE = 128
+JITTER_RMS = 0.01
+
+
+def worst(parameters, folder, name):
+    figure, phases = model.worst_sndr(parameters, folder=folder / "model")
+    print(f"{name} = {figure:.2f}")
+    print(f"{name}_phases = " + " ".join(f"{value:.2f}" for value in phases))
+    return figure
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    sample = int(os.environ.get("SIGNOFF_SEED") or 0)
+
+    code, (f0_trim, quality_trim), _ = search_trim(folder)
+    print(f"trim_code = {code}")
+    print(f"f0_at_trim_khz = {f0_trim / 1e3:.4f}")
+    print(f"trim_residual_pct = {100 * (f0_trim / F0 - 1):.3f}")
+
+    parameters, figures = blocks.model_parameters(folder, supply, code, temp, seed=max(sample, 1))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"notch_khz = {figures['f0_khz']:.4f}")
+    sndr = worst(parameters, folder, "sndr_db")
+
+    # a mismatch sample reads its own sndr alone
+    if sample:
+        return
+
+    jittered = worst(dataclasses.replace(parameters, jitter_rms=JITTER_RMS), folder, "sndr_jitter_db")
+    print(f"jitter_loss_db = {sndr - jittered:.2f}")
+
+    f0, quality = resonance(folder, UNTRIMMED_CODE, supply)
+    print(f"notch_untrimmed_khz = {f0 / 1e3:.4f}")
+    worst(dataclasses.replace(parameters, detuning=blocks.detuning_of(f0), quality=quality), folder,
+          "sndr_untrimmed_db")
+
+    # f0 as trimmed, as if the resonator did not drift from the trim condition
+    worst(dataclasses.replace(parameters, detuning=blocks.detuning_of(f0_trim), quality=quality_trim), folder,
+          "sndr_held_f0_db")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, model.ModelError, OSError, ValueError) as error:
+        sys.exit(f"model: {error}")
