@@ -2,6 +2,7 @@
 """Model bench: block runs at the corner set the real-number model's parameters, then its SNDR at -6 dBFS."""
 
 import dataclasses
+import json
 import os
 import sys
 from pathlib import Path
@@ -38,6 +39,7 @@ def main():
     parameters, figures = blocks.model_parameters(folder, supply, code, temp, seed=max(sample, 1))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(parameters), indent=1) + "\n")
     print(f"notch_khz = {figures['f0_khz']:.4f}")
     sndr = worst(parameters, folder, "sndr_db")
 

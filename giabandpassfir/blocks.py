@@ -156,7 +156,7 @@ def ota_swing(folder, supply, code, which, threshold=0.005):
     name = f"swing{which}"
     lines = cut(which, [f"ipush {node['push'][0]} {node['push'][1]} dc 0"])
     (gp, gn), (op, on) = node["ground"], node["out"]
-    control = [f"dc i.{NODES[which]['ota'].rsplit('.', 1)[0]}.ipush -30u 30u 2u",
+    control = [f"dc i.{NODES[which]['ota'].rsplit('.', 1)[0]}.ipush -27u 27u 3u",
                f"wrdata {name}.txt v({op})-v({on}) v({gp})-v({gn})"]
     run_deck(folder, name, stimulus(supply, code, 1), control, parents=resonator_with(folder, name, lines))
     _, (output, error) = read_columns(Path(folder) / f"{name}.txt", 2)

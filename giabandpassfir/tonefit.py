@@ -44,6 +44,39 @@ def fit_tone(bits, instants, frequency):
     return np.hypot(cosine, sine), np.degrees(np.arctan2(-sine, cosine))
 
 
+def fitted_sndr_db(bits, instants, frequency, band):
+    """In-band SNDR of a short record, with the fitted tone subtracted before the spectrum.
+
+    A record of a few thousand samples holds too few bins in the band to set the tone's
+    window lobe apart, so the tone is removed in time by fit_tone and the residue is
+    windowed (Blackman-Harris). band is (low, high) in Hz. Returns the SNDR in dB.
+    """
+    bits = np.asarray(bits, float)
+    instants = np.asarray(instants, float)
+    if not np.all(np.isfinite(bits)):
+        raise ValueError("the record holds samples that are not finite")
+    amplitude, phase = fit_tone(bits, instants, frequency)
+    steps = np.diff(instants)
+    if np.any(np.abs(steps / steps[0] - 1) > 1e-6):
+        raise ValueError("the instants must be evenly spaced")
+    residue = bits - amplitude * np.cos(2 * np.pi * frequency * instants + np.radians(phase))
+
+    window = blackmanharris(len(bits), sym=False)
+    power = np.abs(np.fft.rfft(residue * window)) ** 2
+    hertz = np.arange(len(power)) / (len(bits) * steps[0])
+    low, high = band
+    if not 0 < low < frequency < high <= hertz[-1]:
+        raise ValueError("the tone must lie inside a band below half the sample rate")
+    # the fit also takes the noise within about a bin of the tone, so those bins are left
+    # out and the mean of the others is scaled to the whole band
+    bin_width = hertz[1]
+    kept = (hertz >= low) & (hertz <= high) & (np.abs(hertz - frequency) > 2 * bin_width)
+    if kept.sum() < 4:
+        raise ValueError("record too short for the band")
+    noise = 2 * power[kept].mean() * (high - low) / bin_width / (len(bits) * np.sum(window ** 2))
+    return float(10 * np.log10(amplitude ** 2 / 2 / noise))
+
+
 def tone_error_db(amplitude, input_amplitude):
     if amplitude <= 0 or input_amplitude <= 0:
         raise ValueError("amplitudes must be positive")

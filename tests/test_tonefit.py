@@ -10,6 +10,7 @@ from giabandpassfir import fitter, loop, tonefit
 PERIOD = 1e-6
 ORIGIN = 2e-6
 TONE = 0.25 + 1 / 768
+BAND = (248050.0, 251950.0)
 TONE_HZ = TONE / PERIOD
 AMPLITUDE = 0.501
 PHASE = 0.7
@@ -178,3 +179,35 @@ def test_extra_columns_use_first_pair(tmp_path):
     path.write_text("0 0.1 0 5\n1e-6 1.7 1e-6 5\n")
     time, value = tonefit.read_wrdata(path)
     assert list(value) == [0.1, 1.7]
+
+
+def _noisy_tone(noise_rms, count=4096, seed=3):
+    instants = 1e-6 * np.arange(count)
+    generator = np.random.default_rng(seed)
+    signal = 0.5 * np.cos(2 * np.pi * 251302.0 * instants + 0.4)
+    return signal + noise_rms * generator.standard_normal(count), instants
+
+
+def test_fitted_sndr_knows_white_noise():
+    # white noise of 1e-3 rms puts 2e-6 * 3900/1e6 of power in the band against 0.125
+    record, instants = _noisy_tone(1e-3)
+    expected = 10 * np.log10(0.125 / (1e-6 * 2 * 3900 / 1e6))
+    figures = [tonefit.fitted_sndr_db(*_noisy_tone(1e-3, seed=seed), 251302.0, BAND) for seed in range(8)]
+    assert np.mean(figures) == pytest.approx(expected, abs=0.7)
+
+
+def test_fitted_sndr_falls_6_db_for_twice_the_noise():
+    one = np.mean([tonefit.fitted_sndr_db(*_noisy_tone(1e-3, seed=seed), 251302.0, BAND) for seed in range(8)])
+    two = np.mean([tonefit.fitted_sndr_db(*_noisy_tone(2e-3, seed=seed), 251302.0, BAND) for seed in range(8)])
+    assert one - two == pytest.approx(6.02, abs=0.3)
+
+
+def test_fitted_sndr_refuses_a_bad_record():
+    record, instants = _noisy_tone(1e-3)
+    with pytest.raises(ValueError):
+        tonefit.fitted_sndr_db(record[:-1], instants, 251302.0, BAND)
+    record[5] = np.nan
+    with pytest.raises(ValueError):
+        tonefit.fitted_sndr_db(record, instants, 251302.0, BAND)
+    with pytest.raises(ValueError):
+        tonefit.fitted_sndr_db(*_noisy_tone(1e-3, count=128), 251302.0, BAND)
