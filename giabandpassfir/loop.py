@@ -12,6 +12,10 @@ FOUR_TAPS = np.array([1.0, -1.0, 1.0, -1.0]) / 4
 PLAIN_DELAYS = np.array([2])
 FOUR_DELAYS = np.array([2, 4, 6, 8])
 
+# loop coefficients of the plain NRZ loop, F(z) = 1, from the same fit
+PLAIN_K0 = -np.sqrt(2) / 3
+PLAIN_FAST = np.array([-1.0 / 3])
+
 # loop coefficients of the four-tap design, from the closed-loop fit
 FOUR_K0 = -np.sqrt(2) / 3
 FOUR_FAST = np.array([-7.0, 5.0, -3.0, 1.0]) / 12

@@ -1,11 +1,15 @@
 """Driver of the real-number SystemVerilog model of the modulator, run in Icarus Verilog."""
 
+import dataclasses
+import datetime
 import hashlib
+import json
 import math
 import re
 import shutil
 import subprocess
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -44,6 +48,51 @@ class Parameters:
     jitter_rms: float = 0.0
     seed: int = 1
     release: int = RELEASE_CYCLES
+
+
+def plain(parameters=Parameters()):
+    """The same circuit run as the plain NRZ loop, one tap of level +-1 and one fast tap at sample 2."""
+    return dataclasses.replace(parameters, k0=float(loop.PLAIN_K0), fast=(float(loop.PLAIN_FAST[0]), 0.0, 0.0, 0.0),
+                               fir_gains=(4.0, 0.0, 0.0, 0.0))
+
+
+def parameters_from_json(path):
+    """Parameters from a JSON object that gives every field once, fast and fir_gains as lists of four."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ValueError(f"{path}: unreadable parameters: {error}") from error
+    if not isinstance(data, dict):
+        raise ValueError(f"{path}: parameters must be a JSON object")
+    names = {field.name for field in dataclasses.fields(Parameters)}
+    missing, unknown = names - data.keys(), data.keys() - names
+    if missing or unknown:
+        raise ValueError(f"{path}: missing {sorted(missing)}, unknown {sorted(unknown)}")
+
+    def number(name, value):
+        # bool is an int in Python, and json gives true and false as bools
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ValueError(f"{path}: {name} must be a number, not {value!r}")
+        if math.isnan(value) or (math.isinf(value) and name != "quality"):
+            raise ValueError(f"{path}: {name} must be finite, not {value}")
+        return float(value)
+
+    values = {}
+    for name, value in data.items():
+        if name in ("fast", "fir_gains"):
+            if not isinstance(value, list) or len(value) != 4:
+                raise ValueError(f"{path}: {name} must be a list of four numbers, not {value!r}")
+            values[name] = tuple(number(name, item) for item in value)
+        elif name in ("seed", "release"):
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise ValueError(f"{path}: {name} must be a whole number, not {value!r}")
+            values[name] = value
+        else:
+            values[name] = number(name, value)
+    parameters = Parameters(**values)
+    settings(1, parameters, Tone())
+    return parameters
 
 
 @dataclass(frozen=True)
@@ -152,9 +201,38 @@ def run(count, parameters=Parameters(), tone=Tone(), folder="build/model"):
     return execute(settings(count, parameters, tone), count, folder)
 
 
+def settled(parameters=Parameters(), tone=Tone(), folder="build/model"):
+    """The record of sndr.RECORD bits that follows SETTLE_CYCLES of settling."""
+    return run(SETTLE_CYCLES + sndr.RECORD, parameters, tone, folder)[SETTLE_CYCLES:]
+
+
 def worst_sndr(parameters=Parameters(), phases=sndr.PHASES, amplitude=sndr.AMPLITUDE, folder="build/model"):
     """Worst SNDR (dB) of the test tone over the input phases, with the figure of each phase."""
-    def record(phase):
-        tone = Tone(amplitude=amplitude, phase=phase)
-        return run(SETTLE_CYCLES + sndr.RECORD, parameters, tone, folder)[SETTLE_CYCLES:]
-    return sndr.worst_over_phases(record, phases)
+    return sndr.worst_over_phases(lambda phase: settled(parameters, Tone(amplitude, phase=phase), folder), phases)
+
+
+def records(cases, folder="build/model", workers=2):
+    """Settled records of every (parameters, tone) case, on at most workers runs of vvp at once."""
+    compile_model(folder)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda case: settled(*case, folder), cases))
+
+
+def chosen(path=None):
+    """Parameters of a JSON file, or the design parameters without one, and the words that name them."""
+    if path is None:
+        return Parameters(), "the design parameters"
+    return parameters_from_json(path), f"the parameters of {path}"
+
+
+def provenance():
+    """Commit of the work tree, marked when it holds changes outside the generated plots, and today's date."""
+    def git(*command):
+        result = subprocess.run(["git", "-C", str(ROOT), *command], capture_output=True, text=True)
+        if result.returncode != 0:
+            raise ModelError(f"git {' '.join(command)} failed: {result.stderr.strip()}")
+        return result.stdout.strip()
+    commit = git("rev-parse", "--short", "HEAD")
+    if git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/plots"):
+        commit += " with uncommitted changes"
+    return commit, datetime.date.today().isoformat()

@@ -58,6 +58,12 @@ def test_four_taps_give_plain_bitstream():
     assert 2.0 < np.abs(four[2]).max() < 3.0
 
 
+def test_plain_coefficients_are_the_fit():
+    k0, fast = coefficients(loop.PLAIN_TAPS, loop.PLAIN_DELAYS)
+    assert k0 == pytest.approx(loop.PLAIN_K0, abs=1e-9)
+    assert fast == pytest.approx(loop.PLAIN_FAST, abs=1e-9)
+
+
 def test_fast_path_sign_flip_breaks_loop():
     plain = loop.simulate(4096, AMPLITUDE, TONE, *coefficients(loop.PLAIN_TAPS, loop.PLAIN_DELAYS),
                           loop.PLAIN_DELAYS, loop.PLAIN_TAPS)

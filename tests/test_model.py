@@ -1,3 +1,4 @@
+import json
 from dataclasses import replace
 from pathlib import Path
 
@@ -137,3 +138,34 @@ def test_missing_simulator_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(model.ModelError):
         model.compile_model(tmp_path / "model")
+
+
+def test_parameters_from_json():
+    expected = model.Parameters(quality=-3000.0, detuning=-0.0243, offset=0.02)
+    assert model.parameters_from_json(CASES / "model_parameters.json") == expected
+
+
+def test_bad_parameter_json_raises(tmp_path):
+    for name in ("missing", "garbled"):
+        with pytest.raises(ValueError):
+            model.parameters_from_json(CASES / f"model_parameters_{name}.json")
+    with pytest.raises(ValueError):
+        model.parameters_from_json(tmp_path / "absent.json")
+
+    good = json.loads((CASES / "model_parameters.json").read_text())
+    for name, value in (("fast", [1.0, 2.0, 3.0]), ("k0", "-0.47"), ("seed", 1.5), ("release", True),
+                        ("offset", float("nan")), ("unknown", 1.0)):
+        path = tmp_path / f"{name}.json"
+        path.write_text(json.dumps(good | {name: value}))
+        with pytest.raises(ValueError):
+            model.parameters_from_json(path)
+
+
+def test_plain_loop_matches_loop(folder):
+    # the model's FIR weights are fir_gain / 4, so a gain of 4 on the first tap gives the NRZ level
+    parameters = model.plain()
+    tone = model.Tone(phase=2.1)
+    expected = loop.simulate(4096, tone.amplitude, tone.frequency, loop.PLAIN_K0, loop.PLAIN_FAST, loop.PLAIN_DELAYS,
+                             taps=loop.PLAIN_TAPS, phase=tone.phase + 2 * np.pi * tone.frequency * parameters.release,
+                             reset_bit=-1.0)[0]
+    assert np.array_equal(model.run(4096, parameters, tone, folder=folder), expected)
