@@ -44,3 +44,51 @@ def worst_over_phases(record_of, phases=PHASES):
     """Worst bitstream SNDR over the input phases, record_of(phase) giving each record."""
     figures = [bitstream_sndr_db(record_of(phase)) for phase in phases]
     return worst(figures)[0], figures
+
+
+def _level_sweep(levels, figures):
+    levels = np.asarray(levels, float)
+    figures = np.asarray(figures, float)
+    if levels.ndim != 1 or levels.shape != figures.shape or levels.size < 2:
+        raise ValueError("need two or more levels, each with one figure")
+    # -inf marks a level with no output at all, for example a bitstream held at one value
+    if not np.all(np.isfinite(levels)) or np.any(np.isnan(figures)) or np.any(figures == np.inf):
+        raise ValueError("levels must be finite and figures finite or -inf")
+    if not np.all(np.diff(levels) > 0):
+        raise ValueError("levels must rise")
+    return levels, figures
+
+
+def peak(levels, figures):
+    """Highest SNDR of a level sweep and the level (dBFS) where it occurs."""
+    levels, figures = _level_sweep(levels, figures)
+    index = int(np.argmax(figures))
+    return float(figures[index]), float(levels[index])
+
+
+def zero_crossing(levels, figures):
+    """Level (dBFS) above which SNDR stays at or above 0 dB up to the peak, interpolated linearly.
+
+    Idle tones can lift a low level above 0 dB for a point, so the crossing is taken
+    after the last level below 0 dB under the peak, not after the first. A level without
+    output gives nothing to interpolate, so the crossing is then the next level.
+    """
+    levels, figures = _level_sweep(levels, figures)
+    top = int(np.argmax(figures))
+    if figures[top] < 0:
+        raise ValueError("SNDR never reaches 0 dB")
+    below = np.flatnonzero(figures[:top + 1] < 0)
+    if not below.size:
+        raise ValueError("SNDR is never below 0 dB under the peak, the sweep must start lower")
+    i = int(below[-1])
+    if figures[i] == -np.inf:
+        return float(levels[i + 1])
+    return float(levels[i] - figures[i] * (levels[i + 1] - levels[i]) / (figures[i + 1] - figures[i]))
+
+
+def overload(levels, figures, drop=6.0):
+    """Lowest level above the peak whose SNDR is drop dB or more under the peak, None if there is none."""
+    levels, figures = _level_sweep(levels, figures)
+    top = int(np.argmax(figures))
+    beyond = np.flatnonzero(figures[top:] <= figures[top] - drop)
+    return float(levels[top + beyond[0]]) if beyond.size else None

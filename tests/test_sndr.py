@@ -73,3 +73,38 @@ def test_garbled_input_raises():
         sndr.worst([])
     with pytest.raises(ValueError):
         sndr.worst([60.0, np.nan])
+
+
+def test_sweep_figures_of_a_known_line():
+    # an ideal line of 75 dB dynamic range that falls off above -5 dBFS
+    levels = np.arange(-90.0, 1.0, 5.0)
+    figures = np.where(levels <= -5, levels + 75, 65 - levels)
+    assert sndr.peak(levels, figures) == (70.0, -5.0)
+    assert sndr.zero_crossing(levels, figures) == pytest.approx(-75.0)
+    assert sndr.zero_crossing(levels, figures - 2.5) == pytest.approx(-72.5)
+    assert sndr.overload(levels, figures) is None
+    assert sndr.overload(levels, figures, drop=3) == 0.0
+
+
+def test_crossing_after_the_last_level_below_zero():
+    levels = [-80, -75, -70, -65, -60, -55, 0]
+    figures = [-np.inf, 3.0, -2.0, 4.0, 9.0, 20.0, 60.0]
+    assert sndr.zero_crossing(levels, figures) == pytest.approx(-70 + 5 * 2 / 6)
+    figures[2] = -np.inf
+    assert sndr.zero_crossing(levels, figures) == -65
+    assert sndr.peak(levels, figures) == (60.0, 0.0)
+
+
+def test_bad_sweeps_raise():
+    levels = [-60.0, -40.0, -20.0]
+    for bad_levels, bad_figures in (([-60.0, -40.0], [1.0, 2.0, 3.0]), ([-40.0, -60.0, -20.0], [-5.0, 10.0, 30.0]),
+                                    (levels, [-5.0, np.nan, 30.0]), (levels, [-5.0, np.inf, 30.0]),
+                                    ([-60.0], [-5.0]), ([[-60.0, -40.0]], [[-5.0, 10.0]])):
+        with pytest.raises(ValueError):
+            sndr.peak(bad_levels, bad_figures)
+        with pytest.raises(ValueError):
+            sndr.zero_crossing(bad_levels, bad_figures)
+    with pytest.raises(ValueError):
+        sndr.zero_crossing(levels, [5.0, 10.0, 30.0])
+    with pytest.raises(ValueError):
+        sndr.zero_crossing(levels, [-15.0, -10.0, -3.0])
