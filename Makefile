@@ -64,3 +64,18 @@ long: build
 
 clean:
 	rm -rf build
+
+# the model's sweeps and plots for the datasheet, outside ci, on the design
+# parameters or on a corner's file, for example MODEL_PARAMETERS=build/.../parameters.json
+MODEL_PARAMETERS ?=
+MODEL_OUT ?= doc/plots
+.PHONY: model_levels model_jitter model_plots
+
+model_levels:
+	$(PYTHON) scripts/model_levels.py $(MODEL_PARAMETERS) --out $(MODEL_OUT)
+
+model_jitter:
+	$(PYTHON) scripts/model_jitter.py $(MODEL_PARAMETERS) --out $(MODEL_OUT)
+
+model_plots:
+	$(PYTHON) scripts/plot_model_spectrum.py $(MODEL_PARAMETERS) --output $(MODEL_OUT)/model_spectrum.png
