@@ -67,7 +67,13 @@ Function                                      Returns
 ``run(count, parameters, tone, folder)``      NumPy array of count bits, ±1.0, bit 0 at the release edge
 ``execute(text, count, folder)``              The same for the text of a parameter file
 ``worst_sndr(parameters, phases, ...)``       Worst SNDR (dB) over the phases and the figure of each
+``settled(parameters, tone, folder)``         The 2^16 bits that follow 1024 cycles of settling
+``records(cases, folder, workers)``           ``settled`` of each (parameters, tone) case, two runs at a time
+``parameters_from_json(path)``                ``Parameters`` from a corner's ``parameters.json``
+``plain(parameters)``                         The same circuit as the plain NRZ loop
 ============================================  ================================================================
+
+A corner's ``parameters.json`` is a JSON object that gives every field of ``Parameters`` once, with ``fast`` and ``fir_gains`` as lists of four numbers and ``seed`` and ``release`` as whole numbers. ``quality`` may be any number or ``Infinity``. A file that cannot be read or parsed, a missing or unknown field, or a value of the wrong type raises ``ValueError``. ``tests/cases/model_parameters.json`` is an example.
 
 A missing iverilog or vvp, a failed compile, a non-zero exit, an error line from vvp, or a bit file of the wrong length or with any other content raises ``ModelError``. Values that cannot be written (NaN, an infinite value other than Q, a count or release below 1) raise ``ValueError``. ``worst_sndr`` runs 1024 cycles of settling ahead of each record.
 
@@ -91,3 +97,43 @@ Ideal                                       57.0 dB (59.4, 57.0, 60.1)
 A run of 2^16 cycles takes 1.5 s of CPU ideal and 3.0 s with jitter, because every moved edge needs its own transition matrix.
 
 The tests in ``tests/test_model.py`` check the model against ``loop.simulate`` bit for bit over 4096 bits, with and without circuit errors, and check the levels of noise and jitter against their closed-form SNDR.
+
+Sweeps and plots
+----------------
+
+These runs are outside CI. Each takes the design parameters by default, or a corner's file through ``MODEL_PARAMETERS``, and writes into ``MODEL_OUT`` (``doc/plots`` by default). The generated tables name the commit and date of their run, and every figure below comes from the real-number model.
+
+===================  ==========================================  ==========================================
+Target               Script                                      Output
+===================  ==========================================  ==========================================
+``model_levels``     ``scripts/model_levels.py``                 ``model_levels.rst``, ``model_levels.png``
+``model_jitter``     ``scripts/model_jitter.py``                 ``model_jitter.rst``
+``model_plots``      ``scripts/plot_model_spectrum.py``          ``model_spectrum.png``
+===================  ==========================================  ==========================================
+
+Input level
+~~~~~~~~~~~
+
+The level sweep runs from -80 to -10 dBFS in 5 dB steps and from -10 to 0 dBFS in 1 dB steps, and then fills the 5 dB step across the 0 dB crossing in 1 dB steps. A level is "held" when the whole record of a phase is one value. The dynamic range is the level above which the worst-phase SNDR stays at or above 0 dB up to the peak, interpolated linearly. The loop is taken to overload at the first level above the peak whose SNDR is 6 dB or more under it.
+
+.. include:: plots/model_levels.rst
+
+.. image:: plots/model_levels.png
+
+The dynamic range of the noise-free model is set by a start-up threshold and not by its noise floor. The cleared register holds every tap low. A constant bitstream puts nothing on the four-tap DAC because its alternate taps cancel, and the fast path then holds Y at -1/3, so D stays low until the input alone swings k0 x1 past 1/3. Just above that threshold the worst phase falls back into the held state for part of the record, which keeps its SNDR near 0 dB. Circuit noise, an offset or a finite Q in a corner's parameters will move this threshold. Between -40 and -15 dBFS the SNDR does not rise monotonically and differs by up to 20 dB between phases, because the second-order loop is tonal.
+
+Clock jitter
+~~~~~~~~~~~~
+
+The four-tap loop is compared with the plain NRZ loop, whose single tap of level ±1 at 1.5 T needs k0 = -sqrt(2)/3 and a fast tap of -1/3 at sample 2. The two ideal loops have the same loop filter, but the cleared register gives them different starting states.
+
+.. include:: plots/model_jitter.rst
+
+The four-tap loop keeps about 6 dB more SNDR than the plain loop with 1% T rms jitter. The error charge of a moved edge is the jitter times the DAC level step. The NRZ level changes at half of the edges by a full step of 2, while the FIR level changes at most edges but by 0.5 or 1 (at the design parameters, never by 2). For the fs/4 carrier alone the four taps add in phase and the steps are the same as with NRZ, but the FIR removes the shaped noise outside the band, which causes most of the level changes, so the mean square step is about 8 dB lower.
+
+Spectrum
+~~~~~~~~
+
+.. image:: plots/model_spectrum.png
+
+The spectrum is the model's bitstream at -6 dBFS and phase 0 over 2^16 samples with a Blackman-Harris window, normalized so that a full-scale sine reads 0 dBFS. The band is shaded. Its title names the parameters, the commit and the SNDR of that phase.
