@@ -4,6 +4,7 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -58,7 +59,13 @@ def main():
     print(f"f0_code255_khz = {high / 1e3:.4f}")
     print(f"q_trim = {quality:.1f}")
 
-    values, margin, start = transient(folder, supply, code)
+    # the model's block runs take two minutes, so they run beside the transient
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        whole = pool.submit(transient, folder, supply, code)
+        blocks_run = pool.submit(blocks.model_parameters, folder, supply, code, float(os.environ["SIGNOFF_TEMP"]))
+        values, margin, start = whole.result()
+        parameters, figures = blocks_run.result()
+
     print(f"idd_ua = {-values['isupply'] * 1e6:.2f}")
     print(f"ota_margin_v = {margin:.4f}")
 
@@ -79,7 +86,6 @@ def main():
     print(f"tone_error_db = {tonefit.tone_error_db(amplitude, 10 ** (-6 / 20)):.4f}")
 
     # the model on the same tone and window, with parameters from this corner's block runs
-    parameters, figures = blocks.model_parameters(folder, supply, code, float(os.environ["SIGNOFF_TEMP"]))
     for name, value in figures.items():
         print(f"model_{name} = {value:.6g}")
     # the source is a sine, and DOUT read at a rising edge holds the decision of the edge before

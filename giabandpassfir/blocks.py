@@ -208,7 +208,8 @@ def model_parameters(folder, supply, code, temp, seed=1):
     limit = min(swings[0] / x1_volts, swings[1] / x2_volts)
 
     transistors, resistors = noise_density(folder, supply, code, resonator["x1_per_source"], temp)
-    noise_rms = np.sqrt((transistors + resistors) / (2 * PERIOD)) / FULL_SCALE
+    # a level held for one cycle reaches fs/4 at sinc(1/4) of its rms
+    noise_rms = np.sqrt((transistors + resistors) / (2 * PERIOD)) / FULL_SCALE / np.sinc(0.25)
 
     # q turns high above the trip point, so the model's decision takes y minus it
     parameters = model.Parameters(
