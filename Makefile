@@ -9,12 +9,16 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 all: build
 
-build: build/taps/taps.spice build/layout/dac_array.gds
+build: build/taps/taps.spice build/taps/taps.v build/layout/dac_array.gds
 
 build/taps/taps.json: rtl/taps.sv
 	mkdir -p build/taps
 	TMPDIR=/tmp yosys -q -p "read_slang rtl/taps.sv; synth -top taps -flatten; \
 	    dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; write_json $@"
+
+# the gate netlist for the logic bench
+build/taps/taps.v: build/taps/taps.json
+	yosys -q -p "read_json $<; write_verilog -noattr $@"
 
 build/taps/taps.spice: build/taps/taps.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@ --top taps
