@@ -2,7 +2,7 @@
 
 giabandpassfir is a second-order, single-bit, continuous-time bandpass delta-sigma modulator for the SKY130 process. It digitizes a 250 kHz bioimpedance carrier at fs/4 with a 1 MHz clock and an oversampling ratio of 128 (a band of 3.906 kHz), so that the bitstream yields I and Q without an analog demodulator. The single-bit feedback passes through a semi-digital bandpass FIR DAC of four equal taps, F(z) = (1 - z^-2 + z^-4 - z^-6)/4, which keeps the error at the resonator input small. A second resistive DAC, the fast path Fc, restores the target noise transfer function NTF(z) = (1 + z^-2)/(1 + z^-2/3). Its taps were found by closed-loop fitting of sampled impulse responses ("On the Use of FIR Feedback in Bandpass Delta-Sigma Modulators", Section III-B).
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices. The tap register is SystemVerilog, synthesised onto sky130_fd_sc_hd and simulated as the kit's cells, each from its own layout extracted by Magic. The FIR and fast-path unit array is drawn (`doc/dac_array.rst`), and every bench of the modulator simulates it extracted. The part is trimmed once, at 27 °C and 1.8 V, and then runs from 0 to 70 °C and 1.62 to 1.98 V. The real-number model, the register's own bench and flow, and the datasheet are not built yet (see Open items).
+Every analog block is a hand-written SPICE subcircuit on the kit's devices. The tap register is SystemVerilog, synthesised onto sky130_fd_sc_hd and simulated as the kit's cells, each from its own layout extracted by Magic. The FIR and fast-path unit array is drawn (`doc/dac_array.rst`), and every bench of the modulator simulates it extracted. The part is trimmed once, at 27 °C and 1.8 V, and then runs from 0 to 70 °C and 1.62 to 1.98 V. The real-number model and the datasheet are not built yet (see Open items).
 
 ## Block diagram
 
@@ -83,9 +83,35 @@ In that run the whole `signoff run signoff/giabandpassfir.toml` took 32 minutes 
 | TRIM[7:0] | input | static logic | Integrating capacitor code, 43 fF a step on 11.3 pF |
 | DOUT | output | logic | Bitstream, stable from nT + T/2 to (n+1)T + T/2 |
 
+## Tap register
+
+`rtl/taps.sv` contains eight flip-flops q0 to q7 that shift D on the falling clock edge. RST_N, asynchronous and active low, clears them and sets TAPB.
+
+| Output | Value after a falling edge |
+|---|---|
+| DOUT | q0, the bit taken at that edge |
+| TAP[k] | q(2k+1), the bit taken 2k + 1 edges earlier |
+| TAPB[k] | the complement of q(2k), registered at that edge, so equal to the inverse of TAP[k] |
+
+The register has its own bench, reset test and pass through the stock OpenROAD flow, each a command bench of `signoff/giabandpassfir.toml` with rows at tt_27c_1v80 alone.
+
+The `logic` bench (`benches/logic.py`) runs both testbenches in Icarus Verilog, on the RTL and on the gate netlist `build/taps/taps.v` with the kit's functional cell models (`-DFUNCTIONAL -DUNIT_DELAY=#1`), and prints the worse figure of the two. The register bench (`tb/taps_tb.sv`) feeds 512 cycles of directed patterns (zeros, ones, alternating bits, fs/4, a lone one, a lone zero) and 12,000 random cycles from a fixed seed. It asserts RST_N 205 times in mid-stream, on either clock edge or between edges, and releases it at least 100 ns away from a falling edge. DOUT, every TAP bit and every TAPB bit are compared with a reference model three times a cycle and 30 ns after each reset. The reset test (`tb/taps_reset_tb.sv`) starts with CLK, D and RST_N unknown, asserts RST_N while the clock and data are still unknown or floating, and counts every output bit that is x or z at each nanosecond from 20 ns after the assertion to the end, through the release and 220 cycles with known inputs.
+
+The `flow` bench (`scripts/flow.sh`) runs the flow of `$FLOW_HOME` on sky130hd with `flow/config.mk` and `flow/constraint.sdc`, in the bench's run folder (`build/flow` when run by hand). The SDC sets a 1000 ns clock on CLK, input delays of 0 to 50 ns and output delays of 0 to 100 ns against the rising edge, 20 fF on every output and a derate of 0.95 early and 1.05 late. The flow repairs and reports both Liberty corners, slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V), which bracket the project's corners. Route violations are the detailed router's final count in its metrics. Slacks come from OpenSTA on the final database and its extracted parasitics, one corner loaded at a time (`flow/sta.tcl`), and the worse corner is printed. `giabandpassfir/flow_reports.py` reads these reports and fails without a figure if any is missing or unreadable.
+
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| Register bench mismatches, RTL and gates | none | 0 | `signoff sim ... logic`, build/sim-logic |
+| Unknown outputs after reset, RTL and gates | none | 0 | `signoff sim ... logic`, build/sim-logic |
+| Route violations | none | 0 | `signoff sim ... flow`, build/sim-flow |
+| Setup slack, worst corner | 0 ns at least | 397.78 ns (slow) | `signoff sim ... flow`, build/sim-flow |
+| Hold slack, worst corner | 0 ns at least | 0.183 ns (fast) | `signoff sim ... flow`, build/sim-flow |
+
+The logic bench takes about 10 s and the flow about 80 s on two cores. The setup slack is set by the output delay (a register launched on the falling edge has 400 ns to its pin). The planted fault `tests/faults/tap_complement_stage.patch` registers each complement from the tap stage itself, and the register bench counts 66,409 mismatches with it.
+
 ## Use
 
-The project needs the machine's ngspice, Yosys, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), the sky130A kit under `PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While items stand in `signoff/pending` the run ends SIGNOFF OPEN.
+The project needs the machine's ngspice, Yosys, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog, OpenROAD with its flow under `FLOW_HOME`, the sky130A kit under `PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While items stand in `signoff/pending` the run ends SIGNOFF OPEN.
 
 ```
 python3 -m pip install -r requirements.txt
