@@ -1,7 +1,6 @@
 CONFIG   := signoff/giabandpassfir.toml
 CORNER   ?= tt_27c_1v80
 KIT_HD   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-LIBERTY  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
@@ -11,17 +10,28 @@ all: build
 
 build: build/taps/taps.spice build/taps/taps.v build/layout/dac_array.gds
 
-build/taps/taps.json: rtl/taps.sv
+# the register as the stock flow routes it, so that the logic bench and the
+# transistor benches simulate the cells that are placed
+FLOW_RESULTS := build/flow/results/sky130hd/taps/base
+
+$(FLOW_RESULTS)/6_final.v: rtl/taps.sv flow/config.mk flow/constraint.sdc flow/sta.tcl scripts/flow.sh
+	rm -rf build/flow
+	bash scripts/flow.sh build/flow
+
+build/taps/taps.v: $(FLOW_RESULTS)/6_final.v
 	mkdir -p build/taps
-	TMPDIR=/tmp yosys -q -p "read_slang rtl/taps.sv; synth -top taps -flatten; \
-	    dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; write_json $@"
+	cp $< $@
 
-# the gate netlist for the logic bench
-build/taps/taps.v: build/taps/taps.json
-	yosys -q -p "read_json $<; write_verilog -noattr $@"
+# opt_clean is left out because it drops the clock tree's dummy load, whose output is open
+build/taps/taps.json: build/taps/taps.v
+	TMPDIR=/tmp yosys -q -p "read_verilog -lib $(KIT_HD)/verilog/sky130_fd_sc_hd__blackbox.v; read_verilog $<; \
+	    hierarchy -top taps; delete t:*__fill_* t:*__tapvpwrvgnd_* t:*__decap_*; write_json $@"
 
+# the flow writes the ports in its own order, and cells/giabandpassfir.spice
+# instantiates the register by position
 build/taps/taps.spice: build/taps/taps.json scripts/netlist_spice.py
-	$(PYTHON) scripts/netlist_spice.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@ --top taps
+	$(PYTHON) scripts/netlist_spice.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@ --top taps \
+	    --ports CLK D RST_N DOUT TAP TAPB
 
 layout: build/layout/dac_array.gds
 

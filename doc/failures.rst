@@ -68,3 +68,13 @@ First, the sign-off reads the kit's ``libs.tech/combined`` models. There the bod
 Second, the body's resistance falls to zero at about 94 V across it and turns negative beyond, so the circuit has a second operating point, in which the virtual ground of OTA2 sat at +193 V, the midpoint of R2 at +502 V and X1 at -0.79 V and +2.61 V. ngspice found it under the sign-off's settings in the AC runs of the trim search and of the ``ota`` bench at ss_0c_1v62 and at four of the six crossings. A nodeset on every integrator node and on the bodies, an operating point taken with reset held and then released, and resistors that pulled the integrator outputs to VCM and were stepped from 100 Ω up to 1 TΩ each ended on a false point in at least one run.
 
 The resonator therefore keeps single res_high_po resistors, and ``resonator_detuning`` stays in ``signoff/pending`` with its figures. ``scripts/drift_sndr.py`` gives the loop model's SNDR for the detuning that is left.
+
+Clock load lost from the routed register
+----------------------------------------
+
+The first netlist read back from the flow's ``6_final.v`` had 34 cells where the flow placed 35. The clock tree's dummy load (a clkinv_2 whose output is left open) had been removed by Yosys's ``opt_clean``, because nothing reads its output, so the transistor benches would not have seen its load on the clock. ``opt_clean`` is no longer run on that netlist, and ``scripts/netlist_spice.py`` gives an open output a net of its own, while an open input still stops it.
+
+Register pins swapped in the routed netlist
+-------------------------------------------
+
+The flow writes the ports of ``6_final.v`` in its own order (CLK, D, DOUT, RST_N), while ``cells/giabandpassfir.spice`` connects the register by position in the order of the Yosys netlist (CLK, D, RST_N, DOUT). The first SPICE written from the routed netlist therefore tied RST_N to DOUT. The ``impulse`` bench at tt_27c_1v80 showed it, with no change of node Y when a decision was flipped (k0 of -1.9e-25 V and fast-path errors above 500%), while the ``startup`` bench still passed. ``scripts/netlist_spice.py`` now takes the port order from the Makefile (``--ports``) and stops if it does not name exactly the netlist's ports.

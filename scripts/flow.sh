@@ -2,7 +2,7 @@
 # the tap register through the stock OpenROAD flow on sky130hd, then its figures
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")
+work=$(realpath -m "${1:-${SIGNOFF_DIR:-$root/build/flow}}")
 mkdir -p "$work"
 
 # yosys's abc hangs under a long TMPDIR, and variables given to an outer make

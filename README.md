@@ -2,7 +2,7 @@
 
 giabandpassfir is a second-order, single-bit, continuous-time bandpass delta-sigma modulator for the SKY130 process. It digitizes a 250 kHz bioimpedance carrier at fs/4 with a 1 MHz clock and an oversampling ratio of 128 (a band of 3.906 kHz), so that the bitstream yields I and Q without an analog demodulator. The single-bit feedback passes through a semi-digital bandpass FIR DAC of four equal taps, F(z) = (1 - z^-2 + z^-4 - z^-6)/4, which keeps the error at the resonator input small. A second resistive DAC, the fast path Fc, restores the target noise transfer function NTF(z) = (1 + z^-2)/(1 + z^-2/3). Its taps were found by closed-loop fitting of sampled impulse responses ("On the Use of FIR Feedback in Bandpass Delta-Sigma Modulators", Section III-B).
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices. The tap register is SystemVerilog, synthesised onto sky130_fd_sc_hd and simulated as the kit's cells, each from its own layout extracted by Magic. The FIR and fast-path unit array is drawn (`doc/dac_array.rst`), and every bench of the modulator simulates it extracted. The part is trimmed once, at 27 °C and 1.8 V, and then runs from 0 to 70 °C and 1.62 to 1.98 V. The real-number model and the datasheet are not built yet (see Open items).
+Every analog block is a hand-written SPICE subcircuit on the kit's devices. The tap register is SystemVerilog, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow, and its routed netlist is simulated as the kit's cells, each from its own layout extracted by Magic. The FIR and fast-path unit array is drawn (`doc/dac_array.rst`), and every bench of the modulator simulates it extracted. The part is trimmed once, at 27 °C and 1.8 V, and then runs from 0 to 70 °C and 1.62 to 1.98 V. The real-number model and the datasheet are not built yet (see Open items).
 
 ## Block diagram
 
@@ -95,17 +95,30 @@ In that run the whole `signoff run signoff/giabandpassfir.toml` took 32 minutes 
 
 The register has its own bench, reset test and pass through the stock OpenROAD flow, each a command bench of `signoff/giabandpassfir.toml` with rows at tt_27c_1v80 alone.
 
-The `logic` bench (`benches/logic.py`) runs both testbenches in Icarus Verilog, on the RTL and on the gate netlist `build/taps/taps.v` with the kit's functional cell models (`-DFUNCTIONAL -DUNIT_DELAY=#1`), and prints the worse figure of the two. The register bench (`tb/taps_tb.sv`) feeds 512 cycles of directed patterns (zeros, ones, alternating bits, fs/4, a lone one, a lone zero) and 12,000 random cycles from a fixed seed. It asserts RST_N 205 times in mid-stream, on either clock edge or between edges, and releases it at least 100 ns away from a falling edge. DOUT, every TAP bit and every TAPB bit are compared with a reference model three times a cycle and 30 ns after each reset. The reset test (`tb/taps_reset_tb.sv`) starts with CLK, D and RST_N unknown, asserts RST_N while the clock and data are still unknown or floating, and counts every output bit that is x or z at each nanosecond from 20 ns after the assertion to the end, through the release and 220 cycles with known inputs.
+The `logic` bench (`benches/logic.py`) runs both testbenches in Icarus Verilog, on the RTL and on the routed netlist `build/taps/taps.v` with the kit's functional cell models (`-DFUNCTIONAL -DUNIT_DELAY=#1`), and prints the worse figure of the two. The register bench (`tb/taps_tb.sv`) feeds 512 cycles of directed patterns (zeros, ones, alternating bits, fs/4, a lone one, a lone zero) and 12,000 random cycles from a fixed seed. It asserts RST_N 205 times in mid-stream, on either clock edge or between edges, and releases it at least 100 ns away from a falling edge. DOUT, every TAP bit and every TAPB bit are compared with a reference model three times a cycle and 30 ns after each reset. The reset test (`tb/taps_reset_tb.sv`) starts with CLK, D and RST_N unknown, asserts RST_N while the clock and data are still unknown or floating, and counts every output bit that is x or z at each nanosecond from 20 ns after the assertion to the end, through the release and 220 cycles with known inputs.
 
 The `flow` bench (`scripts/flow.sh`) runs the flow of `$FLOW_HOME` on sky130hd with `flow/config.mk` and `flow/constraint.sdc`, in the bench's run folder (`build/flow` when run by hand). The SDC sets a 1000 ns clock on CLK, input delays of 0 to 50 ns and output delays of 0 to 100 ns against the rising edge, 20 fF on every output and a derate of 0.95 early and 1.05 late. The flow repairs and reports both Liberty corners, slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V), which bracket the project's corners. Route violations are the detailed router's final count in its metrics. Slacks come from OpenSTA on the final database and its extracted parasitics, one corner loaded at a time (`flow/sta.tcl`), and the worse corner is printed. `giabandpassfir/flow_reports.py` reads these reports and fails without a figure if any is missing or unreadable.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Register bench mismatches, RTL and gates | none | 0 | `signoff sim ... logic`, build/sim-logic |
-| Unknown outputs after reset, RTL and gates | none | 0 | `signoff sim ... logic`, build/sim-logic |
+| Register bench mismatches, RTL and routed gates | none | 0 | `signoff sim ... logic`, build/sim-logic-routed |
+| Unknown outputs after reset, RTL and routed gates | none | 0 | `signoff sim ... logic`, build/sim-logic-routed |
 | Route violations | none | 0 | `signoff sim ... flow`, build/sim-flow |
 | Setup slack, worst corner | 0 ns at least | 397.78 ns (slow) | `signoff sim ... flow`, build/sim-flow |
 | Hold slack, worst corner | 0 ns at least | 0.183 ns (fast) | `signoff sim ... flow`, build/sim-flow |
+
+`make build` runs the same flow into `build/flow` and copies its `6_final.v` to `build/taps/taps.v`. Yosys reads that netlist against the kit's blackbox cells and drops any fill, tap and decap cells, and `scripts/netlist_spice.py` writes it as `build/taps/taps.spice`, which the transistor benches simulate. The routed register contains these cells.
+
+| Cell | Count | Use |
+|---|---|---|
+| sky130_fd_sc_hd__dfrtn_1 | 8 | q0 to q7 |
+| sky130_fd_sc_hd__dfstp_1 | 4 | TAPB |
+| sky130_fd_sc_hd__inv_1 | 8 | four complements, and one clock inverter for each TAPB flip-flop |
+| sky130_fd_sc_hd__clkbuf_8 | 3 | clock tree |
+| sky130_fd_sc_hd__clkinv_2 | 1 | dummy load of the clock tree, output open |
+| sky130_fd_sc_hd__clkdlybuf4s15_1 | 11 | buffer on every input and output pin except CLK |
+
+The clock buffers, the dummy load and the pin buffers are not in the Yosys netlist (8 dfrtn_1, 4 dfstp_1, 8 clkinv_1) that the benches simulated before, and with which the Results table above was made. On the routed register the `impulse` bench at tt_27c_1v80 gives k0 = -62.7 mV, fast-path errors of at most 2.26%, a residual of 3.22% and no register error, and the `startup` bench gives 12 mV, as in that table (runs in build/sim-impulse-routed and build/sim-startup-routed). The routing between the cells is not extracted, so the transistor benches see each cell's own layout and no wire. Note that the flow chooses the delay buffer clkdlybuf4s15_1 for the pins, which adds 0.5 to 0.8 ns (in the flow's final timing report) to D, RST_N and every output.
 
 The logic bench takes about 10 s and the flow about 80 s on two cores. The setup slack is set by the output delay (a register launched on the falling edge has 400 ns to its pin). The planted fault `tests/faults/tap_complement_stage.patch` registers each complement from the tap stage itself, and the register bench counts 66,409 mismatches with it.
 
