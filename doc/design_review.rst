@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan was reviewed before any circuit work by reviewers who had no part in it. They worked concrete cases through the plan and recomputed its budgets with ideal loop models; no circuit was simulated in the review. A second reading of the plan and the specification added cases 9 and 10, and a review of the first landing added cases 11 to 16. The table keeps each finding with its fix and the test or run of this project that covers it.
+The architecture plan was reviewed before any circuit work by reviewers who had no part in it. They worked concrete cases through the plan and recomputed its budgets with ideal loop models; no circuit was simulated in the review. A second reading of the plan and the specification added cases 9 and 10, a review of the first landing added cases 11 to 16, and the model and the routed register added cases 17 and 18. The table keeps each finding with its fix and the test or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -36,17 +36,17 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
      - An 8-bit trim cannot reach a ±0.1% residual. One step is 0.27% of nominal C.
      - minor
      - The residual budget is ±0.2%, which the loop model shows is not measurable against the tonal spread. Eight bits are kept.
-     - The ``resonator`` bench prints the residual detuning at every corner.
+     - The ``resonator`` bench prints the residual detuning at every corner. The ``model`` bench prints the residual at the trim condition (``trim_residual_pct``, at most 0.09% in the runs so far) and the notch frequency and SNDR before trim (code 128) and after it.
    * - 6
      - The tap complements were outside the reset, so TAPB was unknown until the first clock edge.
      - minor
      - Reset clears q0 to q7 and sets the four complement registers (``rtl/taps.sv``).
-     - The Icarus reset test of the register, which is not built yet and is listed in ``signoff/pending``.
+     - The ``logic`` bench: its Icarus reset test drives every input unknown, asserts RST_N, and counts every output bit (TAPB included) that is x or z from 20 ns after the assertion on, on the RTL and on the routed netlist, against the locked ``logic_reset`` row.
    * - 7
      - The thermal-noise estimate left out R2 and both OTAs.
      - minor
      - The estimate was restated at about 76 dB below a -6 dBFS tone.
-     - The model's seeded noise from .noise of the whole resonator, which waits for the model and is listed in ``signoff/pending``.
+     - The ``model`` bench runs .noise of the whole resonator in place (both OTAs) at every corner, refers it to the source, adds the 4kT/R of Rin, Rfb, R2 and the FIR units by hand because the kit's poly resistors are silent in ngspice, and gives the model that level as seeded noise. It prints both parts (193 and 134 nV/√Hz at tt_27c_1v80, about 77 dB below the tone in the band).
    * - 8
      - Only the FIR DAC works into a virtual ground. The fast-path DAC current moves by about ±6 µA.
      - minor
@@ -56,7 +56,7 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
      - Every corner was trimmed again at its own temperature and supply, so drift after a static trim was never tested. A drift of 200 ppm/K moves f0 by 0.86% over 0 to 70 °C.
      - major
      - The trim search runs at 27 °C and 1.8 V with the corner's process and passives. The code found there is kept at the corner's own temperature and supply.
-     - The ``modulator``, ``impulse`` and ``resonator`` benches. The ``resonator`` bench shows about 1.25% left at ss_0c_1v62 and 2.44% at ff_70c_1v98, against a row of the project's own of 0.5%, so the case holds and stays open in ``signoff/pending``. A series pair of res_high_po and res_xhigh_po in R2 and Rfb cancels the drift in the kit's ``libs.tech/ngspice`` models (+0.19% and +0.20% at 0 °C and 70 °C), but in the combined models that the sign-off reads ngspice drops the coefficient of res_xhigh_po, and the pair's behavioural body gave false operating points at ss_0c_1v62 and at four crossings, so the pair is not in the circuit (``doc/failures.rst``). The SNDR row that the detuning feeds waits for the model.
+     - The ``modulator``, ``impulse`` and ``resonator`` benches. The ``resonator`` bench shows about 1.25% left at ss_0c_1v62 and 2.44% at ff_70c_1v98, against a row of the project's own of 0.5%, so the case holds and stays open in ``signoff/pending``. A series pair of res_high_po and res_xhigh_po in R2 and Rfb cancels the drift in the kit's ``libs.tech/ngspice`` models (+0.19% and +0.20% at 0 °C and 70 °C), but in the combined models that the sign-off reads ngspice drops the coefficient of res_xhigh_po, and the pair's behavioural body gave false operating points at ss_0c_1v62 and at four crossings, so the pair is not in the circuit (``doc/failures.rst``). The ``model`` bench carries the detuning into the SNDR: 49.3 dB at ss_0c_1v62 and 43.7 dB at ff_70c_1v98 against the specification's 50 dB, so ``sndr_trimmed`` stays in ``signoff/pending``. With f0 held at its value at the trim condition the same parameters give 58.7 and 65.1 dB (``sndr_held_f0``, a row of the project's own).
    * - 10
      - The rows that the specification states after extraction can pass with the schematic DAC array, since the modulator bench is judged on schematics.
      - major
@@ -92,3 +92,13 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
      - style
      - The deck runner, the stimulus and the trim search are in ``giabandpassfir/decks.py``, and every bench is a leaf.
      - Not a figure. Each bench imports only the package.
+   * - 17
+     - With no input, or an input below about -43 dBFS, the loop rests on a constant bitstream. With every bit equal the FIR DAC gives nothing (F(1) = 0), and the fast path's DC weight of -1/3 keeps the comparator on the same side. The target NTF has L(1) = -1/3, so the ideal loop has the same fixed point.
+     - major
+     - None yet. The specification's rows are at -6 dBFS, where the loop converts from the release on. The model's level sweep puts the 0 dB crossing of the SNDR at -43 dBFS with the design parameters, so the dynamic range is set by this fixed point and not by noise. A dither or a start-up kick that breaks the fixed point is not designed.
+     - ``make model_levels`` (the model's SNDR against input level, ``doc/model.rst``). The datasheet states the range.
+   * - 18
+     - The start-up bench passed with RST_N tied to DOUT in a netlist whose register pins were swapped, because the output common modes do not depend on the register.
+     - minor
+     - The start-up bench is kept for what it measures. The wiring of the register is covered elsewhere.
+     - The ``impulse`` bench (k0 and the fast-path taps collapse when the register is miswired) and the ``feedback_errors`` rows of the ``modulator`` and ``impulse`` benches, at every corner.

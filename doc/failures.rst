@@ -51,7 +51,7 @@ The modulator runs of the first landing at every corner showed DOUT moving 1 to 
 Loop at rest without an input
 -----------------------------
 
-The first start-up run that went past the release of RST_N held DOUT low for all 14 cycles, with node Y at a constant -44 mV and both integrator outputs still. With every bit equal, the FIR DAC gives no current (F(1) = 0), and the fast path's DC weight (-1/3 of a loop unit) keeps the comparator on the same side, so a constant bitstream is a fixed point of the loop. The project's loop model shows the same with no input, and stays there for 3000 cycles with an input of 0.001 of full scale. The start-up bench now applies the -6 dBFS tone, with which the loop converts from the release on. Inputs below about -40 dBFS on a circuit that starts from rest are not characterised yet.
+The first start-up run that went past the release of RST_N held DOUT low for all 14 cycles, with node Y at a constant -44 mV and both integrator outputs still. With every bit equal, the FIR DAC gives no current (F(1) = 0), and the fast path's DC weight (-1/3 of a loop unit) keeps the comparator on the same side, so a constant bitstream is a fixed point of the loop. The project's loop model shows the same with no input, and stays there for 3000 cycles with an input of 0.001 of full scale. The start-up bench now applies the -6 dBFS tone, with which the loop converts from the release on. Inputs below about -40 dBFS on a circuit that starts from rest are not characterised on transistors. The real-number model, started from the cleared register as the circuit is, keeps the constant bitstream at every phase from -80 to -50 dBFS and crosses 0 dB of SNDR at -43 dBFS (``make model_levels``), so the fixed point sets the dynamic range. No fix is in the circuit yet.
 
 Comparator offset under mismatch
 --------------------------------
@@ -68,6 +68,8 @@ First, the sign-off reads the kit's ``libs.tech/combined`` models. There the bod
 Second, the body's resistance falls to zero at about 94 V across it and turns negative beyond, so the circuit has a second operating point, in which the virtual ground of OTA2 sat at +193 V, the midpoint of R2 at +502 V and X1 at -0.79 V and +2.61 V. ngspice found it under the sign-off's settings in the AC runs of the trim search and of the ``ota`` bench at ss_0c_1v62 and at four of the six crossings. A nodeset on every integrator node and on the bodies, an operating point taken with reset held and then released, and resistors that pulled the integrator outputs to VCM and were stepped from 100 Ω up to 1 TΩ each ended on a false point in at least one run.
 
 The resonator therefore keeps single res_high_po resistors, and ``resonator_detuning`` stays in ``signoff/pending`` with its figures. ``scripts/drift_sndr.py`` gives the loop model's SNDR for the detuning that is left.
+
+The real-number model, with every parameter from the block runs at the corner, turns the detuning into 49.3 dB of SNDR at ss_0c_1v62 and 43.7 dB at ff_70c_1v98, below the 50 dB of ``sndr_trimmed``, which stays in ``signoff/pending`` on the same three attempts. Trimming at 27 °C to a frequency that centres the drift over 0 to 70 °C was worked through and not built, because it leaves about ±1.8% at both ends and both corners would still miss.
 
 Clock load lost from the routed register
 ----------------------------------------
