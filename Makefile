@@ -5,7 +5,7 @@ LIBERTY  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build layout layout_plot test signoff modulator bench gmid ci clean crossings long
+.PHONY: all build layout layout_plot test signoff modulator bench gmid ci clean crossings long datasheet_runs plots
 
 all: build
 
@@ -61,6 +61,18 @@ crossings: build
 LONG_CORNERS ?= tt_27c_1v80,ff_70c_1v98
 long: build
 	-MODULATOR_RECORD=4096 signoff sim $(CONFIG) modulator --corner $(LONG_CORNERS) -j 2 --out build/long | tee build/long.log
+
+# the datasheet's f0 against trim code and current by block, at the sign-off corners,
+# outside ci. run.txt names the run for the plots.
+DATASHEET_CORNERS ?= tt_27c_1v80,ss_0c_1v62,ff_70c_1v98
+datasheet_runs: build
+	signoff sim datasheet/datasheet.toml trim_sweep block_current --corner $(DATASHEET_CORNERS) \
+	    --samples 0 -j 2 --out build/datasheet | tee build/datasheet.log
+	echo "$$(date -u +%F), commit $$(git rev-parse --short=7 HEAD)$$(git diff --quiet HEAD -- cells benches giabandpassfir datasheet || echo ' with changes')" \
+	    > build/datasheet/run.txt
+
+plots:
+	$(PYTHON) scripts/datasheet_plots.py build/datasheet doc/plots
 
 clean:
 	rm -rf build

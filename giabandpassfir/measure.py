@@ -166,3 +166,28 @@ def phase_margin(phase_rad):
     """Phase margin in degrees, (-180, 180], from the loop gain's phase at its unity crossing."""
     margin = (180.0 + np.degrees(phase_rad)) % 360.0
     return float(margin - 360.0 if margin > 180.0 else margin)
+
+
+def block_currents(values, blocks, supply, partition, tolerance=0.01):
+    """Average current of each block in uA, from the measured averages in A.
+
+    blocks maps each block to the measures of its 0 V sources, each read as current into the
+    block. supply names the measure of the supply source, which reads negative as it delivers.
+    The blocks in partition must together draw the whole supply within tolerance of it.
+    Returns the block currents, the supply current and what the partition leaves unaccounted.
+    """
+    wanted = [supply, *(name for group in blocks.values() for name in group)]
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise SimulationError(f"the measures {missing} found nothing")
+    if not all(blocks.values()) or not set(partition) <= blocks.keys():
+        raise ValueError("every block needs a measure, and the partition may name only blocks")
+
+    currents = {block: 1e6 * sum(values[name] for name in group) for block, group in blocks.items()}
+    whole = -1e6 * values[supply]
+    if whole <= 0:
+        raise ValueError(f"the supply delivers {whole:.3g} uA")
+    rest = whole - sum(currents[block] for block in partition)
+    if abs(rest) > tolerance * whole:
+        raise ValueError(f"the blocks leave {rest:.3g} of {whole:.3g} uA unaccounted")
+    return currents, whole, rest

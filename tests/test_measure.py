@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from giabandpassfir import loop
-from giabandpassfir.measure import (SimulationError, fast_path_errors, log_values, nearest_code, phase_margin, rail_margin,
-                                    resonance_from)
+from giabandpassfir.measure import (SimulationError, block_currents, fast_path_errors, log_values, nearest_code,
+                                    phase_margin, rail_margin, resonance_from)
 
 K0 = -np.sqrt(2) / 3
 FAST = np.array([-7, 5, -3, 1]) / 12
@@ -121,3 +121,30 @@ def test_fast_path_errors_with_the_wrong_step_sign_reads_a_negative_k0():
 @pytest.mark.parametrize("phase_deg, margin", [(-100, 80), (260, 80), (-460, 80), (-190, -10), (170, -10), (0, 180)])
 def test_phase_margin_known_answers_across_branches(phase_deg, margin):
     assert phase_margin(np.radians(phase_deg)) == pytest.approx(margin)
+
+
+BLOCKS = {"bias": ["xbias"], "drivers": ["xdrv0", "xdrv1"], "ota": ["xota"]}
+MEASURES = {"supply": -430e-6, "xbias": 30e-6, "xdrv0": 1e-6, "xdrv1": 3e-6, "xota": 396e-6}
+
+
+def test_block_currents_known_answer():
+    currents, whole, rest = block_currents(MEASURES, BLOCKS, "supply", ["bias", "drivers", "ota"])
+    assert currents == pytest.approx({"bias": 30, "drivers": 4, "ota": 396})
+    assert whole == pytest.approx(430)
+    assert rest == pytest.approx(0, abs=1e-9)
+
+
+def test_block_currents_catch_a_swapped_sign_or_a_missing_block():
+    with pytest.raises(ValueError):
+        block_currents(MEASURES | {"xbias": -30e-6}, BLOCKS, "supply", ["bias", "drivers", "ota"])
+    with pytest.raises(ValueError):
+        block_currents(MEASURES, BLOCKS, "supply", ["bias", "drivers"])
+    with pytest.raises(ValueError):
+        block_currents(MEASURES | {"supply": 430e-6}, BLOCKS, "supply", ["bias", "drivers", "ota"])
+
+
+def test_block_currents_fail_on_missing_measures_or_names():
+    with pytest.raises(SimulationError):
+        block_currents({"supply": -1e-6}, BLOCKS, "supply", ["bias"])
+    with pytest.raises(ValueError):
+        block_currents(MEASURES, BLOCKS, "supply", ["comparator"])
