@@ -1,0 +1,728 @@
+giabandpassfir
+==============
+
+giabandpassfir is a second-order, single-bit, continuous-time bandpass delta-sigma modulator for the SKY130 process. It converts a 250 kHz carrier at fs/4 with a 1 MHz clock and an oversampling ratio of 128, which gives a band of 3.906 kHz around the carrier. The bitstream on DOUT carries the I and Q parts of the carrier, so no analog demodulator is needed.
+
+The loop is an active-RC resonator of two fully differential OTAs, a StrongARM comparator with an SR latch, and an eight-bit tap register on the kit's logic cells. The single-bit feedback reaches the first virtual ground through a semi-digital bandpass FIR DAC of four equal taps, F(z) = (1 - z^-2 + z^-4 - z^-6)/4, which keeps the error at the resonator input small. A resistive fast-path DAC at the comparator input restores the target noise transfer function NTF(z) = (1 + z^-2)/(1 + z^-2/3). The resonator's integrating capacitors are set by an eight-bit trim code on pins, which is found once at 27 °C and 1.8 V.
+
+Block diagram
+-------------
+
+::
+
+                      ┌──────────────── Rfb 39.8k, crossed ◄───────────────────┐
+                      ▼                                                         │
+    INP/INN ── Rin ──► VG1 ── OTA1 ──► X1 ── R2 39.8k ──► VG2 ── OTA2 ──► X2 ───┘
+               85k     ▲   C1 bank + Rz   │                   C2 bank + Rz
+                       │                  └── Rx 28k ──► Y ◄── fast-path units
+             FIR units │                                 │     (7, 5, 3, 1)
+          (one per end)│                                 ▼          ▲
+                       │                     StrongARM + SR latch   │
+                       │                        (CLK rise)  │ Q     │
+                       │                                    ▼       │
+                       └── tap drivers ◄── TAP, TAPB ◄── tap register ──► DOUT (q0)
+                         (VREFP, VREFN)   q1 q3 q5 q7     (CLK fall)
+                                  └─────────────────────────────────┘
+
+The comparator decides at the rising clock edge. Eight falling-edge flip-flops q0 to q7 shift the decision. q0 is DOUT, and q1, q3, q5 and q7 with their registered complements drive both DACs, so tap k starts 1.5 + 2k cycles after the decision. The FIR taps enter the first virtual ground with alternating signs. The fast-path taps enter node Y with weights of 7, 5, 3 and 1 units, also alternating, beside the first integrator output through Rx. The FIR and fast-path units are one drawn array (`DAC unit array`_).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Use
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - Analog and logic supply
+   * - VREFP, VREFN
+     - input
+     - 0.95 V, 0.65 V
+     - DAC references. Each sources or sinks about 11 µA (`Supply current by block`_).
+   * - IBIAS
+     - input
+     - 10 µA into the pin
+     - Bias current for the mirror
+   * - INP, INN
+     - input
+     - 0.8 V common mode, 0.3 V differential peak full scale
+     - Signal, through the 85 kΩ input resistors
+   * - CLK
+     - input
+     - 1 MHz, 50%
+     - Clock. The comparator decides on the rising edge, the register shifts on the falling edge.
+   * - RST_N
+     - input
+     - logic, active low
+     - Clears the tap register and shorts both integrating capacitors
+   * - TRIM[7:0]
+     - input
+     - static logic
+     - Integrating capacitor code, 43 fF a step on 11.3 pF
+   * - DOUT
+     - output
+     - logic
+     - Bitstream, stable from nT + T/2 to (n+1)T + T/2
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - 0 to 70 °C
+   * - Clock
+     - 1 MHz, 200 ps edges in every testbench
+   * - Trim condition
+     - 27 °C, 1.8 V, code then held at every supply and temperature
+   * - Test tone
+     - fs/4 + 1.302 kHz (251.302 kHz), -6 dBFS, through 1 kΩ on each input
+   * - Reference source resistance
+     - 100 Ω in every testbench
+
+The corners of every run are those of the sign-off. The passives move with the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt_27c_1v80
+     - tt
+     - 1.8 V
+     - 27 °C
+     - typical
+   * - ss_0c_1v62
+     - ss
+     - 1.62 V
+     - 0 °C
+     - high
+   * - ff_70c_1v98
+     - ff
+     - 1.98 V
+     - 70 °C
+     - low
+
+Sources and runs
+----------------
+
+Every figure states what was simulated. Schematic means the hand-written cells, with the kit's logic cells from their own layout extracted by Magic. Extracted array means that the DAC unit array inside that circuit is the netlist that Magic extracted from its drawn layout. Model means the real-number SystemVerilog model. The runs behind this document are listed below, and each table names its run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Date and circuits
+     - Command
+     - Figures
+   * - Sign-off
+     - 2026-12-21, circuits of commit 33f1c4d
+     - ``signoff run signoff/giabandpassfir.toml`` in a clean clone
+     - `Performance`_, spectrum of the transistors
+   * - Datasheet
+     - 2026-12-21, commit a5288ec, circuits unchanged since 33f1c4d
+     - ``make datasheet_runs``, then ``make plots``
+     - `Notch frequency and trim`_, `Supply current by block`_
+   * - Array
+     - 2026-12-21
+     - ``signoff run signoff/dac_array.toml``
+     - `DAC unit array`_
+   * - Model
+     - not run yet
+     -
+     - `Model figures`_, `SNDR against input level`_
+
+Performance
+-----------
+
+The figures come from the sign-off run at each corner's own supply and temperature, with the trim code that the corner's process and passives give at the trim condition. Rows of the specification are listed first. A figure that only the real-number model gives is listed under `Model figures`_.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_27c_1v80
+     - ss_0c_1v62
+     - ff_70c_1v98
+     - Source
+     - Bench
+   * - Fitted -6 dBFS tone against its input
+     - 1 dB at most
+     - 0.10 dB
+     - 0.13 dB
+     - 0.32 dB
+     - extracted array
+     - modulator
+   * - Least OTA output distance from either rail
+     - 0.15 V at least
+     - 0.60 V
+     - 0.57 V
+     - 0.60 V
+     - extracted array
+     - modulator
+   * - Supply current
+     - 750 µA at most (tt)
+     - 432 µA
+     - 423 µA
+     - 441 µA
+     - extracted array
+     - modulator
+   * - OTA DC gain, OTA1 / OTA2
+     - 60 dB at least
+     - 71.0 / 77.4 dB
+     - 73.4 / 79.0 dB
+     - 66.2 / 73.6 dB
+     - extracted array
+     - ota
+   * - OTA GBW in its integrator
+     - 10 MHz at least
+     - 46.7 / 55.2 MHz
+     - 49.5 / 60.7 MHz
+     - 43.1 / 50.0 MHz
+     - extracted array
+     - ota
+   * - OTA phase margin, next stage as load
+     - 60° at least
+     - 84.6 / 87.6°
+     - 93.0 / 96.4°
+     - 75.2 / 77.1°
+     - extracted array
+     - ota
+   * - CMFB loop phase margin, cut at the error amplifier
+     - 45° at least
+     - 78.8 / 78.6°
+     - 80.8 / 80.8°
+     - 75.9 / 75.1°
+     - extracted array
+     - ota
+   * - Output common mode from VCM after reset is released
+     - 50 mV at most
+     - 12 mV
+     - 19 mV
+     - 11 mV
+     - extracted array
+     - startup
+
+The project's own rows hold the blocks to what the loop needs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_27c_1v80
+     - ss_0c_1v62
+     - ff_70c_1v98
+     - Source
+     - Bench
+   * - Register bits against DOUT, moves off a falling edge
+     - none
+     - 0
+     - 0
+     - 0
+     - extracted array
+     - modulator
+   * - Open-loop gain with the outputs 0.3 V off VCM
+     -
+     - 70.5 / 77.0 dB
+     - 72.8 / 78.4 dB
+     - 65.7 / 73.3 dB
+     - extracted array
+     - ota
+   * - Resonator Q in place
+     - 200 at least
+     - 584
+     - 767
+     - 425
+     - extracted array
+     - resonator
+   * - Detuning left after the static trim
+     - 0.5% at most
+     - 0.09%
+     - 1.26% (unmet)
+     - 2.43% (unmet)
+     - extracted array
+     - resonator
+   * - Fast-path taps against k0, worst error from the design
+     - 10% at most
+     - 2.2%
+     - 1.6%
+     - 3.3%
+     - extracted array
+     - impulse
+   * - Register errors with the loop opened
+     - none
+     - 0
+     - 0
+     - 0
+     - extracted array
+     - impulse
+   * - Comparator offset, 20 mismatch samples, largest
+     - 5.4 mV at most
+     - 3.59 mV
+     - 3.66 mV
+     - 3.59 mV
+     - schematic
+     - offset
+   * - OTA2 offset at node Y, 20 mismatch samples, largest
+     - 2.5 mV at most
+     - 2.07 mV
+     - 2.08 mV
+     - 2.06 mV
+     - extracted array
+     - ota_offset
+   * - Trim bank branch time constant, worst bit
+     - 0.6 ns at most
+     - 0.11 ns
+     - 0.55 ns
+     - 0.07 ns
+     - schematic
+     - capbank
+   * - Tap driver error against VREFP, VREFN
+     - 1 mV at most
+     - 0.31, 0.22 mV
+     - 0.34, 0.37 mV
+     - 0.31, 0.20 mV
+     - schematic
+     - tap_driver
+   * - Comparator delay, wrong decisions at ±1 mV
+     - 50 ns, none
+     - 1.73 ns, 0
+     - 2.33 ns, 0
+     - 1.37 ns, 0
+     - schematic
+     - comparator
+   * - IB1 and IB2
+     - 9.5 to 10.5 µA
+     - 10.05 µA
+     - 9.90 µA
+     - 10.18 µA
+     - schematic
+     - bias
+
+The comparator and OTA2 offsets share the 7.98 mV at node Y that costs 1 dB of SNDR in the loop model. Any one figure can be repeated with ``signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER``.
+
+Notch frequency and trim
+------------------------
+
+The notch of the noise transfer function sits at the resonator's centre frequency f0. An untrimmed part is taken to sit at mid-scale (code 128). The trimmed part keeps the code that the search at the trim condition finds for its process and passives. Both are measured at the corner's own supply and temperature, on the resonator in place in the whole core, from the input to the first integrator output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0 at code 128
+     - Q at code 128
+     - Trim code
+     - f0 after trim
+     - Q after trim
+     - Distance from fs/4 after trim
+   * - tt_27c_1v80
+     - 243.23 kHz
+     - 498
+     - 117
+     - 249.77 kHz
+     - 584
+     - -0.09%
+   * - ss_0c_1v62
+     - 196.49 kHz
+     - 237
+     - 39
+     - 253.14 kHz
+     - 767
+     - +1.26%
+   * - ff_70c_1v98
+     - 308.95 kHz
+     - -1354
+     - 233
+     - 243.93 kHz
+     - 425
+     - -2.43%
+
+These figures come from the ``trim_sweep`` bench on the extracted array in the datasheet run (2026-12-21, commit a5288ec), and agree with the ``resonator`` bench of the sign-off run.
+
+The trim cannot hold f0 at the two outer corners, because the static trim at 27 °C leaves the +514 ppm/K of res_high_po in R2 and Rfb (`Open items`_).
+
+SNDR before and after trim comes from the real-number model and waits for it. The rows below are to be filled from the model's run at each corner with the codes of the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR at code 128 (dB)
+     - SNDR after trim (dB)
+     - Limit after trim
+     - Source and run
+   * - tt_27c_1v80
+     - pending
+     - pending
+     - 50 dB at least, 56 dB stretch
+     - model, not run yet
+   * - ss_0c_1v62
+     - pending
+     - pending
+     - 50 dB at least
+     - model, not run yet
+   * - ff_70c_1v98
+     - pending
+     - pending
+     - 50 dB at least
+     - model, not run yet
+
+Until then, the project's linear loop model (``scripts/drift_sndr.py``, \|Q\| = 500, worst of three input phases) gives 59.5 dB at -6 dBFS with the resonator on fs/4, 47.8 dB at +1.26% and 43.4 dB at -2.43%. Those are the detunings of the two outer corners after trim, and both fall below the specification's 50 dB.
+
+f0 against trim code
+~~~~~~~~~~~~~~~~~~~~
+
+The plot and the table give f0 and Q at every 16th code, at the trim condition (27 °C, 1.8 V) with each corner's process and passives, from the ``trim_sweep`` bench on the extracted array. A negative Q means that the phase rises through the peak, so the resonator's poles lie just inside the right half plane at that code. The codes that the trim finds give a positive Q at every corner. The plot and the table are generated by ``scripts/datasheet_plots.py`` (``make plots``) from the datasheet run.
+
+.. image:: plots/trim_f0.png
+   :width: 500
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - f0 tt_27c_1v80 (kHz)
+     - f0 ss_0c_1v62 (kHz)
+     - f0 ff_70c_1v98 (kHz)
+     - Q tt_27c_1v80
+     - Q ss_0c_1v62
+     - Q ff_70c_1v98
+   * - 0
+     - 360.07
+     - 287.08
+     - 468.54
+     - -307
+     - -672
+     - -169
+   * - 16
+     - 339.47
+     - 270.56
+     - 441.91
+     - -425
+     - -1203
+     - -207
+   * - 32
+     - 321.26
+     - 256.05
+     - 418.22
+     - -645
+     - 1378
+     - -258
+   * - 48
+     - 304.76
+     - 242.83
+     - 396.88
+     - -1159
+     - 1195
+     - -330
+   * - 64
+     - 290.20
+     - 231.33
+     - 377.76
+     - -3986
+     - 721
+     - -441
+   * - 80
+     - 276.68
+     - 220.48
+     - 360.26
+     - 1800
+     - 528
+     - -627
+   * - 96
+     - 264.46
+     - 210.75
+     - 344.36
+     - 900
+     - 411
+     - -1008
+   * - 112
+     - 253.18
+     - 201.71
+     - 329.75
+     - 644
+     - 357
+     - -1613
+   * - 128
+     - 243.23
+     - 193.95
+     - 316.51
+     - 498
+     - 306
+     - 2762
+   * - 144
+     - 233.65
+     - 186.26
+     - 304.15
+     - 406
+     - 278
+     - 1174
+   * - 160
+     - 224.88
+     - 179.27
+     - 292.73
+     - 359
+     - 254
+     - 817
+   * - 176
+     - 216.67
+     - 172.69
+     - 282.11
+     - 316
+     - 236
+     - 626
+   * - 192
+     - 209.21
+     - 166.79
+     - 272.32
+     - 287
+     - 221
+     - 502
+   * - 208
+     - 202.09
+     - 161.08
+     - 263.10
+     - 264
+     - 208
+     - 427
+   * - 224
+     - 195.49
+     - 155.82
+     - 254.52
+     - 245
+     - 197
+     - 370
+   * - 240
+     - 189.25
+     - 150.82
+     - 246.45
+     - 227
+     - 188
+     - 326
+   * - 255
+     - 183.68
+     - 146.31
+     - 239.30
+     - 218
+     - 182
+     - 305
+
+SNDR against input level
+------------------------
+
+The SNDR against the level of the test tone comes from the real-number model and waits for it. The record, window and band are those of the model's sign-off rows. Note that a circuit that starts from rest with no input stays at a fixed point of the loop (F(1) = 0), so inputs below about -40 dBFS are characterised on the model from a running state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input (dBFS)
+     - tt_27c_1v80 (dB)
+     - ss_0c_1v62 (dB)
+     - ff_70c_1v98 (dB)
+     - Source and run
+   * - -60
+     - pending
+     - pending
+     - pending
+     - model, not run yet
+   * - -40
+     - pending
+     - pending
+     - pending
+     - model, not run yet
+   * - -20
+     - pending
+     - pending
+     - pending
+     - model, not run yet
+   * - -12
+     - pending
+     - pending
+     - pending
+     - model, not run yet
+   * - -6
+     - pending
+     - pending
+     - pending
+     - model, not run yet
+   * - -3
+     - pending
+     - pending
+     - pending
+     - model, not run yet
+   * - 0
+     - pending
+     - pending
+     - pending
+     - model, not run yet
+
+Spectra
+-------
+
+.. image:: plots/spectrum_tt.png
+   :width: 500
+
+The plot is the spectrum of DOUT at tt_27c_1v80 with the -6 dBFS tone, from the ``modulator`` bench of the sign-off run on the extracted array (1024 samples after 48 cycles of settling, Blackman-Harris window). It is drawn by ``scripts/plot_spectrum.py``. ngspice devices are silent in transient, so the floor is quantization noise and distortion alone.
+
+The model's spectrum at the same tone and corner, on a longer record, waits for the model and will be placed here as ``plots/spectrum_model_tt.png``.
+
+Supply current by block
+-----------------------
+
+The table gives the average current that each block draws from VDD, at each corner's supply and temperature with its own trim code. The ``block_current`` bench runs the whole modulator with the -6 dBFS tone to 40 cycles after the release of RST_N and averages the last 32 of them. Each block instance takes its supply through a 1 mΩ resistor in a copy of the top and resonator cells, and its current is read across it. The source is the extracted array in the datasheet run, and the table and the plot are generated from it by ``scripts/datasheet_plots.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt_27c_1v80 (µA)
+     - ss_0c_1v62 (µA)
+     - ff_70c_1v98 (µA)
+   * - Bias
+     - 30.12
+     - 29.72
+     - 30.46
+   * - Resonator
+     - 400.05
+     - 391.92
+     - 407.98
+   * - OTA1, in the resonator
+     - 200.11
+     - 196.07
+     - 204.08
+   * - OTA2, in the resonator
+     - 199.94
+     - 195.85
+     - 203.90
+   * - Comparator
+     - 0.31
+     - 0.29
+     - 0.47
+   * - Tap register
+     - 0.55
+     - 0.45
+     - 0.76
+   * - Tap drivers (eight)
+     - 0.47
+     - 0.32
+     - 1.28
+   * - VDD supply
+     - 431.50
+     - 422.71
+     - 440.95
+   * - Supply less the five blocks
+     - 0.00
+     - 0.00
+     - -0.00
+   * - Into VREFP
+     - 10.84
+     - 9.59
+     - 12.31
+   * - Into VREFN
+     - -11.52
+     - -10.51
+     - -12.97
+
+.. image:: plots/block_current.png
+   :width: 500
+
+The five blocks add up to the VDD supply within the printed precision at every corner, and the 431.5 µA at tt_27c_1v80 agrees with the 432 µA that the ``modulator`` bench averaged over 1024 cycles in the sign-off run. Each OTA draws about 200 µA, and the bias mirror draws its three 10 µA branches. The comparator, the register and the tap drivers draw only their switching current. The reference pins carry the DAC and VCM divider currents, which flow from VREFP to VREFN and leave VDD out. The register counted no wrong bit and no stray move in any of these runs.
+
+DAC unit array
+--------------
+
+.. image:: plots/dac_array.png
+   :width: 400
+
+The FIR and fast-path units are one row of 40 units of four res_high_po segments each, with dummies and a tap ring, 194.8 µm by 194.2 µm. The run of ``signoff/dac_array.toml`` on 2026-12-21 gave no DRC violation in the kit's KLayout deck or in Magic's full rules, an LVS match of 162 devices and 13 ports, and a worst tap weight error of 0.166% over 20 mismatch samples at tt_27c_1v80, against 0.5%. The placement, ports and matching bench are described in ``doc/dac_array.rst``. The plot is drawn by ``scripts/draw_dac_array.py`` (``make layout_plot``).
+
+Model figures
+-------------
+
+The real-number SystemVerilog model takes its parameters from block simulations at the same corner, and gives the rows below. They are to be filled from its run, with the run's date and commit in the last column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_27c_1v80
+     - ss_0c_1v62
+     - ff_70c_1v98
+     - Run
+   * - SNDR at -6 dBFS after trim
+     - 50 dB at least
+     - pending
+     - pending
+     - pending
+     - not run yet
+   * - SNDR over 20 mismatch samples of taps and comparator offset, lowest
+     - 47 dB at least (ss)
+     -
+     - pending
+     -
+     - not run yet
+   * - Fitted tone amplitude, model against transistors
+     - 0.5 dB at most
+     - pending
+     - pending
+     - pending
+     - not run yet
+   * - SNDR at -6 dBFS after trim (stretch)
+     - 56 dB at least (tt)
+     - pending
+     -
+     -
+     - not run yet
+   * - SNDR loss with 1% Ts rms clock jitter (stretch)
+     - 3 dB at most
+     - pending
+     - pending
+     - pending
+     - not run yet
+
+Open items
+----------
+
+``signoff/pending`` holds every row that is not met and every part that is not built yet. The sign-off run ends SIGNOFF OPEN while any stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - State
+     - Best figure
+   * - Detuning left after the static trim
+     - Unmet at ss_0c_1v62 and ff_70c_1v98. The res_xhigh_po pair that cancels the drift of res_high_po loses its coefficient in the kit's combined models and gave false operating points in ngspice, in three attempts (``doc/failures.rst``).
+     - 1.26% and 2.43% against 0.5%
+   * - SNDR after trim, SNDR over mismatch, model against transistors
+     - The real-number model is not built yet.
+     - none
+   * - Stretch rows (SNDR at typical, clock jitter)
+     - Wait for the model, and gate nothing.
+     - none
+   * - Tap register bench, reset test in Icarus, OpenROAD flow and its slack
+     - Not built yet.
+     - none
+   * - Planted faults in the model and in the logic
+     - Wait for the model and the register bench.
+     - none
+   * - This datasheet
+     - The SNDR tables, the model's spectrum and the model figures wait for the model.
+     - none

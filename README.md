@@ -2,7 +2,7 @@
 
 giabandpassfir is a second-order, single-bit, continuous-time bandpass delta-sigma modulator for the SKY130 process. It digitizes a 250 kHz bioimpedance carrier at fs/4 with a 1 MHz clock and an oversampling ratio of 128 (a band of 3.906 kHz), so that the bitstream yields I and Q without an analog demodulator. The single-bit feedback passes through a semi-digital bandpass FIR DAC of four equal taps, F(z) = (1 - z^-2 + z^-4 - z^-6)/4, which keeps the error at the resonator input small. A second resistive DAC, the fast path Fc, restores the target noise transfer function NTF(z) = (1 + z^-2)/(1 + z^-2/3). Its taps were found by closed-loop fitting of sampled impulse responses ("On the Use of FIR Feedback in Bandpass Delta-Sigma Modulators", Section III-B).
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices. The tap register is SystemVerilog, synthesised onto sky130_fd_sc_hd and simulated as the kit's cells, each from its own layout extracted by Magic. The FIR and fast-path unit array is drawn (`doc/dac_array.rst`), and every bench of the modulator simulates it extracted. The part is trimmed once, at 27 °C and 1.8 V, and then runs from 0 to 70 °C and 1.62 to 1.98 V. The real-number model, the register's own bench and flow, and the datasheet are not built yet (see Open items).
+Every analog block is a hand-written SPICE subcircuit on the kit's devices. The tap register is SystemVerilog, synthesised onto sky130_fd_sc_hd and simulated as the kit's cells, each from its own layout extracted by Magic. The FIR and fast-path unit array is drawn (`doc/dac_array.rst`), and every bench of the modulator simulates it extracted. The part is trimmed once, at 27 °C and 1.8 V, and then runs from 0 to 70 °C and 1.62 to 1.98 V. The real-number model and the register's own bench and flow are not built yet, and the datasheet (`doc/datasheet.rst`) waits for the model in its SNDR tables (see Open items).
 
 ## Block diagram
 
@@ -92,6 +92,8 @@ python3 -m pip install -r requirements.txt
 make modulator        # build the register netlist and the array's GDS, then the whole modulator at tt_27c_1v80
 make test             # unit tests of the loop model, the fitter, the tone fit and the bench measurements
 make crossings        # the shortest bench of each block at six corner crossings, into doc/crossings.rst
+make datasheet_runs   # f0 against trim code and current by block at the three corners, into build/datasheet
+make plots            # the datasheet's plots from those runs, with their tables on stdout
 ```
 
 `make bench BENCH=ota CORNER=ss_0c_1v62` runs any one bench at one corner, and `make signoff` runs every check of both configurations (`signoff/giabandpassfir.toml` and `signoff/dac_array.toml`) at every corner, as `.ci/run` does. The array's GDS is drawn by `make layout` into `build/layout` and is never committed.
@@ -118,6 +120,7 @@ make crossings        # the shortest bench of each block at six corner crossings
 
 ## Documents
 
+- `doc/datasheet.rst`: the reference manual of the IP, with every figure at every corner and its run.
 - `doc/design_review.rst`: the findings of the design review and the test or run that covers each.
 - `doc/failures.rst`: each design failure met so far, with its cause and fix.
 - `doc/crossings.rst`: the shortest bench of each block at six corner crossings beyond the specification's corners, outside CI. `make crossings` runs them and generates the document.
