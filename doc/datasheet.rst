@@ -526,7 +526,7 @@ The plot and the table give f0 and Q at every 16th code, at the trim condition (
 SNDR against input level
 ------------------------
 
-The SNDR against the level of the test tone comes from the real-number model and waits for it. The record, window and band are those of the model's sign-off rows. Note that a circuit that starts from rest with no input stays at a fixed point of the loop (F(1) = 0), so inputs below about -40 dBFS are characterised on the model from a running state.
+The SNDR against the level of the test tone comes from the real-number model and waits for it. The record, window and band are those of the model's sign-off rows. Note that a circuit that starts from rest with no input stays at a fixed point of the loop (F(1) = 0), so the rows below about -40 dBFS must start from a running loop.
 
 .. list-table::
    :header-rows: 1
