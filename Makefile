@@ -4,7 +4,7 @@ KIT_HD   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build layout layout_plot test signoff modulator bench gmid ci clean crossings long
+.PHONY: all build layout layout_plot test signoff modulator bench gmid ci clean crossings long datasheet_runs plots
 
 all: build
 
@@ -81,6 +81,18 @@ long: build
 	    $(foreach corner,$(subst $(comma), ,$(LONG_CORNERS)),--parameters $(corner)=build/long_model/spec/model/$(corner)/parameters.json) \
 	    > build/long_runs.rst
 	mv build/long_runs.rst doc/long_runs.rst
+
+# the datasheet's f0 against trim code and current by block, at the sign-off corners,
+# outside ci. run.txt names the run for the plots.
+DATASHEET_CORNERS ?= tt_27c_1v80,ss_0c_1v62,ff_70c_1v98
+datasheet_runs: build
+	signoff sim datasheet/datasheet.toml trim_sweep block_current --corner $(DATASHEET_CORNERS) \
+	    --samples 0 -j 2 --out build/datasheet | tee build/datasheet.log
+	echo "$$(date -u +%F), commit $$(git rev-parse --short=7 HEAD)$$(git diff --quiet HEAD -- cells benches giabandpassfir datasheet || echo ' with changes')" \
+	    > build/datasheet/run.txt
+
+plots:
+	$(PYTHON) scripts/datasheet_plots.py build/datasheet doc/plots
 
 clean:
 	rm -rf build

@@ -131,6 +131,8 @@ python3 -m pip install -r requirements.txt
 make modulator        # build the register netlist and the array's GDS, then the whole modulator at tt_27c_1v80
 make test             # unit tests of the loop model, the fitter, the tone fit and the bench measurements
 make crossings        # the shortest bench of each block at six corner crossings, into doc/crossings.rst
+make datasheet_runs   # f0 against trim code and current by block at the three corners, into build/datasheet
+make plots            # the datasheet's plots from those runs, with their tables on stdout
 ```
 
 `make bench BENCH=ota CORNER=ss_0c_1v62` runs any one bench at one corner, and `make signoff` runs every check of both configurations (`signoff/giabandpassfir.toml` and `signoff/dac_array.toml`) at every corner, as `.ci/run` does. The array's GDS is drawn by `make layout` into `build/layout` and is never committed.
@@ -157,6 +159,7 @@ make crossings        # the shortest bench of each block at six corner crossings
 
 ## Documents
 
+- `doc/datasheet.rst`: the reference manual of the IP, with every figure at every corner and its run.
 - `doc/design_review.rst`: the findings of the design review and the test or run that covers each.
 - `doc/failures.rst`: each design failure met so far, with its cause and fix.
 - `doc/crossings.rst`: the shortest bench of each block at six corner crossings beyond the specification's corners, outside CI. `make crossings` runs them and generates the document.
