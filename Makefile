@@ -71,11 +71,12 @@ crossings: build
 	mv build/crossings.rst doc/crossings.rst
 
 # the whole modulator over 4096 recorded cycles at typical and at the corner
-# where the model's SNDR is lowest, outside ci (about two hours of one core each)
+# where the model's SNDR is lowest, outside ci (about two hours of one core each,
+# so long/long.toml lengthens the time-out)
 LONG_CORNERS ?= tt_27c_1v80,ff_70c_1v98
 comma := ,
 long: build
-	-MODULATOR_RECORD=4096 signoff sim $(CONFIG) modulator --corner $(LONG_CORNERS) -j 2 --out build/long | tee build/long.log
+	-MODULATOR_RECORD=4096 signoff sim long/long.toml modulator --corner $(LONG_CORNERS) -j 2 --samples 0 --out build/long | tee build/long.log
 	-signoff sim $(CONFIG) model --corner $(LONG_CORNERS) -j 2 --samples 0 --out build/long_model | tee -a build/long.log
 	$(PYTHON) scripts/long_runs.py build/long/spec/modulator \
 	    $(foreach corner,$(subst $(comma), ,$(LONG_CORNERS)),--parameters $(corner)=build/long_model/spec/model/$(corner)/parameters.json) \
