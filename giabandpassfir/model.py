@@ -222,7 +222,10 @@ def chosen(path=None):
     """Parameters of a JSON file, or the design parameters without one, and the words that name them."""
     if path is None:
         return Parameters(), "the design parameters"
-    return parameters_from_json(path), f"the parameters of {path}"
+    # a bench's file is named by its run folder, which is the corner
+    path = Path(path)
+    name = path.parent.name if path.name == "parameters.json" else path.name
+    return parameters_from_json(path), f"the parameters of {name}"
 
 
 def provenance():

@@ -122,6 +122,40 @@ The clock buffers, the dummy load and the pin buffers are not in the Yosys netli
 
 The logic bench takes about 10 s and the flow about 80 s on two cores. The setup slack is set by the output delay (a register launched on the falling edge has 400 ns to its pin). The planted fault `tests/faults/tap_complement_stage.patch` registers each complement from the tap stage itself, and the register bench counts 66,409 mismatches with it.
 
+## Real-number model
+
+The model (`model/giabandpassfir_model.sv` and `model/giabandpassfir_bench.sv`, described in `doc/model.rst`) advances the resonator's two states exactly between clock events, forms node Y from k0·x1 and the fast-path taps, lets the comparator decide with its offset, and drives the FIR DAC from the register's own RTL (`rtl/taps.sv`), which shifts at the falling edge. Both OTA outputs are clipped at the level that the transistors reach. It runs in Icarus Verilog, compiled from source by every bench that uses it. The SNDR is taken on 2^16 samples with a Blackman-Harris window in the 3.9 kHz band, as the worst of three input phases (0, 2.1 and 4.2 rad), because the second-order loop is tonal.
+
+The `model` bench makes the model's parameters from block runs at its own corner, through the netlist that the sign-off supplies, and the `modulator` bench makes the same set for its comparison with the transistors.
+
+| Parameter | Block run |
+|---|---|
+| Trim code | The resonator's f0 searched over the code at 27 °C and 1.8 V |
+| f0, Q | AC run of the resonator in place, at the corner with that code |
+| Input weight | The same AC run: node Y per volt of source at 200 and 300 kHz, against k0 times the fitted resonator |
+| k0, fast-path taps | The loop opened at the register, one decision flipped, node Y sampled and fitted (as the `impulse` bench) |
+| FIR tap weights | `benches/array.sp` on the extracted array |
+| Comparator offset | `benches/offset.sp`, successive approximation of the trip point |
+| OTA output limit | DC sweep of each OTA cut in place, the differential output at which its input moves by 5 mV (resolved to 0.24 V) |
+| Noise | .noise of the resonator in place at x1, referred to the source, with the 4kT/R of Rin, Rfb, R2 and the FIR units added by hand |
+
+The noise is an estimate. ngspice has no periodic noise analysis, and the kit's poly resistors make no noise in it, so the resistors' share is computed from their design values at the corner's temperature. The model adds it as a seeded Gaussian level at the input, held for each cycle.
+
+Under `samples = 20` at ss_0c_1v62 each sample makes every parameter from its own transistor runs, its comparator offset and tap weights included. The decks draw their mismatch separately, so the comparator of the offset deck and that of the impulse run are two draws of the same distribution.
+
+| Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V |
+|---|---|---|---|---|
+| SNDR at -6 dBFS after trim | 50 dB at least | 60.12 dB | 49.07 dB (unmet) | 43.50 dB (unmet) |
+| SNDR before trim (code 128), notch there | | 43.17 dB, 243.23 kHz | 24.24 dB, 196.49 kHz | 12.61 dB, 308.95 kHz |
+| Notch after trim | | 249.77 kHz | 253.14 kHz | 243.93 kHz |
+| SNDR with f0 held at its trim-condition value (own) | 50 dB at least | 60.12 dB | 60.41 dB | 65.13 dB |
+| SNDR loss with 1% T rms jitter on the DAC edges | 3 dB at most (stretch) | 6.34 dB | 1.33 dB | 0.42 dB |
+| Noise density at the source, transistors and resistors | | 193, 134 nV/√Hz | 186, 128 nV/√Hz | 203, 143 nV/√Hz |
+| k0 at node Y, input weight | | -62.76 mV, 0.8969 | -62.84 mV, 0.8966 | -62.69 mV, 0.8967 |
+| OTA output limit | | 1.43 V | 1.32 V | 1.48 V |
+
+These figures come from the `model` bench in the sign-off run named under Results. The SNDR after trim misses the specification at ss_0c_1v62 and ff_70c_1v98 only through the drift of f0 (see the detuning row): with f0 held at the value found at the trim condition, the same parameters give at least 60.1 dB. The stretch row at typical is met (56 dB), and the jitter row is not, at tt_27c_1v80. In the model with the design parameters (`make model_jitter`, five seeds) the four-tap FIR loses 3.6 dB to 1% T rms jitter where a plain NRZ DAC in the same loop loses 10.8 dB, because an edge moves the FIR level by 0.5 or 1 loop unit, where it moves the NRZ level by the whole step of 2 (`doc/model.rst`). Below about -43 dBFS the loop holds a constant bitstream from the reset on (`doc/design_review.rst`, case 17), which sets the dynamic range.
+
 ## Use
 
 The project needs the machine's ngspice, Yosys, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog, OpenROAD with its flow under `FLOW_HOME`, the sky130A kit under `PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While items stand in `signoff/pending` the run ends SIGNOFF OPEN.
