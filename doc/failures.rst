@@ -80,3 +80,8 @@ Register pins swapped in the routed netlist
 -------------------------------------------
 
 The flow writes the ports of ``6_final.v`` in its own order (CLK, D, DOUT, RST_N), while ``cells/giabandpassfir.spice`` connects the register by position in the order of the Yosys netlist (CLK, D, RST_N, DOUT). The first SPICE written from the routed netlist therefore tied RST_N to DOUT. The ``impulse`` bench at tt_27c_1v80 showed it, with no change of node Y when a decision was flipped (k0 of -1.9e-25 V and fast-path errors above 500%), while the ``startup`` bench still passed. ``scripts/netlist_spice.py`` now takes the port order from the Makefile (``--ports``) and stops if it does not name exactly the netlist's ports.
+
+Pin buffers of the routed register
+----------------------------------
+
+The stock flow buffers every port by default, and on sky130hd it chose the delay buffer clkdlybuf4s15_1 for all eleven pins but CLK. Simulated from their extracted layout, those buffers made the clocked transistor benches about 1.5 times slower: one flipped-decision run of the ``impulse`` bench at tt_27c_1v80 took 96 s with them and 62 s without, and the modulator bench of a sign-off run was still running after 53 minutes against its limit of 60. The register's pins are driven and loaded on chip by the comparator and the tap drivers, so the flow now leaves the ports unbuffered (``DONT_BUFFER_PORTS = 1``). The slacks stay positive at both corners (398.13 ns setup, 0.193 ns hold).

@@ -21,3 +21,9 @@ export PLACE_DENSITY = 0.4
 
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
+
+# the stock flow buffers every port with clkdlybuf4s15_1 by default. The register's
+# pins are driven and loaded on chip by the comparator and the tap drivers, and those
+# eleven delay buffers made every clocked transistor bench about 1.5 times slower,
+# so the ports stay unbuffered
+export DONT_BUFFER_PORTS = 1

@@ -103,9 +103,9 @@ The `flow` bench (`scripts/flow.sh`) runs the flow of `$FLOW_HOME` on sky130hd w
 |---|---|---|---|
 | Register bench mismatches, RTL and routed gates | none | 0 | `signoff sim ... logic`, build/sim-logic-routed |
 | Unknown outputs after reset, RTL and routed gates | none | 0 | `signoff sim ... logic`, build/sim-logic-routed |
-| Route violations | none | 0 | `signoff sim ... flow`, build/sim-flow |
-| Setup slack, worst corner | 0 ns at least | 397.78 ns (slow) | `signoff sim ... flow`, build/sim-flow |
-| Hold slack, worst corner | 0 ns at least | 0.183 ns (fast) | `signoff sim ... flow`, build/sim-flow |
+| Route violations | none | 0 | `signoff sim ... flow` |
+| Setup slack, worst corner | 0 ns at least | 398.13 ns (slow) | `signoff sim ... flow` |
+| Hold slack, worst corner | 0 ns at least | 0.193 ns (fast) | `signoff sim ... flow` |
 
 `make build` runs the same flow into `build/flow` and copies its `6_final.v` to `build/taps/taps.v`. Yosys reads that netlist against the kit's blackbox cells and drops any fill, tap and decap cells, and `scripts/netlist_spice.py` writes it as `build/taps/taps.spice`, which the transistor benches simulate. The routed register contains these cells.
 
@@ -116,9 +116,8 @@ The `flow` bench (`scripts/flow.sh`) runs the flow of `$FLOW_HOME` on sky130hd w
 | sky130_fd_sc_hd__inv_1 | 8 | four complements, and one clock inverter for each TAPB flip-flop |
 | sky130_fd_sc_hd__clkbuf_8 | 3 | clock tree |
 | sky130_fd_sc_hd__clkinv_2 | 1 | dummy load of the clock tree, output open |
-| sky130_fd_sc_hd__clkdlybuf4s15_1 | 11 | buffer on every input and output pin except CLK |
 
-The clock buffers, the dummy load and the pin buffers are not in the Yosys netlist (8 dfrtn_1, 4 dfstp_1, 8 clkinv_1) that the benches simulated before, and with which the Results table above was made. On the routed register the `impulse` bench at tt_27c_1v80 gives k0 = -62.7 mV, fast-path errors of at most 2.26%, a residual of 3.22% and no register error, and the `startup` bench gives 12 mV, as in that table (runs in build/sim-impulse-routed and build/sim-startup-routed). The routing between the cells is not extracted, so the transistor benches see each cell's own layout and no wire. Note that the flow chooses the delay buffer clkdlybuf4s15_1 for the pins, which adds 0.5 to 0.8 ns (in the flow's final timing report) to D, RST_N and every output.
+The clock buffers and the dummy load are not in the Yosys netlist (8 dfrtn_1, 4 dfstp_1, 8 clkinv_1) that the benches simulated before. The routing between the cells is not extracted, so the transistor benches see each cell's own layout and no wire. The flow leaves the ports unbuffered (`DONT_BUFFER_PORTS = 1` in `flow/config.mk`). By default it puts a clkdlybuf4s15_1 delay buffer on every pin but CLK, eleven in all, which add nothing that the on-chip drivers and loads need, and with them one flipped-decision run of the `impulse` bench at tt_27c_1v80 took 96 s in place of 62 s, so the modulator bench would have neared its 60 minute limit.
 
 The logic bench takes about 10 s and the flow about 80 s on two cores. The setup slack is set by the output delay (a register launched on the falling edge has 400 ns to its pin). The planted fault `tests/faults/tap_complement_stage.patch` registers each complement from the tap stage itself, and the register bench counts 66,409 mismatches with it.
 
