@@ -56,7 +56,7 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
      - Every corner was trimmed again at its own temperature and supply, so drift after a static trim was never tested. A drift of 200 ppm/K moves f0 by 0.86% over 0 to 70 °C.
      - major
      - The trim search runs at 27 °C and 1.8 V with the corner's process and passives. The code found there is kept at the corner's own temperature and supply.
-     - The ``modulator``, ``impulse`` and ``resonator`` benches. The ``resonator`` bench shows about 1.25% left at ss_0c_1v62 and 2.44% at ff_70c_1v98, against a row of the project's own of 0.5%, so the case holds and stays open in ``signoff/pending``. A series pair of res_high_po and res_xhigh_po in R2 and Rfb cancels the drift in the kit's ``libs.tech/ngspice`` models (+0.19% and +0.20% at 0 °C and 70 °C), but in the combined models that the sign-off reads ngspice drops the coefficient of res_xhigh_po, and the pair's behavioural body gave false operating points at ss_0c_1v62 and at four crossings, so the pair is not in the circuit (``doc/failures.rst``). The ``model`` bench carries the detuning into the SNDR: 49.3 dB at ss_0c_1v62 and 43.7 dB at ff_70c_1v98 against the specification's 50 dB, so ``sndr_trimmed`` stays in ``signoff/pending``. With f0 held at its value at the trim condition the same parameters give 58.7 and 65.1 dB (``sndr_held_f0``, a row of the project's own).
+     - The ``modulator``, ``impulse`` and ``resonator`` benches. The ``resonator`` bench shows about 1.25% left at ss_0c_1v62 and 2.44% at ff_70c_1v98, against a row of the project's own of 0.5%, so the case holds and stays open in ``signoff/pending``. A series pair of res_high_po and res_xhigh_po in R2 and Rfb cancels the drift in the kit's ``libs.tech/ngspice`` models (+0.19% and +0.20% at 0 °C and 70 °C), but in the combined models that the sign-off reads ngspice drops the coefficient of res_xhigh_po, and the pair's behavioural body gave false operating points at ss_0c_1v62 and at four crossings, so the pair is not in the circuit (``doc/failures.rst``). The ``model`` bench carries the detuning into the SNDR: 49.7 dB at ss_0c_1v62 and 43.5 dB at ff_70c_1v98 against the specification's 50 dB, and one of the 20 mismatch samples at ss_0c_1v62 falls to 46.8 dB against 47 dB, so ``sndr_trimmed`` and ``sndr_mismatch`` stay in ``signoff/pending``. With f0 held at its value at the trim condition the same parameters give 60.5 and 65.4 dB (``sndr_held_f0``, a row of the project's own).
    * - 10
      - The rows that the specification states after extraction can pass with the schematic DAC array, since the modulator bench is judged on schematics.
      - major

@@ -69,7 +69,7 @@ Second, the body's resistance falls to zero at about 94 V across it and turns ne
 
 The resonator therefore keeps single res_high_po resistors, and ``resonator_detuning`` stays in ``signoff/pending`` with its figures. ``scripts/drift_sndr.py`` gives the loop model's SNDR for the detuning that is left.
 
-The real-number model, with every parameter from the block runs at the corner, turns the detuning into 49.3 dB of SNDR at ss_0c_1v62 and 43.7 dB at ff_70c_1v98, below the 50 dB of ``sndr_trimmed``, which stays in ``signoff/pending`` on the same three attempts. Trimming at 27 °C to a frequency that centres the drift over 0 to 70 °C was worked through and not built, because it leaves about ±1.8% at both ends and both corners would still miss.
+The real-number model, with every parameter from the block runs at the corner, turns the detuning into 49.7 dB of SNDR at ss_0c_1v62 and 43.5 dB at ff_70c_1v98, below the 50 dB of ``sndr_trimmed``, and leaves one of the 20 mismatch samples at ss_0c_1v62 at 46.8 dB, below the 47 dB of ``sndr_mismatch``. Both stay in ``signoff/pending`` on the same three attempts. Trimming at 27 °C to a frequency that centres the drift over 0 to 70 °C was worked through and not built, because it leaves about ±1.8% at both ends and both corners would still miss.
 
 Clock load lost from the routed register
 ----------------------------------------
@@ -85,3 +85,8 @@ Pin buffers of the routed register
 ----------------------------------
 
 The stock flow buffers every port by default, and on sky130hd it chose the delay buffer clkdlybuf4s15_1 for all eleven pins but CLK. Simulated from their extracted layout, those buffers made the clocked transistor benches about 1.5 times slower: one flipped-decision run of the ``impulse`` bench at tt_27c_1v80 took 96 s with them and 62 s without, and the modulator bench of a sign-off run was still running after 53 minutes against its limit of 60. The register's pins are driven and loaded on chip by the comparator and the tap drivers, so the flow now leaves the ports unbuffered (``DONT_BUFFER_PORTS = 1``). The slacks stay positive at both corners (398.13 ns setup, 0.193 ns hold).
+
+Model fault not caught
+----------------------
+
+The first planted fault for the model entered Rx a decade low (2.9 kΩ for 28 kΩ). The impulse run found k0 doubled and the fast-path taps at a quarter of their design, and the model still gave 55.4, 51.9 and 55.5 dB with f0 held at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98, so the 50 dB row did not fail and the sign-off reported the fault as not caught. The loop keeps its notch at f0 with a wrong fast path and loses only part of its margin. The case stays in the tree and in ``signoff/pending`` as a listed miss, and a second fault (Rx wired straight instead of crossed, which turns the sign of k0) gives the model a figure that the row catches.

@@ -26,12 +26,13 @@ The comparator decides at the rising clock edge. Eight falling-edge flip-flops q
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/giabandpassfir.toml` of this tree, made on 2026-12-21 in a clean clone with the same commands as `.ci/run`; `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER` repeats any one of them. The source column says what was simulated: schematic means the hand-written cells, with the kit's logic cells from their own extracted layout, and extracted array means that the DAC unit array inside that circuit is the netlist that Magic extracted from its drawn layout. Rows marked own are the project's, beside the specification's. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
+Every figure below comes from the sign-off run that `.ci/run` made at commit cde2504 on 2026-12-21, in a clean clone with an empty HOME. Its circuits, benches and model are those of this tree. `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER` repeats any one of them. The source column says what was simulated: schematic means the hand-written cells, with the kit's logic cells from their own extracted layout, and extracted array means that the DAC unit array inside that circuit is the netlist that Magic extracted from its drawn layout. Rows marked own are the project's, beside the specification's. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
 
 | Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V | Source | Bench |
 |---|---|---|---|---|---|---|
-| Fitted -6 dBFS tone against its input | 1 dB at most | 0.10 dB | 0.13 dB | 0.32 dB | extracted array | modulator |
-| Least OTA output distance from either rail | 0.15 V at least | 0.60 V | 0.57 V | 0.60 V | extracted array | modulator |
+| Fitted -6 dBFS tone against its input | 1 dB at most | 0.09 dB | 0.13 dB | 0.32 dB | extracted array | modulator |
+| Fitted tone, model against transistors, same tone and window | 0.5 dB at most | 0.00 dB | 0.00 dB | -0.06 dB | model and extracted array | modulator |
+| Least OTA output distance from either rail | 0.15 V at least | 0.60 V | 0.58 V | 0.60 V | extracted array | modulator |
 | Supply current | 750 µA at most (tt) | 432 µA | 423 µA | 441 µA | extracted array | modulator |
 | Register bits against DOUT, moves off a falling edge | none (own) | 0 | 0 | 0 | extracted array | modulator |
 | OTA DC gain, OTA1 / OTA2 | 60 dB at least | 71.0 / 77.4 dB | 73.4 / 79.0 dB | 66.2 / 73.6 dB | extracted array | ota |
@@ -45,7 +46,7 @@ Every figure below comes from one `signoff run signoff/giabandpassfir.toml` of t
 | f0 at the corner after the static trim | | 249.77 kHz | 253.14 kHz | 243.93 kHz | extracted array | resonator |
 | Resonator Q in place | 200 at least (own) | 584 | 767 | 425 | extracted array | resonator |
 | Detuning left after the static trim | 0.5% at most (own) | 0.09% | 1.26% (unmet) | 2.43% (unmet) | extracted array | resonator |
-| Fast-path taps against k0, worst error from the design | 10% at most (own) | 2.2% | 1.6% | 3.3% | extracted array | impulse |
+| Fast-path taps against k0, worst error from the design | 10% at most (own) | 2.0% | 1.3% | 3.4% | extracted array | impulse |
 | Register errors with the loop opened | none (own) | 0 | 0 | 0 | extracted array | impulse |
 | Comparator offset, 20 mismatch samples, largest | 5.4 mV at most (own) | 3.59 mV | 3.66 mV | 3.59 mV | schematic | offset |
 | OTA2 offset at node Y, 20 mismatch samples, largest | 2.5 mV at most (own) | 2.07 mV | 2.08 mV | 2.06 mV | extracted array | ota_offset |
@@ -62,13 +63,25 @@ The spectrum is drawn by `scripts/plot_spectrum.py` from the DOUT waveform of th
 
 The comparator offset over the 20 samples has a mean of 0.28 mV and a sigma of 1.88 mV at tt_27c_1v80 (0.30 and 1.85 mV at ss_0c_1v62, 0.27 and 1.94 mV at ff_70c_1v98). OTA2's offset at node Y has a sigma of 1.18 mV at every corner. The 7.98 mV that the two rows share is the offset at node Y that costs 1 dB of SNDR in the loop model, with the impulse bench's k0 of -62.7 mV at tt_27c_1v80. The OTA cell's tail, output and bias devices are written with `m`, so each of them draws one mismatch for all its copies and their share of the OTA offset is overstated.
 
-The detuning row is unmet. A static trim cannot hold f0 against the +514 ppm/K of res_high_po, and the compensation with res_xhigh_po cannot be simulated by the sign-off (see Changes from the plan). In the loop model (|Q| = 500, worst of three input phases, `scripts/drift_sndr.py`) the detuning left takes the SNDR at -6 dBFS from 59.5 dB tuned to 47.8 dB at +1.26% and 43.4 dB at -2.43%, below the 50 dB of the specification's SNDR row, which waits for the real-number model.
+The detuning row is unmet. A static trim cannot hold f0 against the +514 ppm/K of res_high_po, and the compensation with res_xhigh_po cannot be simulated by the sign-off (see Changes from the plan). The real-number model turns the detuning into SNDR figures below the specification's 50 dB at ss_0c_1v62 and ff_70c_1v98 (see Real-number model).
 
 ### Simulation settings and their cost
 
 The kit's logic cells are simulated from their own layout extracted by Magic (`parasitics = "c"`), so every junction and wire of the register carries its capacitance. The clocked benches (modulator, impulse, startup) add breakpoints 0.25, 0.5, 1, 1.5, 2.5, 4, 8 and 16 ns after every clock edge (`benches/fixtures/edge_steps.cir`), and ngspice shortens its step after each one, so that no step spans a comparator decision or a flip-flop transition. The truncation tolerance stays at its default. Three runs of the modulator bench at tt_27c_1v80, made side by side on a loaded machine with the kit cells and the array extracted and with the comparator and resistors of the first landing, all counted no register error. They took 24 min at default settings, 35 min with the breakpoints and 37 min with trtol = 1. At default settings one step of 1.45 ns still crossed the instant 0.7 ns after a rising edge, where the comparator decides. With the breakpoints no step longer than 0.17 ns crossed it, so the breakpoints are kept for 46% more time. The modulator bench shortened its settling from 128 to 48 cycles and keeps its record of 1024 cycles.
 
-In that run the whole `signoff run signoff/giabandpassfir.toml` took 32 minutes on 8 cores, of which the modulator bench took 31 minutes of one core at tt_27c_1v80 (28 and 26 minutes at ss_0c_1v62 and ff_70c_1v98), with every shorter bench running beside it. `signoff run signoff/dac_array.toml` took 9 seconds. The planted OTA compensation fault was caught (67 s), and so was the layout fault of the array.
+In that run the whole `signoff run signoff/giabandpassfir.toml` took 48 minutes on 8 cores, with two other long simulations sharing the machine for its first half: 38 minutes for the rows and 10 for the planted faults. The modulator bench took 37 to 38 minutes at each corner, with its model block runs beside the transient, and the model bench 7 to 9 minutes at each corner and about 6 minutes for each of the 20 mismatch samples. `signoff run signoff/dac_array.toml` took 11 seconds. Both circuit faults of the earlier landings (OTA compensation, array jumper) and the logic fault were caught. The model fault with Rx a decade low was not (see Planted faults). The impulse run inside the model and modulator benches flips its decision at cycle 16, where the `impulse` bench flipped it at cycle 40 before, to halve its time. The resonator is still ringing from the release then, but the fit takes the difference of two runs, so the ringing cancels.
+
+### Planted faults
+
+| Patch | Slip | Row it must fail | Result in the sign-off run |
+|---|---|---|---|
+| `tests/faults/ota_compensation.patch` | Miller capacitors ten times too small | `ota_phase_margin` | caught |
+| `tests/faults/tap_complement_stage.patch` | complements registered from the tap stages themselves | `logic_bench` | caught |
+| `tests/faults/rx_decade.patch` | Rx entered 5.83 µm long, 2.9 kΩ for 28 kΩ | `sndr_held_f0` (model) | not caught, a listed miss |
+| `tests/faults/rx_uncrossed.patch` | Rx wired straight instead of crossed | `sndr_held_f0` (model) | added after that run; one run of the model bench at tt_27c_1v80 with the patch gave k0 = +62.7 mV and a bitstream that held one value |
+| `tests/faults/unit_jumper_overrun.patch` | a jumper of the array one segment too far | LVS of `signoff/dac_array.toml` | caught |
+
+With Rx a decade low the impulse run finds k0 doubled (-131.7 mV) and the fast-path taps a quarter of their design, and the model still gives 55.4, 51.9 and 55.5 dB with f0 held at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98, above the row's 50 dB. The loop keeps its notch at f0 with a wrong fast path and loses only 4.5 to 10 dB, so a slip of this kind moves the model's figure without failing a row at the specification's 50 dB. A tighter row of the project's own would sit within 3 dB of the loop's tonal spread at typical, so it is not added. The case stays in `signoff/pending` as a listed miss. The uncrossed Rx turns the sign of k0, which the model shows at once.
 
 ## Pins
 
@@ -99,13 +112,13 @@ The `logic` bench (`benches/logic.py`) runs both testbenches in Icarus Verilog, 
 
 The `flow` bench (`scripts/flow.sh`) runs the flow of `$FLOW_HOME` on sky130hd with `flow/config.mk` and `flow/constraint.sdc`, in the bench's run folder (`build/flow` when run by hand). The SDC sets a 1000 ns clock on CLK, input delays of 0 to 50 ns and output delays of 0 to 100 ns against the rising edge, 20 fF on every output and a derate of 0.95 early and 1.05 late. The flow repairs and reports both Liberty corners, slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V), which bracket the project's corners. Route violations are the detailed router's final count in its metrics. Slacks come from OpenSTA on the final database and its extracted parasitics, one corner loaded at a time (`flow/sta.tcl`), and the worse corner is printed. `giabandpassfir/flow_reports.py` reads these reports and fails without a figure if any is missing or unreadable.
 
-| Figure | Limit | Result | Run |
+| Figure | Limit | Result | Bench |
 |---|---|---|---|
-| Register bench mismatches, RTL and routed gates | none | 0 | `signoff sim ... logic`, build/sim-logic-routed |
-| Unknown outputs after reset, RTL and routed gates | none | 0 | `signoff sim ... logic`, build/sim-logic-routed |
-| Route violations | none | 0 | `signoff sim ... flow` |
-| Setup slack, worst corner | 0 ns at least | 398.13 ns (slow) | `signoff sim ... flow` |
-| Hold slack, worst corner | 0 ns at least | 0.193 ns (fast) | `signoff sim ... flow` |
+| Register bench mismatches, RTL and routed gates | none | 0 | logic |
+| Unknown outputs after reset, RTL and routed gates | none | 0 | logic |
+| Route violations | none | 0 | flow |
+| Setup slack, worst corner | 0 ns at least | 398.13 ns (slow) | flow |
+| Hold slack, worst corner | 0 ns at least | 0.193 ns (fast) | flow |
 
 `make build` runs the same flow into `build/flow` and copies its `6_final.v` to `build/taps/taps.v`. Yosys reads that netlist against the kit's blackbox cells and drops any fill, tap and decap cells, and `scripts/netlist_spice.py` writes it as `build/taps/taps.spice`, which the transistor benches simulate. The routed register contains these cells.
 
@@ -144,16 +157,17 @@ Under `samples = 20` at ss_0c_1v62 each sample makes every parameter from its ow
 
 | Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V |
 |---|---|---|---|---|
-| SNDR at -6 dBFS after trim | 50 dB at least | 60.12 dB | 49.07 dB (unmet) | 43.50 dB (unmet) |
-| SNDR before trim (code 128), notch there | | 43.17 dB, 243.23 kHz | 24.24 dB, 196.49 kHz | 12.61 dB, 308.95 kHz |
+| SNDR at -6 dBFS after trim | 50 dB at least | 59.90 dB | 49.74 dB (unmet) | 43.47 dB (unmet) |
+| SNDR over 20 mismatch samples, lowest | 47 dB at least (ss) | | 46.77 dB (unmet, one sample) | |
+| SNDR before trim (code 128), notch there | | 43.36 dB, 243.23 kHz | 24.08 dB, 196.49 kHz | 12.61 dB, 308.95 kHz |
 | Notch after trim | | 249.77 kHz | 253.14 kHz | 243.93 kHz |
-| SNDR with f0 held at its trim-condition value (own) | 50 dB at least | 60.12 dB | 60.41 dB | 65.13 dB |
-| SNDR loss with 1% T rms jitter on the DAC edges | 3 dB at most (stretch) | 6.34 dB | 1.33 dB | 0.42 dB |
-| Noise density at the source, transistors and resistors | | 193, 134 nV/√Hz | 186, 128 nV/√Hz | 203, 143 nV/√Hz |
+| SNDR with f0 held at its trim-condition value (own) | 50 dB at least | 59.90 dB | 60.52 dB | 65.40 dB |
+| SNDR loss with 1% T rms jitter on the DAC edges | 3 dB at most (stretch) | 6.06 dB | 1.95 dB | 0.64 dB |
+| Noise density at the source, transistors and resistors | | 193, 134 nV/√Hz | 186, 128 nV/√Hz | 167, 143 nV/√Hz |
 | k0 at node Y, input weight | | -62.76 mV, 0.8969 | -62.84 mV, 0.8966 | -62.69 mV, 0.8967 |
 | OTA output limit | | 1.43 V | 1.32 V | 1.48 V |
 
-These figures come from the `model` bench in the sign-off run named under Results. The SNDR after trim misses the specification at ss_0c_1v62 and ff_70c_1v98 only through the drift of f0 (see the detuning row): with f0 held at the value found at the trim condition, the same parameters give at least 60.1 dB. The stretch row at typical is met (56 dB), and the jitter row is not, at tt_27c_1v80. In the model with the design parameters (`make model_jitter`, five seeds) the four-tap FIR loses 3.6 dB to 1% T rms jitter where a plain NRZ DAC in the same loop loses 10.8 dB, because an edge moves the FIR level by 0.5 or 1 loop unit, where it moves the NRZ level by the whole step of 2 (`doc/model.rst`). Below about -43 dBFS the loop holds a constant bitstream from the reset on (`doc/design_review.rst`, case 17), which sets the dynamic range.
+These figures come from the `model` bench in the sign-off run named under Results. The SNDR after trim misses the specification at ss_0c_1v62 and ff_70c_1v98 only through the drift of f0 (see the detuning row). With f0 held at the value found at the trim condition the same parameters give at least 59.9 dB. The same drift leaves the mismatch row one sample short at ss_0c_1v62: 19 of the 20 samples give 47.06 dB or more, sample 18 gives 46.77 dB, and the mean is 48.7 dB (sigma 0.9 dB). In earlier runs of the same seeds with other register netlists the lowest sample was 47.27 and 47.34 dB, so the row sits on its limit and moves with the loop's tones. The stretch row at typical is met (56 dB), and the jitter row is not, at tt_27c_1v80. In the model with the design parameters (`make model_jitter`, five seeds) the four-tap FIR loses 3.6 dB to 1% T rms jitter where a plain NRZ DAC in the same loop loses 10.8 dB, because an edge moves the FIR level by 0.5 or 1 loop unit, where it moves the NRZ level by the whole step of 2 (`doc/model.rst`). Below about -43 dBFS the loop holds a constant bitstream from the reset on (`doc/design_review.rst`, case 17), which sets the dynamic range.
 
 ## Use
 
