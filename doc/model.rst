@@ -6,7 +6,7 @@ The real-number model describes the whole modulator in SystemVerilog for Icarus 
 Equations
 ---------
 
-The resonator states x1 and x2 obey dx/dt = A x + b (d - u), with t in units of T, w = (π/2)(1 + detuning), A = [[-w/Q, -w], [w, 0]] and b = (w, 0). d is the FIR DAC level and u is the input. Between events the model advances the states exactly. With a = w/(2Q) and wd = sqrt(w² - a²), the homogeneous part is Φ(t) = exp(-a t) [cos(wd t) I + sin(wd t)/wd (A + a I)], and the particular solution is (0, c) for a held drive c plus the real part of a phasor for the tone. Q may have either sign and may be infinite, and |Q| must exceed 0.5.
+The resonator states x1 and x2 obey dx/dt = A x + b (d - u), with t in units of T, w = (π/2)(1 + detuning), A = [[-w/Q, -w], [w, 0]] and b = (w, 0). d is the FIR DAC level and u is the input. Between events the model advances the states exactly. With a = w/(2Q) and wd = sqrt(w² - a²), the homogeneous part is Φ(t) = exp(-a t) [cos(wd t) I + sin(wd t)/wd (A + a I)], and the particular solution is (0, c) for a held drive c plus the real part of a phasor for the tone. Q may have either sign and may be infinite, and \|Q\| must exceed 0.5.
 
 The input is u(t) = input_gain (amplitude cos(2π frequency t + phase) + n_k), where t = 0 is the first rising clock edge and n_k is a Gaussian level held from rising edge k to rising edge k + 1. The held noise reaches the band at sinc(1/4) of its rms, while the tone is not held.
 
