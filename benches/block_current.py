@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giabandpassfir import cuts  # noqa: E402
 from giabandpassfir.decks import (GUIDES, PERIOD, RESET_CYCLES, ROOT, TOP, count_feedback_errors,  # noqa: E402
-                                  register_nodes, run_deck, search_trim, stimulus)
-from giabandpassfir.measure import SimulationError, block_currents, read_columns  # noqa: E402
+                                  command_bench, register_nodes, run_deck, search_trim, stimulus)
+from giabandpassfir.measure import block_currents, read_columns  # noqa: E402
 
 SETTLE_CYCLES = 8
 RECORD_CYCLES = 32
@@ -102,7 +102,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, OSError, ValueError) as error:
-        sys.exit(f"block_current: {error}")
+    command_bench("block_current", main)

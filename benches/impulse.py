@@ -8,8 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giabandpassfir import blocks  # noqa: E402
-from giabandpassfir.decks import resonance, search_trim  # noqa: E402
-from giabandpassfir.measure import SimulationError  # noqa: E402
+from giabandpassfir.decks import command_bench, resonance, search_trim  # noqa: E402
 
 
 def main():
@@ -31,7 +30,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, OSError, ValueError) as error:
-        sys.exit(f"impulse: {error}")
+    command_bench("impulse", main)

@@ -10,8 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giabandpassfir import blocks, model  # noqa: E402
-from giabandpassfir.decks import F0, resonance, search_trim  # noqa: E402
-from giabandpassfir.measure import SimulationError  # noqa: E402
+from giabandpassfir.decks import F0, command_bench, resonance, search_trim  # noqa: E402
 
 # the code a part holds before it is trimmed, mid-scale
 UNTRIMMED_CODE = 128
@@ -61,7 +60,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, model.ModelError, OSError, ValueError) as error:
-        sys.exit(f"model: {error}")
+    command_bench("model", main, (model.ModelError,))

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giabandpassfir import blocks, model, tonefit  # noqa: E402
 from giabandpassfir.decks import (GUIDES, PERIOD, RESET_CYCLES, TONE, TOP, count_feedback_errors,  # noqa: E402
-                                  register_nodes, run_deck, search_trim, stimulus)
+                                  command_bench, register_nodes, run_deck, search_trim, stimulus)
 from giabandpassfir.measure import SimulationError, rail_margin, read_columns  # noqa: E402
 
 SETTLE_CYCLES = 48
@@ -98,7 +98,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, model.ModelError, OSError, ValueError) as error:
-        sys.exit(f"modulator: {error}")
+    command_bench("modulator", main, (model.ModelError,))

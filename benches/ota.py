@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giabandpassfir import cuts  # noqa: E402
-from giabandpassfir.decks import ROOT, run_deck, search_trim, stimulus  # noqa: E402
+from giabandpassfir.decks import ROOT, command_bench, run_deck, search_trim, stimulus  # noqa: E402
 from giabandpassfir.integrators import NODES, R2, cut, resonator_with  # noqa: E402
 from giabandpassfir.measure import SimulationError, phase_margin  # noqa: E402
 
@@ -107,7 +107,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, OSError, ValueError, StopIteration) as error:
-        sys.exit(f"ota: {error}")
+    command_bench("ota", main, (StopIteration,))

@@ -7,8 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from giabandpassfir.decks import F0, resonance, search_trim  # noqa: E402
-from giabandpassfir.measure import SimulationError  # noqa: E402
+from giabandpassfir.decks import F0, command_bench, resonance, search_trim  # noqa: E402
 
 
 def main():
@@ -28,7 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, OSError, ValueError) as error:
-        sys.exit(f"resonator: {error}")
+    command_bench("resonator", main)

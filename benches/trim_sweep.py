@@ -7,8 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from giabandpassfir.decks import F0, TRIM_TEMP, TRIM_VDD, resonance, search_trim  # noqa: E402
-from giabandpassfir.measure import SimulationError  # noqa: E402
+from giabandpassfir.decks import F0, TRIM_TEMP, TRIM_VDD, command_bench, resonance, search_trim  # noqa: E402
 
 CODES = [*range(0, 256, 16), 255]
 
@@ -39,7 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, OSError, ValueError) as error:
-        sys.exit(f"trim_sweep: {error}")
+    command_bench("trim_sweep", main)

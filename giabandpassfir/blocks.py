@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 
 from . import loop, model
-from .decks import (F0, FULL_SCALE, GUIDES, PERIOD, TONE, count_feedback_errors, register_nodes, resonance,
-                    run_deck, run_plain, stimulus)
-from .integrators import NODES, cut, resonator_with
+from .decks import (F0, FULL_SCALE, GUIDES, PERIOD, TONE, count_feedback_errors, register_nodes,
+                    resonance_values, run_deck, run_plain, stimulus)
+from .integrators import NODES, R2, RFB, RIN, RUNIT, cut, resonator_with
 from .measure import SimulationError, fast_path_errors, read_columns, swing_limit
 
 BOLTZMANN = 1.380649e-23
@@ -20,11 +20,7 @@ RELEASE_CYCLES = 4
 FLIP = 16
 SAMPLES = 12
 
-# resistors at the first virtual ground, each side, for the noise that ngspice leaves out
-RIN = 85e3
-RFB = 39.8e3
-R2 = 39.8e3
-RUNIT = 305.98e3
+# FIR units at the first virtual ground, each side, for the noise that ngspice leaves out
 FIR_UNITS = 4
 
 # away from the peak, where the input gain is read against the fitted resonator
@@ -98,7 +94,7 @@ def in_place(folder, supply, code, name="in_place"):
     for index, frequency in enumerate(GAIN_FREQUENCIES):
         extra += [f"meas ac y_real{index} find y_real at={frequency}",
                   f"meas ac y_imag{index} find y_imag at={frequency}"]
-    (f0, quality), values = resonance(folder, code, supply, extra=extra, name=name)
+    (f0, quality), values = resonance_values(folder, code, supply, extra=extra, name=name)
     wanted = ["y_per_x1_tone", "x2_per_x1_tone", "x1_per_source_tone",
               *(f"y_{part}{index}" for part in ("real", "imag") for index in range(len(GAIN_FREQUENCIES)))]
     missing = [key for key in wanted if key not in values]

@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 from .measure import SimulationError, feedback_errors, log_values, nearest_code, resonance_from
@@ -71,11 +72,14 @@ def stimulus(supply, code, steady, amplitude_dbfs=-6.0):
     return params
 
 
-def resonance(folder, code, supply, temp=None, extra=(), name=None):
-    """Centre frequency and Q of the resonator in place, from the input to the first integrator.
+def resonance(folder, code, supply, temp=None):
+    """Centre frequency and Q of the resonator in place, from the input to the first integrator."""
+    found, _ = resonance_values(folder, code, supply, temp)
+    return found
 
-    extra control lines add measures to the same AC run; with them the values come back as well.
-    """
+
+def resonance_values(folder, code, supply, temp=None, extra=(), name=None):
+    """(f0, Q) as resonance gives them, and every measure of the AC run, extra control lines included."""
     control = [
         "ac lin 4801 120k 600k",
         "let h = (v(xdut.xcore.x1p) - v(xdut.xcore.x1n)) / (v(inp) - v(inn))",
@@ -90,8 +94,7 @@ def resonance(folder, code, supply, temp=None, extra=(), name=None):
         *extra,
     ]
     values = run_deck(folder, name or f"trim_{code}", stimulus(supply, code, 1), control, temp)
-    found = resonance_from(values)
-    return (found, values) if extra else found
+    return resonance_from(values), values
 
 
 def search_trim(folder, supply=TRIM_VDD, temp=TRIM_TEMP):
@@ -115,3 +118,11 @@ def count_feedback_errors(time, waves, supply, first):
     """Stray moves, wrong taps and wrong complements from the waveforms of register_nodes, from cycle first on."""
     cycles = int(round(time[-1] / PERIOD)) - first - 1
     return feedback_errors(time, waves[0], waves[1:5], waves[5:9], supply, PERIOD, first, cycles)
+
+
+def command_bench(name, main, errors=()):
+    """Run a command bench's main; a failed run or a missing figure exits non-zero with its reason."""
+    try:
+        main()
+    except (SimulationError, OSError, ValueError, *errors) as error:
+        sys.exit(f"{name}: {error}")
