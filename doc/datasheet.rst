@@ -133,7 +133,7 @@ Every figure states what was simulated. Schematic means the hand-written cells, 
      - ``.ci/run``, which runs ``signoff run signoff/giabandpassfir.toml``
      - `Performance`_, `Model figures`_, the SNDR before and after trim, the register, the model's parameter files
    * - Datasheet
-     - 2026-12-21, commit a5288ec, the circuits before the register was routed
+     - 2026-12-21, commit 9fc59be, the routed register (the circuits of the sign-off run)
      - ``make datasheet_runs``, then ``make plots``
      - `Notch frequency and trim`_, `Supply current by block`_
    * - Array
@@ -353,7 +353,7 @@ The notch of the noise transfer function sits at the resonator's centre frequenc
      - 425
      - -2.43%
 
-These figures come from the ``trim_sweep`` bench on the extracted array in the datasheet run (2026-12-21, commit a5288ec), and agree with the ``resonator`` bench of the sign-off run.
+These figures come from the ``trim_sweep`` bench on the extracted array in the datasheet run (2026-12-21, commit 9fc59be), and agree with the ``resonator`` bench of the sign-off run.
 
 The trim cannot hold f0 at the two outer corners, because the static trim at 27 °C leaves the +514 ppm/K of res_high_po in R2 and Rfb (`Open items`_).
 
@@ -615,34 +615,34 @@ The table gives the average current that each block draws from VDD, at each corn
      - 0.29
      - 0.47
    * - Tap register
-     - 0.55
-     - 0.45
-     - 0.76
+     - 0.79
+     - 0.66
+     - 1.04
    * - Tap drivers (eight)
      - 0.47
      - 0.32
      - 1.28
    * - VDD supply
-     - 431.50
-     - 422.71
-     - 440.95
+     - 431.74
+     - 422.91
+     - 441.23
    * - Supply less the five blocks
      - 0.00
      - 0.00
-     - -0.00
+     - 0.00
    * - Into VREFP
-     - 10.84
+     - 10.83
      - 9.59
-     - 12.31
+     - 12.30
    * - Into VREFN
-     - -11.52
-     - -10.51
-     - -12.97
+     - -11.51
+     - -10.50
+     - -12.96
 
 .. image:: plots/block_current.png
    :width: 500
 
-The five blocks add up to the VDD supply within the printed precision at every corner, and the 431.5 µA at tt_27c_1v80 agrees with the 432 µA that the ``modulator`` bench averaged over 1024 cycles in the sign-off run. Each OTA draws about 200 µA, and the bias mirror draws its three 10 µA branches. The comparator, the register and the tap drivers draw only their switching current. The reference pins carry the DAC and VCM divider currents, which flow from VREFP to VREFN and leave VDD out. The register counted no wrong bit and no stray move in any of these runs.
+The five blocks add up to the VDD supply within the printed precision at every corner, and the 431.7 µA at tt_27c_1v80 agrees with the 432 µA that the ``modulator`` bench averaged over 1024 cycles in the sign-off run. Each OTA draws about 200 µA, and the bias mirror draws its three 10 µA branches. The comparator, the register and the tap drivers draw only their switching current. The reference pins carry the DAC and VCM divider currents, which flow from VREFP to VREFN and leave VDD out. The register counted no wrong bit and no stray move in any of these runs.
 
 Tap register
 ------------
