@@ -4,7 +4,7 @@ KIT_HD   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build layout layout_plot test signoff modulator bench gmid ci clean crossings long datasheet_runs plots
+.PHONY: all build layout layout_plot test signoff modulator bench gmid ci clean crossings long long_record datasheet_runs plots
 
 all: build
 
@@ -75,12 +75,19 @@ crossings: build
 # so long/long.toml lengthens the time-out)
 LONG_CORNERS ?= tt_27c_1v80,ff_70c_1v98
 comma := ,
+# the two runs side by side; a missed row still leaves its record for long_record
 long: build
-	-MODULATOR_RECORD=4096 signoff sim long/long.toml modulator --corner $(LONG_CORNERS) -j 2 --samples 0 --out build/long | tee build/long.log
-	-signoff sim $(CONFIG) model --corner $(LONG_CORNERS) -j 2 --samples 0 --out build/long_model | tee -a build/long.log
+	-MODULATOR_RECORD=4096 signoff sim long/long.toml modulator --corner $(LONG_CORNERS) -j 2 --samples 0 \
+	    --out build/long > build/long.log 2>&1 & \
+	signoff sim $(CONFIG) model --corner $(LONG_CORNERS) -j 2 --samples 0 --out build/long_model \
+	    > build/long_model.log 2>&1; wait
+	$(MAKE) long_record
+
+# doc/long_runs.rst and its plot from the runs of make long
+long_record:
 	$(PYTHON) scripts/long_runs.py build/long/spec/modulator \
 	    $(foreach corner,$(subst $(comma), ,$(LONG_CORNERS)),--parameters $(corner)=build/long_model/spec/model/$(corner)/parameters.json) \
-	    > build/long_runs.rst
+	    --plot doc/plots/long_spectra.png > build/long_runs.rst
 	mv build/long_runs.rst doc/long_runs.rst
 
 # the datasheet's f0 against trim code and current by block, at the sign-off corners,

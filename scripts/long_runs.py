@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.signal.windows import blackmanharris
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
@@ -45,6 +46,8 @@ def corner_row(run, parameters, scratch):
     amplitude, _ = tonefit.fit_tone(bits, instants, TONE)
     model_amplitude, _ = tonefit.fit_tone(modelled, instants, TONE)
     return {
+        "bits": bits,
+        "modelled": modelled,
         "record": record,
         "transistor_sndr": tonefit.fitted_sndr_db(bits, instants, TONE, BAND),
         "model_sndr": tonefit.fitted_sndr_db(modelled, instants, TONE, BAND),
@@ -57,12 +60,38 @@ def corner_row(run, parameters, scratch):
     }
 
 
+def plot(rows, output):
+    """Spectra of the transistor record and of the model on the same window, a panel for each corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(len(rows), 1, figsize=(6, 2.6 * len(rows)), dpi=100, squeeze=False)
+    for axis, (corner, row) in zip(axes[:, 0], rows):
+        window = blackmanharris(row["record"])
+        frequency = np.fft.rfftfreq(row["record"], PERIOD)
+        for bits, label, width in ((row["bits"], "transistors", 0.9), (row["modelled"], "model", 0.6)):
+            spectrum = np.abs(np.fft.rfft(bits * window)) / (window.sum() / 2)
+            axis.plot(frequency / 1e3, 20 * np.log10(spectrum + 1e-12), linewidth=width, label=label)
+        axis.axvspan(BAND[0] / 1e3, BAND[1] / 1e3, color="0.85")
+        axis.set_xlim(200, 300)
+        axis.set_ylim(-120, 5)
+        axis.set_ylabel("dBFS")
+        axis.set_title(f"DOUT, {corner}, {row['record']} cycles at -6 dBFS", fontsize=9)
+        axis.grid(linewidth=0.3)
+        axis.legend(loc="lower right", fontsize=8)
+    axes[-1, 0].set_xlabel("frequency (kHz)")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("runs", type=Path, help="folder of the modulator runs, one folder for each corner")
     parser.add_argument("--parameters", action="append", default=[], metavar="CORNER=FILE",
                         help="the model bench's parameters.json at that corner")
     parser.add_argument("--scratch", type=Path, default=Path("build/long_model"))
+    parser.add_argument("--plot", type=Path, help="PNG of the two spectra at each corner")
     args = parser.parse_args(argv)
 
     files = dict(item.split("=", 1) for item in args.parameters)
@@ -94,6 +123,13 @@ def main(argv=None):
                  f"{row['transistor_amplitude']:.4f}", f"{row['model_amplitude']:.4f}", f"{row['ota_margin_v']:.3f} V",
                  str(row["feedback_errors"]), f"{row['model_long_sndr']:.1f} dB"]
         print("   * - " + "\n     - ".join(cells))
+    if args.plot:
+        plot(rows, args.plot)
+        print()
+        print(f".. image:: {Path('plots') / args.plot.name}")
+        print("   :width: 500")
+        print()
+        print(f"The spectra of both records on the same window (Blackman-Harris), drawn into {args.plot.name} by the same script.")
     return 0
 
 
