@@ -77,6 +77,8 @@ LONG_CORNERS ?= tt_27c_1v80,ff_70c_1v98
 comma := ,
 # the two runs side by side; a missed row still leaves its record for long_record
 long: build
+	echo "$$(date -u +%F), commit $$(git rev-parse --short=7 HEAD)$$(git diff --quiet HEAD -- cells benches giabandpassfir long model rtl signoff || echo ' with changes')" \
+	    > build/long_run.txt
 	-MODULATOR_RECORD=4096 signoff sim long/long.toml modulator --corner $(LONG_CORNERS) -j 2 --samples 0 \
 	    --out build/long > build/long.log 2>&1 & \
 	signoff sim $(CONFIG) model --corner $(LONG_CORNERS) -j 2 --samples 0 --out build/long_model \
@@ -87,7 +89,7 @@ long: build
 long_record:
 	$(PYTHON) scripts/long_runs.py build/long/spec/modulator \
 	    $(foreach corner,$(subst $(comma), ,$(LONG_CORNERS)),--parameters $(corner)=build/long_model/spec/model/$(corner)/parameters.json) \
-	    --plot doc/plots/long_spectra.png > build/long_runs.rst
+	    --plot doc/plots/long_spectra.png --stamp build/long_run.txt > build/long_runs.rst
 	mv build/long_runs.rst doc/long_runs.rst
 
 # the datasheet's f0 against trim code and current by block, at the sign-off corners,
