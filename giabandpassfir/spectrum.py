@@ -37,3 +37,12 @@ def sndr_db(bits, tone_frequency, band=None):
     # scale the noise up to the whole band to cover the bins under the tone
     noise = power[noise_bins].mean() * in_band.sum()
     return 10 * np.log10(signal / noise)
+
+
+def dbfs(bits):
+    """Spectrum of a record in dB of full scale (Blackman-Harris): a sine of amplitude 1 reads 0 dB at its bin."""
+    bits = np.asarray(bits, float)
+    if bits.ndim != 1 or bits.size < 2 or not np.all(np.isfinite(bits)):
+        raise ValueError("bits must be a finite vector of at least two samples")
+    window = blackmanharris(bits.size, sym=False)
+    return 20 * np.log10(np.abs(np.fft.rfft(bits * window)) / (window.sum() / 2) + 1e-12)

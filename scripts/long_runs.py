@@ -13,11 +13,11 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.signal.windows import blackmanharris
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giabandpassfir import model, tonefit  # noqa: E402
+from giabandpassfir.spectrum import dbfs  # noqa: E402
 from giabandpassfir.decks import PERIOD, RESET_CYCLES, TONE  # noqa: E402
 
 SETTLE_CYCLES = 48
@@ -75,11 +75,9 @@ def plot(rows, output):
 
     figure, axes = plt.subplots(len(rows), 1, figsize=(6, 2.6 * len(rows)), dpi=100, squeeze=False)
     for axis, (corner, row) in zip(axes[:, 0], rows):
-        window = blackmanharris(row["record"])
         frequency = np.fft.rfftfreq(row["record"], PERIOD)
         for bits, label, width in ((row["bits"], "transistors", 0.9), (row["modelled"], "model", 0.6)):
-            spectrum = np.abs(np.fft.rfft(bits * window)) / (window.sum() / 2)
-            axis.plot(frequency / 1e3, 20 * np.log10(spectrum + 1e-12), linewidth=width, label=label)
+            axis.plot(frequency / 1e3, dbfs(bits), linewidth=width, label=label)
         axis.axvspan(BAND[0] / 1e3, BAND[1] / 1e3, color="0.85")
         axis.set_xlim(200, 300)
         axis.set_ylim(-120, 5)

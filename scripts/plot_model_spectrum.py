@@ -7,7 +7,6 @@ from pathlib import Path
 
 import matplotlib
 import numpy as np
-from scipy.signal.windows import blackmanharris
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -15,6 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giabandpassfir import model, sndr  # noqa: E402
+from giabandpassfir.spectrum import dbfs  # noqa: E402
 
 
 def main(argv=None):
@@ -31,8 +31,7 @@ def main(argv=None):
     figure_db = sndr.bitstream_sndr_db(bits)
 
     # a full-scale sine reads 0 dBFS
-    window = blackmanharris(sndr.RECORD, sym=False)
-    spectrum = 20 * np.log10(np.abs(np.fft.rfft(bits * window)) / (window.sum() / 2) + 1e-12)
+    spectrum = dbfs(bits)
     frequency = np.arange(len(spectrum)) / sndr.RECORD * 1e3
     shown = (frequency >= 200) & (frequency <= 300)
 

@@ -45,3 +45,17 @@ def test_bad_input_fails():
         spectrum.sndr_db(np.full(4096, np.nan), TONE)
     with pytest.raises(ValueError):
         spectrum.sndr_db(record(SIGMA), 0.3)
+
+
+def test_dbfs_full_and_half_scale_and_bad_input():
+    count = 4096
+    index = np.arange(count)
+    full = spectrum.dbfs(np.cos(2 * np.pi * 1000 / count * index))
+    half = spectrum.dbfs(0.5 * np.cos(2 * np.pi * 1000 / count * index))
+    assert full[1000] == pytest.approx(0.0, abs=1e-6)
+    assert half[1000] == pytest.approx(-6.0206, abs=1e-3)
+    assert full[1100] < -100
+    with pytest.raises(ValueError):
+        spectrum.dbfs([1.0, np.nan, -1.0])
+    with pytest.raises(ValueError):
+        spectrum.dbfs(np.ones((4, 4)))
