@@ -4,7 +4,7 @@ KIT_HD   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build layout layout_plot test signoff modulator bench gmid ci clean crossings long long_record datasheet_runs plots
+.PHONY: all build layout layout_plot test signoff modulator bench gmid ci clean crossings long long_record datasheet_runs plots record_spread
 
 all: build
 
@@ -91,6 +91,13 @@ long_record:
 	    $(foreach corner,$(subst $(comma), ,$(LONG_CORNERS)),--parameters $(corner)=build/long_model/spec/model/$(corner)/parameters.json) \
 	    --plot doc/plots/long_spectra.png --stamp build/long_run.txt > build/long_runs.rst
 	mv build/long_runs.rst doc/long_runs.rst
+
+# the spread of the fitted tone over windows of the modulator bench's record length,
+# from the model with the parameters of the last sign-off run's model bench
+SPREAD_RUN ?= build/signoff/giabandpassfir/spec/model
+record_spread:
+	$(PYTHON) scripts/record_spread.py --lengths 512 1024 \
+	    $(foreach corner,tt_27c_1v80 ss_0c_1v62 ff_70c_1v98,$(corner)=$(SPREAD_RUN)/$(corner)/parameters.json)
 
 # the datasheet's f0 against trim code and current by block, at the sign-off corners,
 # outside ci. run.txt names the run for the plots.

@@ -18,8 +18,12 @@ from giabandpassfir.measure import SimulationError, rail_margin, read_columns  #
 
 SETTLE_CYCLES = 48
 
-# the long runs outside ci set a longer record
-RECORD_CYCLES = int(os.environ.get("MODULATOR_RECORD", "1024"))
+# 512 cycles: in the model with each corner's parameters, one 512-cycle window's fitted
+# tone spreads by 0.017, 0.014 and 0.048 dB rms at tt, ss and ff, and reads -0.457 dB at
+# worst over 64 windows at ff_70c_1v98, against the 1 dB row (make record_spread on the
+# sign-off run at f4529db). 1024 cycles took this bench past its 60 minutes at ss_0c_1v62
+# on a loaded machine. The long runs outside ci set a longer record.
+RECORD_CYCLES = int(os.environ.get("MODULATOR_RECORD", "512"))
 
 OUTPUTS = ["xdut.xcore.x1p", "xdut.xcore.x1n", "xdut.xcore.xres.x2p", "xdut.xcore.xres.x2n"]
 REGISTER = register_nodes("xdut.xcore")

@@ -83,6 +83,29 @@ def tone_error_db(amplitude, input_amplitude):
     return abs(20 * np.log10(amplitude / input_amplitude))
 
 
+def window_errors_db(bits, instants, frequency, length, input_amplitude):
+    """Signed error (dB) of the fitted tone in each consecutive window of length samples.
+
+    The spread of these errors over a long record is what a single window of that
+    length carries in a tonal loop. A tail shorter than length is left out.
+    """
+    bits = np.asarray(bits, float)
+    instants = np.asarray(instants, float)
+    if bits.shape != instants.shape or bits.ndim != 1 or not np.all(np.isfinite(bits)):
+        raise ValueError("need one finite sample for each instant")
+    count = bits.size // length
+    if count < 2:
+        raise ValueError(f"{bits.size} samples hold fewer than two windows of {length}")
+    if input_amplitude <= 0:
+        raise ValueError("the input amplitude must be positive")
+    errors = []
+    for index in range(count):
+        cut = slice(index * length, (index + 1) * length)
+        amplitude, _ = fit_tone(bits[cut], instants[cut], frequency)
+        errors.append(20 * np.log10(amplitude / input_amplitude))
+    return np.array(errors)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m giabandpassfir.tonefit",
                                      description="Fit the test tone on DOUT.")

@@ -211,3 +211,30 @@ def test_fitted_sndr_refuses_a_bad_record():
         tonefit.fitted_sndr_db(record, instants, 251302.0, BAND)
     with pytest.raises(ValueError):
         tonefit.fitted_sndr_db(*_noisy_tone(1e-3, count=128), 251302.0, BAND)
+
+
+def test_window_errors_known_answer():
+    instants = ORIGIN + PERIOD * np.arange(4096)
+    rising = np.repeat([0.5, 0.25, 1.0, 0.5], 1024)
+    tone = rising * np.cos(2 * np.pi * TONE_HZ * instants + PHASE)
+    errors = tonefit.window_errors_db(tone, instants, TONE_HZ, 1024, 0.5)
+    # each window holds one amplitude, in this order: 0 dB, half (-6.02 dB), twice (+6.02 dB), 0 dB
+    assert errors == pytest.approx([0.0, -6.0206, 6.0206, 0.0], abs=1e-3)
+    # a window across two amplitudes reads between them, and the tail is left out
+    straddled = tonefit.window_errors_db(tone, instants, TONE_HZ, 1536, 0.5)
+    assert len(straddled) == 2 and -6.02 < straddled[0] < -0.1
+
+
+def test_window_errors_refuse_bad_records():
+    instants = ORIGIN + PERIOD * np.arange(1024)
+    tone = 0.5 * np.cos(2 * np.pi * TONE_HZ * instants)
+    with pytest.raises(ValueError):
+        tonefit.window_errors_db(tone, instants, TONE_HZ, 1024, 0.5)
+    with pytest.raises(ValueError):
+        tonefit.window_errors_db(tone[:-1], instants, TONE_HZ, 256, 0.5)
+    garbled = tone.copy()
+    garbled[10] = np.nan
+    with pytest.raises(ValueError):
+        tonefit.window_errors_db(garbled, instants, TONE_HZ, 256, 0.5)
+    with pytest.raises(ValueError):
+        tonefit.window_errors_db(tone, instants, TONE_HZ, 256, 0.0)

@@ -67,7 +67,7 @@ The detuning row is unmet. A static trim cannot hold f0 against the +514 ppm/K o
 
 ### Simulation settings and their cost
 
-The kit's logic cells are simulated from their own layout extracted by Magic (`parasitics = "c"`), so every junction and wire of the register carries its capacitance. The clocked benches (modulator, impulse, startup) add breakpoints 0.25, 0.5, 1, 1.5, 2.5, 4, 8 and 16 ns after every clock edge (`benches/fixtures/edge_steps.cir`), and ngspice shortens its step after each one, so that no step spans a comparator decision or a flip-flop transition. The truncation tolerance stays at its default. Three runs of the modulator bench at tt_27c_1v80, made side by side on a loaded machine with the kit cells and the array extracted and with the comparator and resistors of the first landing, all counted no register error. They took 24 min at default settings, 35 min with the breakpoints and 37 min with trtol = 1. At default settings one step of 1.45 ns still crossed the instant 0.7 ns after a rising edge, where the comparator decides. With the breakpoints no step longer than 0.17 ns crossed it, so the breakpoints are kept for 46% more time. The modulator bench shortened its settling from 128 to 48 cycles and keeps its record of 1024 cycles.
+The kit's logic cells are simulated from their own layout extracted by Magic (`parasitics = "c"`), so every junction and wire of the register carries its capacitance. The clocked benches (modulator, impulse, startup) add breakpoints 0.25, 0.5, 1, 1.5, 2.5, 4, 8 and 16 ns after every clock edge (`benches/fixtures/edge_steps.cir`), and ngspice shortens its step after each one, so that no step spans a comparator decision or a flip-flop transition. The truncation tolerance stays at its default. Three runs of the modulator bench at tt_27c_1v80, made side by side on a loaded machine with the kit cells and the array extracted and with the comparator and resistors of the first landing, all counted no register error. They took 24 min at default settings, 35 min with the breakpoints and 37 min with trtol = 1. At default settings one step of 1.45 ns still crossed the instant 0.7 ns after a rising edge, where the comparator decides. With the breakpoints no step longer than 0.17 ns crossed it, so the breakpoints are kept for 46% more time. The modulator bench shortened its settling from 128 to 48 cycles, and later its record from 1024 to 512 cycles, when 1024 cycles took it past its 60 minutes at ss_0c_1v62 in a sign-off run (`doc/failures.rst`). `make record_spread` gives the spread that one window of each length carries in the model: 0.048 dB rms at ff_70c_1v98 for 512 cycles, and -0.457 dB for the worst of 64 windows, against the 1 dB of the tone rows.
 
 In that run the whole `signoff run signoff/giabandpassfir.toml` took 48 minutes on 8 cores, with two other long simulations sharing the machine for its first half: 38 minutes for the rows and 10 for the planted faults. The modulator bench took 37 to 38 minutes at each corner, with its model block runs beside the transient, and the model bench 7 to 9 minutes at each corner and about 6 minutes for each of the 20 mismatch samples. `signoff run signoff/dac_array.toml` took 11 seconds. Both circuit faults of the earlier landings (OTA compensation, array jumper) and the logic fault were caught. The model fault with Rx a decade low was not (see Planted faults). The impulse run inside the model and modulator benches flips its decision at cycle 16, where the `impulse` bench flipped it at cycle 40 before, to halve its time. The resonator is still ringing from the release then, but the fit takes the difference of two runs, so the ringing cancels.
 
@@ -182,6 +182,7 @@ make datasheet_runs   # f0 against trim code and current by block at the three c
 make plots            # the datasheet's plots from those runs, with their tables on stdout
 make long             # the whole modulator over 4096 cycles at tt and ff beside the model, into doc/long_runs.rst
 make long_record      # doc/long_runs.rst and its plot again from the runs that make long left in build/
+make record_spread    # the spread of the fitted tone over windows of 512 and 1024 cycles, in the model
 make model_levels     # the model's SNDR against input level (MODEL_PARAMETERS=parameters.json of a corner)
 make model_jitter     # the model with 1% T rms jitter on the DAC edges, four-tap FIR against plain NRZ
 make model_plots      # the model's spectrum
