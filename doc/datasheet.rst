@@ -129,7 +129,7 @@ Every figure states what was simulated. Schematic means the hand-written cells, 
      - Command
      - Figures
    * - Sign-off
-     - 2026-12-21, commit cde2504, in a clean clone with an empty HOME
+     - 2026-12-21, commit ebbdefc, in a clean clone with an empty HOME
      - ``.ci/run``, which runs ``signoff run signoff/giabandpassfir.toml``
      - `Performance`_, `Model figures`_, the SNDR before and after trim, the register, the model's parameter files
    * - Datasheet
@@ -166,8 +166,8 @@ The figures come from the sign-off run at each corner's own supply and temperatu
      - Bench
    * - Fitted -6 dBFS tone against its input
      - 1 dB at most
-     - 0.09 dB
-     - 0.13 dB
+     - 0.10 dB
+     - 0.12 dB
      - 0.32 dB
      - extracted array
      - modulator
@@ -579,7 +579,7 @@ Spectra
 .. image:: plots/spectrum_tt.png
    :width: 500
 
-The plot is the spectrum of DOUT at tt_27c_1v80 with the -6 dBFS tone, from the ``modulator`` bench of the sign-off run on the extracted array (1024 samples after 48 cycles of settling, Blackman-Harris window). It is drawn by ``scripts/plot_spectrum.py``. ngspice devices are silent in transient, so the floor is quantization noise and distortion alone.
+The plot is the spectrum of DOUT at tt_27c_1v80 with the -6 dBFS tone, from the ``modulator`` bench of an earlier sign-off run (2026-12-21, commit cde2504, the same circuits) on the extracted array, when that bench still recorded 1024 cycles (1024 samples after 48 cycles of settling, Blackman-Harris window). The bench now records 512 cycles, and the spectra of 4096 cycles are under `Long runs beside the model`_. It is drawn by ``scripts/plot_spectrum.py``. ngspice devices are silent in transient, so the floor is quantization noise and distortion alone.
 
 .. image:: plots/spectrum_model_tt.png
    :width: 500
@@ -678,7 +678,7 @@ The table gives the average current that each block draws from VDD, at each corn
 .. image:: plots/block_current.png
    :width: 500
 
-The five blocks add up to the VDD supply within the printed precision at every corner, and the 431.7 µA at tt_27c_1v80 agrees with the 432 µA that the ``modulator`` bench averaged over 1024 cycles in the sign-off run. Each OTA draws about 200 µA, and the bias mirror draws its three 10 µA branches. The comparator, the register and the tap drivers draw only their switching current. The reference pins carry the DAC and VCM divider currents, which flow from VREFP to VREFN and leave VDD out. The register counted no wrong bit and no stray move in any of these runs.
+The five blocks add up to the VDD supply within the printed precision at every corner, and the 431.7 µA at tt_27c_1v80 agrees with the 432 µA that the ``modulator`` bench averaged over 512 cycles in the sign-off run. Each OTA draws about 200 µA, and the bias mirror draws its three 10 µA branches. The comparator, the register and the tap drivers draw only their switching current. The reference pins carry the DAC and VCM divider currents, which flow from VREFP to VREFN and leave VDD out. The register counted no wrong bit and no stray move in any of these runs.
 
 Tap register
 ------------
@@ -726,7 +726,7 @@ The FIR and fast-path units are one row of 40 units of four res_high_po segments
 Model figures
 -------------
 
-The real-number SystemVerilog model (``doc/model.rst``) takes every parameter from block simulations at the same corner, made by the ``model`` bench in the sign-off run, and gives the rows below. The SNDR is the worst of three input phases on 2^16 samples at -6 dBFS. The model against the transistors compares the fitted tone amplitude of the ``modulator`` bench's own 1024 cycles with the model's on the same tone and window, with parameters from the same corner's block runs.
+The real-number SystemVerilog model (``doc/model.rst``) takes every parameter from block simulations at the same corner, made by the ``model`` bench in the sign-off run, and gives the rows below. The SNDR is the worst of three input phases on 2^16 samples at -6 dBFS. The model against the transistors compares the fitted tone amplitude of the ``modulator`` bench's own 512 cycles with the model's on the same tone and window, with parameters from the same corner's block runs.
 
 .. list-table::
    :header-rows: 1
@@ -748,9 +748,9 @@ The real-number SystemVerilog model (``doc/model.rst``) takes every parameter fr
      -
    * - Fitted tone amplitude, model against transistors
      - 0.5 dB at most
-     - 0.00 dB
-     - 0.00 dB
-     - -0.06 dB
+     - 0.01 dB
+     - -0.04 dB
+     - -0.03 dB
    * - SNDR at -6 dBFS after trim (stretch)
      - 56 dB at least (tt)
      - 59.90 dB
@@ -797,7 +797,7 @@ Open items
      - One sample short, through the same detuning.
      - 46.77 dB (sample 18) against 47 dB, the other 19 at 47.06 dB or more
    * - Clock jitter (stretch)
-     - Unmet at tt_27c_1v80, gates nothing.
+     - Unmet at tt_27c_1v80, gates nothing. The sign-off prints a stretch row as a note and fails nothing under it, so ``signoff/pending`` lists it under a key of the project's own (``jitter_stretch``).
      - 6.06 dB against 3 dB
    * - Planted fault with Rx a decade low
      - Not caught. The model keeps its SNDR above the 50 dB row with f0 held, so the case stays as a listed miss.

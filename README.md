@@ -26,12 +26,12 @@ The comparator decides at the rising clock edge. Eight falling-edge flip-flops q
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made at commit cde2504 on 2026-12-21, in a clean clone with an empty HOME. Its circuits, benches and model are those of this tree. `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER` repeats any one of them. The source column says what was simulated: schematic means the hand-written cells, with the kit's logic cells from their own extracted layout, and extracted array means that the DAC unit array inside that circuit is the netlist that Magic extracted from its drawn layout. Rows marked own are the project's, beside the specification's. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
+Every figure below comes from the sign-off run that `.ci/run` made at commit ebbdefc on 2026-12-21, in a clean clone with an empty HOME. Its circuits, benches and model are those of this tree. Only the modulator bench's figures differ from those of the run at f4529db, whose bench recorded 1024 cycles where it now records 512 (the two runs' values.csv compared row by row). `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER` repeats any one of them. The source column says what was simulated: schematic means the hand-written cells, with the kit's logic cells from their own extracted layout, and extracted array means that the DAC unit array inside that circuit is the netlist that Magic extracted from its drawn layout. Rows marked own are the project's, beside the specification's. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
 
 | Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V | Source | Bench |
 |---|---|---|---|---|---|---|
-| Fitted -6 dBFS tone against its input | 1 dB at most | 0.09 dB | 0.13 dB | 0.32 dB | extracted array | modulator |
-| Fitted tone, model against transistors, same tone and window | 0.5 dB at most | 0.00 dB | 0.00 dB | -0.06 dB | model and extracted array | modulator |
+| Fitted -6 dBFS tone against its input | 1 dB at most | 0.10 dB | 0.12 dB | 0.32 dB | extracted array | modulator |
+| Fitted tone, model against transistors, same tone and window | 0.5 dB at most | 0.01 dB | -0.04 dB | -0.03 dB | model and extracted array | modulator |
 | Least OTA output distance from either rail | 0.15 V at least | 0.60 V | 0.58 V | 0.60 V | extracted array | modulator |
 | Supply current | 750 µA at most (tt) | 432 µA | 423 µA | 441 µA | extracted array | modulator |
 | Register bits against DOUT, moves off a falling edge | none (own) | 0 | 0 | 0 | extracted array | modulator |
@@ -59,7 +59,7 @@ The drawn array has its own configuration, `signoff/dac_array.toml`, judged on i
 
 ![Spectrum of DOUT at tt_27c_1v80](doc/plots/spectrum_tt.png)
 
-The spectrum is drawn by `scripts/plot_spectrum.py` from the DOUT waveform of the modulator bench at tt_27c_1v80 in that run (1024 samples, Blackman-Harris window).
+The spectrum is drawn by `scripts/plot_spectrum.py` from the DOUT waveform of the modulator bench at tt_27c_1v80 in the sign-off run at commit cde2504, with the same circuits, when that bench still recorded 1024 cycles (1024 samples, Blackman-Harris window).
 
 The comparator offset over the 20 samples has a mean of 0.28 mV and a sigma of 1.88 mV at tt_27c_1v80 (0.30 and 1.85 mV at ss_0c_1v62, 0.27 and 1.94 mV at ff_70c_1v98). OTA2's offset at node Y has a sigma of 1.18 mV at every corner. The 7.98 mV that the two rows share is the offset at node Y that costs 1 dB of SNDR in the loop model, with the impulse bench's k0 of -62.7 mV at tt_27c_1v80. The OTA cell's tail, output and bias devices are written with `m`, so each of them draws one mismatch for all its copies and their share of the OTA offset is overstated.
 
@@ -69,7 +69,7 @@ The detuning row is unmet. A static trim cannot hold f0 against the +514 ppm/K o
 
 The kit's logic cells are simulated from their own layout extracted by Magic (`parasitics = "c"`), so every junction and wire of the register carries its capacitance. The clocked benches (modulator, impulse, startup) add breakpoints 0.25, 0.5, 1, 1.5, 2.5, 4, 8 and 16 ns after every clock edge (`benches/fixtures/edge_steps.cir`), and ngspice shortens its step after each one, so that no step spans a comparator decision or a flip-flop transition. The truncation tolerance stays at its default. Three runs of the modulator bench at tt_27c_1v80, made side by side on a loaded machine with the kit cells and the array extracted and with the comparator and resistors of the first landing, all counted no register error. They took 24 min at default settings, 35 min with the breakpoints and 37 min with trtol = 1. At default settings one step of 1.45 ns still crossed the instant 0.7 ns after a rising edge, where the comparator decides. With the breakpoints no step longer than 0.17 ns crossed it, so the breakpoints are kept for 46% more time. The modulator bench shortened its settling from 128 to 48 cycles, and later its record from 1024 to 512 cycles, when 1024 cycles took it past its 60 minutes at ss_0c_1v62 in a sign-off run (`doc/failures.rst`). `make record_spread` gives the spread that one window of each length carries in the model: 0.048 dB rms at ff_70c_1v98 for 512 cycles, and -0.457 dB for the worst of 64 windows, against the 1 dB of the tone rows.
 
-In that run the whole `signoff run signoff/giabandpassfir.toml` took 48 minutes on 8 cores, with two other long simulations sharing the machine for its first half: 38 minutes for the rows and 10 for the planted faults. The modulator bench took 37 to 38 minutes at each corner, with its model block runs beside the transient, and the model bench 7 to 9 minutes at each corner and about 6 minutes for each of the 20 mismatch samples. `signoff run signoff/dac_array.toml` took 11 seconds. Both circuit faults of the earlier landings (OTA compensation, array jumper) and the logic fault were caught. The model fault with Rx a decade low was not (see Planted faults). The impulse run inside the model and modulator benches flips its decision at cycle 16, where the `impulse` bench flipped it at cycle 40 before, to halve its time. The resonator is still ringing from the release then, but the fit takes the difference of two runs, so the ringing cancels.
+In the sign-off run named under Results, with nothing else on the machine, `.ci/run` took 41 minutes on 8 cores and the whole `signoff run signoff/giabandpassfir.toml` 39 minutes: 29 for the rows and 10 for the planted faults. The modulator bench took 20 to 23 minutes at each corner, with its model block runs beside the transient, and the model bench 5.5 to 8.6 minutes at each corner and about 5 minutes for each of the 20 mismatch samples. With the record of 1024 cycles the modulator bench had taken 48 to 52 minutes at each corner and the whole `.ci/run` 70 minutes (run at f4529db). `signoff run signoff/dac_array.toml` took 10 seconds. Both circuit faults of the earlier landings (OTA compensation, array jumper) and the logic fault were caught. The model fault with Rx a decade low was not (see Planted faults). The impulse run inside the model and modulator benches flips its decision at cycle 16, where the `impulse` bench flipped it at cycle 40 before, to halve its time. The resonator is still ringing from the release then, but the fit takes the difference of two runs, so the ringing cancels.
 
 ### Planted faults
 
@@ -208,7 +208,7 @@ make model_plots      # the model's spectrum
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part of the specification that is not built yet, with its reason. `.ci/run` prints it.
+`signoff/pending` lists every row that is not met and every part of the specification that is not built yet, with its reason. `.ci/run` prints it. The jitter stretch row stands there under a key of the project's own (`jitter_stretch`), because the sign-off prints a stretch row as a note and fails nothing under it.
 
 ## Documents
 
