@@ -40,7 +40,17 @@ CDB doutb 0 20f
 .control
 save v(xa.xcore.x1p) v(xa.xcore.x1n) v(xa.xcore.xres.x2p) v(xa.xcore.xres.x2n) v(xa.xcore.vcm)
 + v(xb.xcore.x1p) v(xb.xcore.x1n) v(xb.xcore.xres.x2p) v(xb.xcore.xres.x2n) v(xb.xcore.vcm) v(rst_n)
++ v(douta) v(xa.xcore.tap0) v(xa.xcore.tap1) v(xa.xcore.tap2) v(xa.xcore.tap3)
++ v(xa.xcore.tapb0) v(xa.xcore.tapb1) v(xa.xcore.tapb2) v(xa.xcore.tapb3)
++ v(doutb) v(xb.xcore.tap0) v(xb.xcore.tap1) v(xb.xcore.tap2) v(xb.xcore.tap3)
++ v(xb.xcore.tapb0) v(xb.xcore.tapb1) v(xb.xcore.tapb2) v(xb.xcore.tapb3)
 tran 5n 30u 0 50n uic
+
+* the register of each copy, for benches/startup_register.py
+wrdata register_a.txt v(douta) v(xa.xcore.tap0) v(xa.xcore.tap1) v(xa.xcore.tap2) v(xa.xcore.tap3)
++ v(xa.xcore.tapb0) v(xa.xcore.tapb1) v(xa.xcore.tapb2) v(xa.xcore.tapb3)
+wrdata register_b.txt v(doutb) v(xb.xcore.tap0) v(xb.xcore.tap1) v(xb.xcore.tap2) v(xb.xcore.tap3)
++ v(xb.xcore.tapb0) v(xb.xcore.tapb1) v(xb.xcore.tapb2) v(xb.xcore.tapb3)
 
 * reset is released at 16 us; each ota's output common mode is read after it
 let cm1a = (v(xa.xcore.x1p) + v(xa.xcore.x1n)) / 2 - v(xa.xcore.vcm)

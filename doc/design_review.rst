@@ -66,7 +66,7 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
      - The tap register took a wrong bit in the modulator run. At default tolerances ngspice took one step across a whole clock edge and a comparator decision, and a flip-flop of the kit changed state while its clock was steady. DOUT moved back at the next falling edge, so the tone fit could not see it, but q1 had taken the wrong bit and every DAC tap used it.
      - critical
      - The clocked benches (modulator, impulse, startup) set breakpoints from 0.25 to 16 ns after every clock edge (``benches/fixtures/edge_steps.cir``), so that no time step spans a decision or a flip-flop transition, and the kit's cells carry their junction and wire capacitance (case 12). The truncation tolerance stays at its default, because a tolerance of 1 cost as much and constrained every step. The benches count feedback errors: each tap against DOUT delayed by 2k + 1 cycles, each complement against its tap, and every register output moving away from a falling edge.
-     - Rows of the project's own, ``feedback_errors`` (``modulator``) and ``impulse_feedback_errors`` (``impulse``), at most 0 at every corner. ``tests/test_register.py`` tests the count on synthetic waveforms with a known glitch, a clean register, a register on the wrong edge, taps one cycle early and a garbled file.
+     - Rows of the project's own, ``feedback_errors`` (``modulator``), ``impulse_feedback_errors`` (``impulse``) and ``startup_feedback_errors`` (``startup``, both copies from the end of the supply ramp), at most 0 at every corner. ``tests/test_register.py`` tests the count on synthetic waveforms with a known glitch, a clean register, a register on the wrong edge, taps one cycle early and a garbled file.
    * - 12
      - The kit's logic cells were simulated without junction areas, so the flip-flops' internal nodes had too little capacitance and rang under the trapezoidal rule.
      - major
@@ -76,7 +76,7 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
      - The start-up bench read the common mode at 15.9 µs, while RST_N was still low, so the release was never seen.
      - major
      - The bench runs to 30 µs with a -6 dBFS tone at the input, so that the loop converts after the release at 16 µs, and reads the common mode of both OTAs of both cases at 16.5, 20 and 30 µs, with the differential outputs printed beside it.
-     - The ``startup`` bench at every corner, against the locked start-up row. One run of its tt_27c_1v80 deck with the register's outputs saved, outside the bench, counted no register error after the release with the same count as the modulator bench.
+     - The ``startup`` bench at every corner, against the locked start-up row. The bench saves the register's outputs of both copies, and ``benches/startup_register.py`` counts its errors from cycle 6, after copy A's supply ramp, against the project's ``startup_feedback_errors`` row.
    * - 14
      - The CMFB phase margin was read at the error amplifier, where VCM drives the amplifier directly, so it was not a loop gain.
      - minor
@@ -101,4 +101,4 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
      - The start-up bench passed with RST_N tied to DOUT in a netlist whose register pins were swapped, because the output common modes do not depend on the register.
      - minor
      - The start-up bench is kept for what it measures. The wiring of the register is covered elsewhere.
-     - The ``impulse`` bench (k0 and the fast-path taps collapse when the register is miswired) and the ``feedback_errors`` rows of the ``modulator`` and ``impulse`` benches, at every corner.
+     - The ``impulse`` bench (k0 and the fast-path taps collapse when the register is miswired) and the feedback error rows of the ``modulator``, ``impulse`` and ``startup`` benches, at every corner.

@@ -1,3 +1,8 @@
+import os
+import pathlib
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -115,3 +120,42 @@ def test_read_columns_fails_on_garbled_input(tmp_path, text):
 def test_read_columns_fails_on_missing_file(tmp_path):
     with pytest.raises(OSError):
         read_columns(tmp_path / "none.txt", 2)
+
+
+STARTUP = pathlib.Path(__file__).parent.parent / "benches" / "startup_register.py"
+
+
+def write_register(path, waves):
+    time, dout, taps, complements = waves
+    columns = []
+    for wave in (dout, *taps, *complements):
+        columns += [time, wave]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def run_startup(folder):
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(SUPPLY)}
+    return subprocess.run([sys.executable, str(STARTUP)], env=environment, capture_output=True, text=True)
+
+
+def figures(output):
+    return dict((name, int(value)) for name, value in (line.split(" = ") for line in output.splitlines()))
+
+
+@pytest.mark.parametrize("faulty", ["a", "b"])
+def test_startup_post_counts_each_copy(tmp_path, faulty):
+    for copy in "ab":
+        write_register(tmp_path / f"register_{copy}.txt", register(BITS, glitch=30 if copy == faulty else None))
+    result = run_startup(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    clean = "b" if faulty == "a" else "a"
+    assert found[f"register_stray_moves_{faulty}"] == 1 and found[f"register_wrong_taps_{faulty}"] == 4
+    assert found[f"register_stray_moves_{clean}"] == 0 and found[f"register_wrong_taps_{clean}"] == 0
+    assert found["feedback_errors"] == 5
+
+
+def test_startup_post_fails_without_a_copy(tmp_path):
+    write_register(tmp_path / "register_a.txt", register(BITS))
+    result = run_startup(tmp_path)
+    assert result.returncode != 0 and "register_b.txt" in result.stderr
