@@ -129,7 +129,7 @@ Every figure states what was simulated. Schematic means the hand-written cells, 
      - Command
      - Figures
    * - Sign-off
-     - 2026-12-21, commit ebbdefc, in a clean clone with an empty HOME
+     - 2026-12-21, commit 772eac1, in a clean clone with an empty HOME
      - ``.ci/run``, which runs ``signoff run signoff/giabandpassfir.toml``
      - `Performance`_, `Model figures`_, the SNDR before and after trim, the register, the model's parameter files
    * - Datasheet
@@ -240,6 +240,13 @@ The project's own rows hold the blocks to what the loop needs.
      - 0
      - extracted array
      - modulator
+   * - The same at start-up, both copies, from the end of the supply ramp
+     - none
+     - 0
+     - 0
+     - 0
+     - extracted array
+     - startup
    * - Open-loop gain with the outputs 0.3 V off VCM
      -
      - 70.5 / 77.0 dB

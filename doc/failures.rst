@@ -94,4 +94,4 @@ The first planted fault for the model entered Rx a decade low (2.9 kÎ© for 28 kÎ
 Modulator bench past its time-out
 ---------------------------------
 
-The sign-off run that CI made at 6ab37bf failed with an error, not a missed row: at ss_0c_1v62 the ``modulator`` bench had not finished after its 60 minutes, so tone_corners, ota_headroom, model_agreement and feedback_errors had no value there. The same bench took 48 to 52 minutes at each corner in the run at f4529db on a fully loaded machine of 8 cores, and 37 to 38 minutes in an earlier run. Its transient of 1088 cycles (16 of reset, 48 of settling and a record of 1024) is the longest single job of the sign-off, and it grew by a third when the routed register's cells came into it. The record is now 512 cycles. ``make record_spread`` runs the model with each corner's parameters from the sign-off run at f4529db over 64 windows of 512 cycles: the fitted tone spreads by 0.017, 0.014 and 0.048 dB rms at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98 (0.007, 0.013 and 0.044 dB over 32 windows of 1024), and the worst window reads -0.457 dB at ff_70c_1v98 against the 1 dB of the tone rows. The register is checked on half as many cycles in ci, and on the 4096 cycles of each long run (``doc/long_runs.rst``). In the sign-off run at ebbdefc the bench took 20 to 23 minutes at each corner, and the whole ``.ci/run`` 41 minutes, against 70 at f4529db.
+The sign-off run that CI made at 6ab37bf failed with an error, not a missed row: at ss_0c_1v62 the ``modulator`` bench had not finished after its 60 minutes, so tone_corners, ota_headroom, model_agreement and feedback_errors had no value there. The same bench took 48 to 52 minutes at each corner in the run at f4529db on a fully loaded machine of 8 cores, and 37 to 38 minutes in an earlier run. Its transient of 1088 cycles (16 of reset, 48 of settling and a record of 1024) is the longest single job of the sign-off, and it grew by a third when the routed register's cells came into it. The record is now 512 cycles. ``make record_spread`` runs the model with each corner's parameters from the sign-off run at f4529db over 64 windows of 512 cycles: the fitted tone spreads by 0.017, 0.014 and 0.048 dB rms at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98 (0.007, 0.013 and 0.044 dB over 32 windows of 1024), and the worst window reads -0.457 dB at ff_70c_1v98 against the 1 dB of the tone rows. The register is checked on half as many cycles in ci, and on the 4096 cycles of each long run (``doc/long_runs.rst``). In the sign-off run at ebbdefc the bench took 20 to 23 minutes at each corner, and the whole ``.ci/run`` 41 minutes, against 70 at f4529db. In the next run, at 772eac1 on the same machine, they took 26 to 29 and 51 minutes.

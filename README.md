@@ -26,7 +26,7 @@ The comparator decides at the rising clock edge. Eight falling-edge flip-flops q
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made at commit ebbdefc on 2026-12-21, in a clean clone with an empty HOME. Its circuits, benches and model are those of this tree. Only the modulator bench's figures differ from those of the run at f4529db, whose bench recorded 1024 cycles where it now records 512 (the two runs' values.csv compared row by row). `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER` repeats any one of them. The source column says what was simulated: schematic means the hand-written cells, with the kit's logic cells from their own extracted layout, and extracted array means that the DAC unit array inside that circuit is the netlist that Magic extracted from its drawn layout. Rows marked own are the project's, beside the specification's. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
+Every figure below comes from the sign-off run that `.ci/run` made at commit 772eac1 on 2026-12-21, in a clean clone with an empty HOME. Its circuits, benches and model are those of this tree. Only the modulator bench's figures differ from those of the run at f4529db, whose bench recorded 1024 cycles where it now records 512, and the startup bench adds its count of register errors (the runs' values.csv compared row by row with that of f4529db and of ebbdefc). `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER` repeats any one of them. The source column says what was simulated: schematic means the hand-written cells, with the kit's logic cells from their own extracted layout, and extracted array means that the DAC unit array inside that circuit is the netlist that Magic extracted from its drawn layout. Rows marked own are the project's, beside the specification's. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
 
 | Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -35,6 +35,7 @@ Every figure below comes from the sign-off run that `.ci/run` made at commit ebb
 | Least OTA output distance from either rail | 0.15 V at least | 0.60 V | 0.58 V | 0.60 V | extracted array | modulator |
 | Supply current | 750 µA at most (tt) | 432 µA | 423 µA | 441 µA | extracted array | modulator |
 | Register bits against DOUT, moves off a falling edge | none (own) | 0 | 0 | 0 | extracted array | modulator |
+| The same at start-up, both copies, from the end of the supply ramp | none (own) | 0 | 0 | 0 | extracted array | startup |
 | OTA DC gain, OTA1 / OTA2 | 60 dB at least | 71.0 / 77.4 dB | 73.4 / 79.0 dB | 66.2 / 73.6 dB | extracted array | ota |
 | OTA GBW in its integrator | 10 MHz at least | 46.7 / 55.2 MHz | 49.5 / 60.7 MHz | 43.1 / 50.0 MHz | extracted array | ota |
 | OTA phase margin, next stage as load | 60° at least | 84.6 / 87.6° | 93.0 / 96.4° | 75.2 / 77.1° | extracted array | ota |
@@ -69,7 +70,7 @@ The detuning row is unmet. A static trim cannot hold f0 against the +514 ppm/K o
 
 The kit's logic cells are simulated from their own layout extracted by Magic (`parasitics = "c"`), so every junction and wire of the register carries its capacitance. The clocked benches (modulator, impulse, startup) add breakpoints 0.25, 0.5, 1, 1.5, 2.5, 4, 8 and 16 ns after every clock edge (`benches/fixtures/edge_steps.cir`), and ngspice shortens its step after each one, so that no step spans a comparator decision or a flip-flop transition. The truncation tolerance stays at its default. Three runs of the modulator bench at tt_27c_1v80, made side by side on a loaded machine with the kit cells and the array extracted and with the comparator and resistors of the first landing, all counted no register error. They took 24 min at default settings, 35 min with the breakpoints and 37 min with trtol = 1. At default settings one step of 1.45 ns still crossed the instant 0.7 ns after a rising edge, where the comparator decides. With the breakpoints no step longer than 0.17 ns crossed it, so the breakpoints are kept for 46% more time. The modulator bench shortened its settling from 128 to 48 cycles, and later its record from 1024 to 512 cycles, when 1024 cycles took it past its 60 minutes at ss_0c_1v62 in a sign-off run (`doc/failures.rst`). `make record_spread` gives the spread that one window of each length carries in the model: 0.048 dB rms at ff_70c_1v98 for 512 cycles, and -0.457 dB for the worst of 64 windows, against the 1 dB of the tone rows.
 
-In the sign-off run named under Results, with nothing else on the machine, `.ci/run` took 41 minutes on 8 cores and the whole `signoff run signoff/giabandpassfir.toml` 39 minutes: 29 for the rows and 10 for the planted faults. The modulator bench took 20 to 23 minutes at each corner, with its model block runs beside the transient, and the model bench 5.5 to 8.6 minutes at each corner and about 5 minutes for each of the 20 mismatch samples. With the record of 1024 cycles the modulator bench had taken 48 to 52 minutes at each corner and the whole `.ci/run` 70 minutes (run at f4529db). `signoff run signoff/dac_array.toml` took 10 seconds. Both circuit faults of the earlier landings (OTA compensation, array jumper) and the logic fault were caught. The model fault with Rx a decade low was not (see Planted faults). The impulse run inside the model and modulator benches flips its decision at cycle 16, where the `impulse` bench flipped it at cycle 40 before, to halve its time. The resonator is still ringing from the release then, but the fit takes the difference of two runs, so the ringing cancels.
+In the sign-off run named under Results, with nothing else on the machine, `.ci/run` took 51 minutes on 8 cores and the whole `signoff run signoff/giabandpassfir.toml` 48 minutes: 36 for the rows and 12 for the planted faults. The modulator bench took 26 to 29 minutes at each corner, with its model block runs beside the transient, the model bench 7 to 8 minutes at each corner and about 6 minutes for each of the 20 mismatch samples, and the startup bench about 6 minutes. The run before it, at ebbdefc with the same benches except for the startup bench's register count, took 41 minutes in all and 20 to 23 minutes for the modulator bench at each corner on the same machine, so two runs of the same work differ by a quarter. With the record of 1024 cycles the modulator bench had taken 48 to 52 minutes at each corner and the whole `.ci/run` 70 minutes (run at f4529db). `signoff run signoff/dac_array.toml` took 11 seconds. Both circuit faults of the earlier landings (OTA compensation, array jumper) and the logic fault were caught. The model fault with Rx a decade low was not (see Planted faults). The impulse run inside the model and modulator benches flips its decision at cycle 16, where the `impulse` bench flipped it at cycle 40 before, to halve its time. The resonator is still ringing from the release then, but the fit takes the difference of two runs, so the ringing cancels.
 
 ### Planted faults
 
