@@ -3,8 +3,9 @@
 
 The modulator bench fits the -6 dBFS tone on a single record of transistor cycles. This
 script runs the model with a corner's parameters (the model bench's parameters.json) on
-the same tone for COUNT windows of each length, and prints the mean, rms spread and the
-two extremes of the signed tone error, which is what one window of that length carries.
+the same tone for --total cycles, cuts them into consecutive windows of each length, and
+prints the mean, rms spread and the two extremes of the signed tone error over those
+windows, which is what one window of that length carries.
 """
 
 import argparse

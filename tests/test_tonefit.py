@@ -215,8 +215,8 @@ def test_fitted_sndr_refuses_a_bad_record():
 
 def test_window_errors_known_answer():
     instants = ORIGIN + PERIOD * np.arange(4096)
-    rising = np.repeat([0.5, 0.25, 1.0, 0.5], 1024)
-    tone = rising * np.cos(2 * np.pi * TONE_HZ * instants + PHASE)
+    levels = np.repeat([0.5, 0.25, 1.0, 0.5], 1024)
+    tone = levels * np.cos(2 * np.pi * TONE_HZ * instants + PHASE)
     errors = tonefit.window_errors_db(tone, instants, TONE_HZ, 1024, 0.5)
     # each window holds one amplitude, in this order: 0 dB, half (-6.02 dB), twice (+6.02 dB), 0 dB
     assert errors == pytest.approx([0.0, -6.0206, 6.0206, 0.0], abs=1e-3)
