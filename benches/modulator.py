@@ -12,11 +12,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giabandpassfir import blocks, model, tonefit  # noqa: E402
-from giabandpassfir.decks import (GUIDES, PERIOD, RESET_CYCLES, TONE, TOP, count_feedback_errors,  # noqa: E402
-                                  command_bench, register_nodes, run_deck, search_trim, stimulus)
+from giabandpassfir.decks import (BENCH_SETTLE_CYCLES, GUIDES, PERIOD, RESET_CYCLES, TONE, TOP,  # noqa: E402
+                                  command_bench, count_feedback_errors, register_nodes, run_deck, search_trim,
+                                  stimulus)
 from giabandpassfir.measure import SimulationError, rail_margin, read_columns  # noqa: E402
-
-SETTLE_CYCLES = 48
 
 # 512 cycles: in the model with each corner's parameters, one 512-cycle window's fitted
 # tone spreads by 0.017, 0.014 and 0.048 dB rms at tt, ss and ff, and reads -0.457 dB at
@@ -30,7 +29,7 @@ REGISTER = register_nodes("xdut.xcore")
 
 
 def transient(folder, supply, code):
-    start = (RESET_CYCLES + SETTLE_CYCLES) * PERIOD
+    start = (RESET_CYCLES + BENCH_SETTLE_CYCLES) * PERIOD
     stop = start + RECORD_CYCLES * PERIOD
     window = f"from={start} to={stop}"
     control = [
@@ -92,11 +91,8 @@ def main():
     # the model on the same tone and window, with parameters from this corner's block runs
     for name, value in figures.items():
         print(f"model_{name} = {value:.6g}")
-    # the source is a sine, and DOUT read at a rising edge holds the decision of the edge before
-    tone = model.Tone(amplitude=10 ** (-6 / 20), frequency=TONE * PERIOD, phase=-math.pi / 2)
-    modelled = model.run(SETTLE_CYCLES + RECORD_CYCLES, parameters, tone, folder / "model")
-    model_amplitude, _ = tonefit.fit_tone(modelled[SETTLE_CYCLES - 1:SETTLE_CYCLES - 1 + RECORD_CYCLES],
-                                          instants, TONE)
+    modelled, model_instants = model.bench_record(RECORD_CYCLES, parameters, folder / "model")
+    model_amplitude, _ = tonefit.fit_tone(modelled, model_instants, TONE)
     print(f"model_tone_amplitude = {model_amplitude:.5f}")
     print(f"model_error_db = {20 * math.log10(model_amplitude / amplitude):.4f}")
 

@@ -15,6 +15,8 @@ TONE = 251302.0
 FULL_SCALE = 0.3
 PERIOD = 1e-6
 RESET_CYCLES = 16
+# cycles from the reset release to the modulator bench's record
+BENCH_SETTLE_CYCLES = 48
 
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0

@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from . import loop, sndr
+from .decks import BENCH_SETTLE_CYCLES, PERIOD, RESET_CYCLES, TONE
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = (ROOT / "model" / "giabandpassfir_model.sv", ROOT / "model" / "giabandpassfir_bench.sv",
@@ -199,6 +200,18 @@ def run(count, parameters=Parameters(), tone=Tone(), folder="build/model"):
     equals bit n of loop.simulate with phase + 2 pi frequency release and reset_bit = -1.
     """
     return execute(settings(count, parameters, tone), count, folder)
+
+
+def bench_record(count, parameters, folder):
+    """The model beside the modulator bench: bits and sampling instants of its record of count cycles.
+
+    The bench's source is a -6 dBFS sine, and DOUT read at a rising edge holds the decision
+    of the edge before, so the record starts one bit before BENCH_SETTLE_CYCLES.
+    """
+    tone = Tone(amplitude=10 ** (-6 / 20), frequency=TONE * PERIOD, phase=-math.pi / 2)
+    bits = run(BENCH_SETTLE_CYCLES + count, parameters, tone, folder)
+    instants = (RESET_CYCLES + BENCH_SETTLE_CYCLES) * PERIOD + PERIOD * np.arange(count)
+    return bits[BENCH_SETTLE_CYCLES - 1:BENCH_SETTLE_CYCLES - 1 + count], instants
 
 
 def settled(parameters=Parameters(), tone=Tone(), folder="build/model"):

@@ -6,7 +6,6 @@ the parameters.json that the model bench wrote at each corner.
 """
 
 import argparse
-import math
 import re
 import subprocess
 import sys
@@ -18,9 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giabandpassfir import model, tonefit  # noqa: E402
 from giabandpassfir.spectrum import dbfs  # noqa: E402
-from giabandpassfir.decks import PERIOD, RESET_CYCLES, TONE  # noqa: E402
+from giabandpassfir.decks import PERIOD, TONE  # noqa: E402
 
-SETTLE_CYCLES = 48
 # consecutive windows of the record's length in one longer model run, for the spread of a short window
 WINDOWS = 16
 BAND = (248050.0, 251950.0)
@@ -39,15 +37,12 @@ def corner_row(run, parameters, scratch):
     bits = np.loadtxt(run / "dout_bits.txt")
     if bits.shape != (record,) or not np.all(np.abs(bits) == 1):
         raise ValueError(f"{run}: dout_bits.txt does not hold {record} bits of +-1")
-    instants = (RESET_CYCLES + SETTLE_CYCLES) * PERIOD + PERIOD * np.arange(record)
 
-    # DOUT read at a rising edge holds the decision of the edge before, and the source is a sine
-    tone = model.Tone(amplitude=10 ** (-6 / 20), frequency=TONE * PERIOD, phase=-math.pi / 2)
-    longer = model.run(SETTLE_CYCLES + WINDOWS * record, parameters, tone, scratch)
-    windows = [tonefit.fitted_sndr_db(longer[SETTLE_CYCLES - 1 + index * record:SETTLE_CYCLES - 1 + (index + 1) * record],
-                                      instants + index * record * PERIOD, TONE, BAND)
-               for index in range(WINDOWS)]
-    modelled = longer[SETTLE_CYCLES - 1:SETTLE_CYCLES - 1 + record]
+    # the model from the same release on the same tone, for WINDOWS windows of the record's length
+    longer, longer_instants = model.bench_record(WINDOWS * record, parameters, scratch)
+    cuts = [slice(index * record, (index + 1) * record) for index in range(WINDOWS)]
+    windows = [tonefit.fitted_sndr_db(longer[cut], longer_instants[cut], TONE, BAND) for cut in cuts]
+    modelled, instants = longer[cuts[0]], longer_instants[cuts[0]]
     long_record, _ = model.worst_sndr(parameters, folder=scratch)
     amplitude, _ = tonefit.fit_tone(bits, instants, TONE)
     model_amplitude, _ = tonefit.fit_tone(modelled, instants, TONE)

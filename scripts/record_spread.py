@@ -9,18 +9,14 @@ windows, which is what one window of that length carries.
 """
 
 import argparse
-import math
 import sys
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giabandpassfir import model, tonefit  # noqa: E402
-from giabandpassfir.decks import PERIOD, RESET_CYCLES, TONE  # noqa: E402
+from giabandpassfir.decks import TONE  # noqa: E402
 
-SETTLE_CYCLES = 48
 INPUT = 10 ** (-6 / 20)
 
 
@@ -36,11 +32,7 @@ def main():
     for item in args.parameters:
         corner, path = item.split("=", 1)
         parameters = model.parameters_from_json(path)
-        # as in the modulator bench: a sine, DOUT read at a rising edge holds the decision of the edge before
-        tone = model.Tone(amplitude=INPUT, frequency=TONE * PERIOD, phase=-math.pi / 2)
-        bits = model.run(SETTLE_CYCLES + args.total, parameters, tone, args.scratch / corner)
-        record = bits[SETTLE_CYCLES - 1:SETTLE_CYCLES - 1 + args.total]
-        instants = (RESET_CYCLES + SETTLE_CYCLES) * PERIOD + PERIOD * np.arange(args.total)
+        record, instants = model.bench_record(args.total, parameters, args.scratch / corner)
         for length in args.lengths:
             errors = tonefit.window_errors_db(record, instants, TONE, length, INPUT)
             print(f"{corner:14} {length:6d} {len(errors):7d} {errors.mean():+8.3f} {errors.std():7.3f} "

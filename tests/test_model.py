@@ -169,3 +169,17 @@ def test_plain_loop_matches_loop(folder):
                              taps=loop.PLAIN_TAPS, phase=tone.phase + 2 * np.pi * tone.frequency * parameters.release,
                              reset_bit=-1.0)[0]
     assert np.array_equal(model.run(4096, parameters, tone, folder=folder), expected)
+
+
+def test_bench_record_is_the_loop_beside_the_bench(folder):
+    from giabandpassfir import tonefit
+    from giabandpassfir.decks import BENCH_SETTLE_CYCLES, PERIOD, RESET_CYCLES, TONE
+    bits, instants = model.bench_record(512, model.Parameters(), folder)
+    # the bench's sine, and the record one bit before BENCH_SETTLE_CYCLES from the release
+    tone = model.Tone(amplitude=10 ** (-6 / 20), frequency=TONE * PERIOD, phase=-np.pi / 2)
+    expected = loop_bits(BENCH_SETTLE_CYCLES + 512, tone=tone)[BENCH_SETTLE_CYCLES - 1:BENCH_SETTLE_CYCLES + 511]
+    assert np.array_equal(bits, expected)
+    assert instants[0] == pytest.approx((RESET_CYCLES + BENCH_SETTLE_CYCLES) * PERIOD)
+    assert np.allclose(np.diff(instants), PERIOD) and len(instants) == 512
+    amplitude, _ = tonefit.fit_tone(bits, instants, TONE)
+    assert abs(20 * np.log10(amplitude / 10 ** (-6 / 20))) < 0.5

@@ -68,7 +68,7 @@ The detuning row is unmet. A static trim cannot hold f0 against the +514 ppm/K o
 
 ### Simulation settings and their cost
 
-The kit's logic cells are simulated from their own layout extracted by Magic (`parasitics = "c"`), so every junction and wire of the register carries its capacitance. The clocked benches (modulator, impulse, startup) add breakpoints 0.25, 0.5, 1, 1.5, 2.5, 4, 8 and 16 ns after every clock edge (`benches/fixtures/edge_steps.cir`), and ngspice shortens its step after each one, so that no step spans a comparator decision or a flip-flop transition. The truncation tolerance stays at its default. Three runs of the modulator bench at tt_27c_1v80, made side by side on a loaded machine with the kit cells and the array extracted and with the comparator and resistors of the first landing, all counted no register error. They took 24 min at default settings, 35 min with the breakpoints and 37 min with trtol = 1. At default settings one step of 1.45 ns still crossed the instant 0.7 ns after a rising edge, where the comparator decides. With the breakpoints no step longer than 0.17 ns crossed it, so the breakpoints are kept for 46% more time. The modulator bench shortened its settling from 128 to 48 cycles, and later its record from 1024 to 512 cycles, when 1024 cycles took it past its 60 minutes at ss_0c_1v62 in a sign-off run (`doc/failures.rst`). `make record_spread` gives the spread that one window of each length carries in the model: 0.048 dB rms at ff_70c_1v98 for 512 cycles, and -0.457 dB for the worst of 64 windows, against the 1 dB of the tone rows.
+The kit's logic cells are simulated from their own layout extracted by Magic (`parasitics = "c"`), so every junction and wire of the register carries its capacitance. The clocked benches (modulator, impulse, startup) add breakpoints 0.25, 0.5, 1, 1.5, 2.5, 4, 8 and 16 ns after every clock edge (`benches/fixtures/edge_steps.cir`), and ngspice shortens its step after each one, so that no step spans a comparator decision or a flip-flop transition. The truncation tolerance stays at its default. Three runs of the modulator bench at tt_27c_1v80, made side by side on a loaded machine with the kit cells and the array extracted and with the comparator and resistors of the first landing, all counted no register error. They took 24 min at default settings, 35 min with the breakpoints and 37 min with trtol = 1. At default settings one step of 1.45 ns still crossed the instant 0.7 ns after a rising edge, where the comparator decides. With the breakpoints no step longer than 0.17 ns crossed it, so the breakpoints are kept for 46% more time. The modulator bench shortened its settling from 128 to 48 cycles, and later its record from 1024 to 512 cycles, when 1024 cycles took it past its 60 minutes at ss_0c_1v62 in a sign-off run (`doc/failures.rst`). `make record_spread` gives the spread that one window of each length carries in the model: with the model bench's parameters of the sign-off run at f4529db, 0.048 dB rms at ff_70c_1v98 for 512 cycles, and -0.457 dB for the worst of 64 windows, against the 1 dB of the tone rows.
 
 In the sign-off run named under Results, with nothing else on the machine, `.ci/run` took 51 minutes on 8 cores and the whole `signoff run signoff/giabandpassfir.toml` 48 minutes: 36 for the rows and 12 for the planted faults. The modulator bench took 26 to 29 minutes at each corner, with its model block runs beside the transient, the model bench 7 to 8 minutes at each corner and about 6 minutes for each of the 20 mismatch samples, and the startup bench about 6 minutes. The run before it, at ebbdefc with the same benches except for the startup bench's register count, took 41 minutes in all and 20 to 23 minutes for the modulator bench at each corner on the same machine, so two runs of the same work differ by a quarter. With the record of 1024 cycles the modulator bench had taken 48 to 52 minutes at each corner and the whole `.ci/run` 70 minutes (run at f4529db). `signoff run signoff/dac_array.toml` took 11 seconds. Both circuit faults of the earlier landings (OTA compensation, array jumper) and the logic fault were caught. The model fault with Rx a decade low was not (see Planted faults). The impulse run inside the model and modulator benches flips its decision at cycle 16, where the `impulse` bench flipped it at cycle 40 before, to halve its time. The resonator is still ringing from the release then, but the fit takes the difference of two runs, so the ringing cancels.
 
