@@ -61,13 +61,19 @@ signoff: build
 
 ci: build test signoff
 
-# each block's shortest bench at every corner crossing, outside ci. A run that
-# misses a row still belongs in the document, so the exit status is ignored.
+# each block's shortest bench at every corner crossing, and the trim search with
+# the bridges scaled at every corner, outside ci. A run that misses a row still
+# belongs in the document, so the exit status is ignored.
 crossings: build
 	-signoff sim crossings/crossings.toml ota comparator offset tap_driver bias capbank startup resonator \
 	    --corner ss_0c_1v62_low,ff_70c_1v62_low,ff_70c_1v98_high,ss_70c_1v62_high,sf_27c_1v62,fs_27c_1v62 \
 	    --samples 0 -j 4 --out build/crossings | tee build/crossings.log
-	$(PYTHON) scripts/crossings_report.py build/crossings crossings/crossings.toml build/crossings.log > build/crossings.rst
+	$(PYTHON) benches/trim_range.py --write
+	-signoff sim crossings/crossings.toml trim_range \
+	    --corner tt_27c_1v80,ss_0c_1v62,ff_70c_1v98,ss_0c_1v62_low,ff_70c_1v62_low,ff_70c_1v98_high,ss_70c_1v62_high,sf_27c_1v62,fs_27c_1v62 \
+	    --samples 0 -j 4 --out build/crossings_trim | tee build/crossings_trim.log
+	$(PYTHON) scripts/crossings_report.py build/crossings crossings/crossings.toml build/crossings.log \
+	    build/crossings_trim build/crossings_trim.log > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst
 
 # the whole modulator over 4096 recorded cycles at typical and at the corner
@@ -99,11 +105,11 @@ record_spread:
 	$(PYTHON) scripts/record_spread.py --lengths 512 1024 \
 	    $(foreach corner,tt_27c_1v80 ss_0c_1v62 ff_70c_1v98,$(corner)=$(SPREAD_RUN)/$(corner)/parameters.json)
 
-# the datasheet's f0 against trim code and current by block, at the sign-off corners,
+# the datasheet's f0 against trim code, current by block and f0 against temperature, at the sign-off corners,
 # outside ci. run.txt names the run for the plots.
 DATASHEET_CORNERS ?= tt_27c_1v80,ss_0c_1v62,ff_70c_1v98
 datasheet_runs: build
-	signoff sim datasheet/datasheet.toml trim_sweep block_current --corner $(DATASHEET_CORNERS) \
+	signoff sim datasheet/datasheet.toml trim_sweep block_current f0_temperature --corner $(DATASHEET_CORNERS) \
 	    --samples 0 -j 2 --out build/datasheet | tee build/datasheet.log
 	echo "$$(date -u +%F), commit $$(git rev-parse --short=7 HEAD)$$(git diff --quiet HEAD -- cells benches giabandpassfir datasheet || echo ' with changes')" \
 	    > build/datasheet/run.txt

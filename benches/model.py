@@ -13,7 +13,7 @@ from giabandpassfir import blocks, model  # noqa: E402
 from giabandpassfir.decks import F0, command_bench, resonance, search_trim  # noqa: E402
 
 # the code a part holds before it is trimmed, mid-scale
-UNTRIMMED_CODE = 128
+UNTRIMMED_CODE = 256
 JITTER_RMS = 0.01
 
 
@@ -27,7 +27,6 @@ def worst(parameters, folder, name):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
     sample = int(os.environ.get("SIGNOFF_SEED") or 0)
 
     code, (f0_trim, quality_trim), _ = search_trim(folder)
@@ -35,7 +34,7 @@ def main():
     print(f"f0_at_trim_khz = {f0_trim / 1e3:.4f}")
     print(f"trim_residual_pct = {100 * (f0_trim / F0 - 1):.3f}")
 
-    parameters, figures = blocks.model_parameters(folder, supply, code, temp, seed=max(sample, 1))
+    parameters, figures = blocks.model_parameters(folder, supply, code, seed=max(sample, 1))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(parameters), indent=1) + "\n")

@@ -59,7 +59,7 @@ def main():
     print(f"trim_code = {code}")
     print(f"f0_trim_khz = {f0 / 1e3:.4f}")
     print(f"f0_code0_khz = {low / 1e3:.4f}")
-    print(f"f0_code255_khz = {high / 1e3:.4f}")
+    print(f"f0_code511_khz = {high / 1e3:.4f}")
     print(f"q_trim = {quality:.1f}")
 
     # the model's block runs take two minutes, so they run beside the transient

@@ -59,6 +59,10 @@ def common_mode(folder, supply, code, which):
     words = [line.split() for line in lines]
     index = next(i for i, w in enumerate(words) if w and w[0].upper() == NODES[which]["instance"])
     lines[index] = " ".join(words[index][:-1] + ["ota_cut"])
+    # With the ring closed at dc and some trim switches open, KLU's operating point
+    # failed at ss_0c_1v62 and fell back to a transient one, whose loop gain was -154 dB.
+    # A gmin of 0.1 nS converges and moves no bias current by more than 0.1 nA.
+    cell = cell + [".option gmin=1e-10"]
     name = f"cm{which}"
     ota = NODES[which]["ota"]
     control = [

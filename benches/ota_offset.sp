@@ -1,31 +1,55 @@
-ota input offsets and the share of the second that reaches node y
+ota input offsets in the resonator and the share that reaches node y
+.include ../cells/resonator.spice
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.8
 Vmid mid 0 0.8
 I1 vdd ib1 10u
 I2 vdd ib2 10u
+Vrun run 0 {vdd}
 
-* both otas in unity gain, as the reset switches connect them
-x1 vdd 0 g1p g1n g1n g1p vcm ib1 ota
-x2 vdd 0 g2p g2n g2n g2p vcm ib2 ota
+* reset released, so both integrating capacitors are open at dc
+* The second OTA then holds its own virtual ground at its offset. No current
+* flows in the arm next to it, so the bridge current crosses the other arm and
+* x1 = (1 + 2 ra/rs) times that offset.
+* Every trim switch is on. An open switch leaves its capacitor node floating at dc,
+* and at ss 0 c the operating point then failed to converge in 2 of 20 samples.
+xres vdd 0 run vgp vgn x1p x1n vcm ib1 ib2 run run run run run run run run run resonator
 
-* At dc no current flows in r2, so x1 equals the second virtual ground. Rx is
-* driven from there, crossed as in the core, into the fast-path units, whose
-* drivers average the mid reference.
-xrxp g2n yp 0 sky130_fd_pr__res_high_po w=0.69 l=58.3
-xrxn g2p yn 0 sky130_fd_pr__res_high_po w=0.69 l=58.3
-xdac mid mid mid mid mid mid mid mid mid mid yp yn 0 dac_array
+* input resistors and fir units, their far ends at the input and reference mid levels
+xrinp mid vgp 0 sky130_fd_pr__res_high_po w=0.69 l=179.4
+xrinn mid vgn 0 sky130_fd_pr__res_high_po w=0.69 l=179.4
+
+* rx crossed as in the core, into the fast-path units
+xrxp x1n yp 0 sky130_fd_pr__res_high_po w=0.69 l=58.3
+xrxn x1p yn 0 sky130_fd_pr__res_high_po w=0.69 l=58.3
+xdac mid mid mid mid mid mid mid mid vgp vgn yp yn 0 dac_array
 
 .control
 op
-let ota1_offset_mv = (v(g1p) - v(g1n))*1e3
-let ota2_offset_mv = (v(g2p) - v(g2n))*1e3
+let ota1_offset_mv = (v(vgp) - v(vgn))*1e3
+let ota2_offset_mv = (v(xres.vg2p) - v(xres.vg2n))*1e3
+let x1_offset_mv = (v(x1p) - v(x1n))*1e3
+let x2_offset_mv = (v(xres.x2p) - v(xres.x2n))*1e3
 let y_offset_mv = (v(yp) - v(yn))*1e3
 let y_offset_abs_mv = abs(y_offset_mv)
 echo "ota1_offset_mv = $&ota1_offset_mv"
 echo "ota2_offset_mv = $&ota2_offset_mv"
-echo "y_offset_mv = $&y_offset_mv"
-echo "y_offset_abs_mv = $&y_offset_abs_mv"
+echo "x1_offset_mv = $&x1_offset_mv"
+echo "x2_offset_mv = $&x2_offset_mv"
+
+* A failed operating point falls back to a transient one that leaves current in the
+* arm next to the second virtual ground (4 mV across it where a converged one has
+* below 1 uV), so the figures at node y are printed only when that arm is idle.
+let arm_p_uv = abs(v(xres.j2p) - v(xres.vg2p))*1e6
+let arm_n_uv = abs(v(xres.j2n) - v(xres.vg2n))*1e6
+echo "arm_p_uv = $&arm_p_uv"
+echo "arm_n_uv = $&arm_n_uv"
+if arm_p_uv < 10
+  if arm_n_uv < 10
+    echo "y_offset_mv = $&y_offset_mv"
+    echo "y_offset_abs_mv = $&y_offset_abs_mv"
+  end
+end
 .endc
 .end

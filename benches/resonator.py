@@ -19,7 +19,7 @@ def main():
     print(f"trim_code = {code}")
     print(f"f0_at_trim_khz = {trimmed / 1e3:.4f}")
     print(f"f0_code0_khz = {lowest_code / 1e3:.4f}")
-    print(f"f0_code255_khz = {highest_code / 1e3:.4f}")
+    print(f"f0_code511_khz = {highest_code / 1e3:.4f}")
     print(f"f0_khz = {f0 / 1e3:.4f}")
     print(f"q = {quality:.1f}")
     print(f"q_abs = {abs(quality):.1f}")

@@ -31,9 +31,9 @@ RRST srst rst_n 1k
 VHI shi 0 {supply}
 RHI shi hi 1k
 
-* trim code 117, the typical one
-XA vdda 0 vrefp vrefn ibiasa inpa inna clk rst_n hi 0 hi 0 hi hi hi 0 douta giabandpassfir
-XB vddb 0 vrefp vrefn ibiasb inpb innb clk rst_n hi 0 hi 0 hi hi hi 0 doutb giabandpassfir
+* trim code 178, the typical one
+XA vdda 0 vrefp vrefn ibiasa inpa inna clk rst_n 0 hi 0 0 hi hi 0 hi 0 douta giabandpassfir
+XB vddb 0 vrefp vrefn ibiasb inpb innb clk rst_n 0 hi 0 0 hi hi 0 hi 0 doutb giabandpassfir
 CDA douta 0 20f
 CDB doutb 0 20f
 

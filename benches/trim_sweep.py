@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Resonator in place: f0 and Q at every 16th trim code at the trim condition, then at the corner before and after trim."""
+"""Resonator in place: f0 and Q at every 32nd trim code at the trim condition, then at the corner before and after trim."""
 
 import os
 import sys
@@ -9,10 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giabandpassfir.decks import F0, TRIM_TEMP, TRIM_VDD, command_bench, resonance, search_trim  # noqa: E402
 
-CODES = [*range(0, 256, 16), 255]
+CODES = [*range(0, 512, 32), 511]
 
 # an untrimmed part is taken to sit at mid-scale
-MID_CODE = 128
+MID_CODE = 256
 
 
 def main():

@@ -1,9 +1,9 @@
-.subckt giabandpassfir VDD VSS VREFP VREFN IBIAS INP INN CLK RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 DOUT
-XCORE VDD VSS VREFP VREFN IBIAS INP INN CLK RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 Q Q DOUT giabandpassfir_core
+.subckt giabandpassfir VDD VSS VREFP VREFN IBIAS INP INN CLK RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 DOUT
+XCORE VDD VSS VREFP VREFN IBIAS INP INN CLK RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 Q Q DOUT giabandpassfir_core
 .ends
 
 * the loop is closed above, so that a bench can drive D on its own
-.subckt giabandpassfir_core VDD VSS VREFP VREFN IBIAS INP INN CLK RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 D Q DOUT
+.subckt giabandpassfir_core VDD VSS VREFP VREFN IBIAS INP INN CLK RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 D Q DOUT
 
 XBIAS VDD VSS IBIAS VREFP VREFN VCM IB1 IB2 bias
 
@@ -11,7 +11,7 @@ XBIAS VDD VSS IBIAS VREFP VREFN VCM IB1 IB2 bias
 XRINP INP VGP VSS sky130_fd_pr__res_high_po w=0.69 l=179.4 ; 85 kohm
 XRINN INN VGN VSS sky130_fd_pr__res_high_po w=0.69 l=179.4
 
-XRES VDD VSS RST_N VGP VGN X1P X1N VCM IB1 IB2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 resonator
+XRES VDD VSS RST_N VGP VGN X1P X1N VCM IB1 IB2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 resonator
 
 * resonator to comparator input, crossed for y = -k0*x1 with k0 < 0
 XRXP X1N YP VSS sky130_fd_pr__res_high_po w=0.69 l=58.3 ; 28 kohm, fc unit = rx/0.092

@@ -11,9 +11,26 @@ XMBP vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps
 * input pair
 * four units, 20 ua, of which 2 ua return from the cascode bias
 XMT s IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* gm/id 22 at 8 ua, weak inversion keeps the tail node near 0.2 v at ss 0 c
-XM1A da INP s VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM1B db INN s VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* weak inversion keeps the tail node near 0.2 v at ss 0 c
+* Each side is eight separate devices, so that each draws its own mismatch (192 um2
+* a side). The t-network carries this offset to x1 about 3.4 times larger. A longer
+* pair of the same area lost 15 to 25 degrees of phase margin at ff 70 c.
+XM1A0 da INP s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM1A1 da INP s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM1A2 da INP s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM1A3 da INP s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM1A4 da INP s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM1A5 da INP s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM1A6 da INP s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM1A7 da INP s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM1B0 db INN s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM1B1 db INN s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM1B2 db INN s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM1B3 db INN s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM1B4 db INN s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM1B5 db INN s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM1B6 db INN s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM1B7 db INN s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * cascodes at the current density of the bias diode
 XM2A xa vcn da VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM2B xb vcn db VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -29,21 +46,23 @@ XMCB vcn vcn rb VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 XRCB rb s VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * first stage loads
-* 2.5x the cmfb diode, short so the cmfb mirror pole stays above the cm loop
-XM3A xa vcmp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM3B xb vcmp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* The keepers sink about 1.7 uA, so with the input pair cut off and the loads
+* 2.5x the cmfb diode, long for gain against the 9 to 12 kohm load of the t-network
+* The loads add about as much offset as the pair. Their area is held down by the
+* cmfb mirror pole, and 30/3 loads left the cm loop 35 degrees of margin at ff 70 c.
+XM3A xa vcmp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2.4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM3B xb vcmp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2.4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* The keepers sink about 2 uA, so with the input pair cut off and the loads
 * turned down the output gates still fall and the outputs can rise.
-XMKA xa IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKB xb IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKA xa IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMKB xb IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output stage
-* gm/id 10 at 80 ua, lvt so the first stage sits near 0.95 v at 1.62 v
+* gm/id about 10 at 120 ua, lvt so the first stage sits near 0.9 v at 1.62 v
 XM5A OUTP xa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.75 m=12 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XM5B OUTN xb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.75 m=12 ad=2.175 as=2.175 pd=15.58 ps=15.58
-* 16 units, 80 ua, about 3x the peak load current at 0.4 v swing
-XM6A OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM6B OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 24 units, 120 ua, for output stage gm into the load of the t-network
+XM6A OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6B OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cmfb share of the output current, 1:1 with its diode
 XM5CA OUTP vcmh VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM5CB OUTN vcmh VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -52,9 +71,10 @@ XM5CB OUTN vcmh VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 * 4.9 kohm, about 4/gm5, puts the zero near 80 mhz in the left half plane
 XRMA xa ma VSS sky130_fd_pr__res_high_po w=0.35 l=4
 XRMB xb mb VSS sky130_fd_pr__res_high_po w=0.35 l=4
-* 0.51 pf, loop gain crossover near 45 mhz with the 180 us pair
-XCCA ma OUTP sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCCB mb OUTN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 0.72 pf, loop gain crossover near 36 to 45 mhz. The large pair adds lag near
+* 100 mhz, which the smaller 0.51 pF left at 48 degrees of phase margin at ff 70 c.
+XCCA ma OUTP sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XCCB mb OUTN sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * common-mode sense
 * 250 kohm, 15x the load on each output
@@ -77,7 +97,7 @@ XMB vcmh VCM sb VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.
 XRDA sa ct VSS sky130_fd_pr__res_high_po w=0.35 l=19.5
 XRDB sb ct VSS sky130_fd_pr__res_high_po w=0.35 l=19.5
 * gm/id 10 diodes
-XMPA vcmp vcmp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPA vcmp vcmp VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=2.4 ad=2.78 as=2.78 pd=19.78 ps=19.78
 XMPB vcmh vcmh VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends ota

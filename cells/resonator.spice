@@ -1,24 +1,35 @@
-.subckt resonator VDD VSS RST_N VGP VGN X1P X1N VCM IB1 IB2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7
+.subckt resonator VDD VSS RST_N VGP VGN X1P X1N VCM IB1 IB2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8
 
 * first integrator
 XOTA1 VDD VSS VGP VGN X1P X1N VCM IB1 ota
-XRZ1P X1N Z1P VSS sky130_fd_pr__res_high_po w=2.85 l=1.24 ; 285 ohm, cancels the ota1 excess phase less the lead of the rest of the loop
-XRZ1N X1P Z1N VSS sky130_fd_pr__res_high_po w=2.85 l=1.24
-XC1P VSS Z1P VGP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 capbank
-XC1N VSS Z1N VGN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 capbank
+XRZ1P X1N Z1P VSS sky130_fd_pr__res_high_po w=2.85 l=1.55 ; 320 ohm, cancels the ota1 excess phase less the lead of the rest of the loop
+XRZ1N X1P Z1N VSS sky130_fd_pr__res_high_po w=2.85 l=1.55
+XC1P VSS Z1P VGP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 capbank
+XC1N VSS Z1N VGN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 capbank
 
 * second integrator
-XR2P X1P VG2P VSS sky130_fd_pr__res_high_po w=0.69 l=83.4 ; 39.8 kohm, r2*c2 = 1/w0 with 16 pF
-XR2N X1N VG2N VSS sky130_fd_pr__res_high_po w=0.69 l=83.4
+* r2 as a t-network, 39.8 kohm differential transresistance, r2*c2 = 1/w0 with 16 pF
+* The bridge's +1422 ppm/K against the arms' +514 gives the cross term a negative
+* coefficient, which cancels the arms near k = ra/rs = 1.2, and
+* k sits higher to take out the otas' own drift as well.
+XR2AP X1P J2P VSS sky130_fd_pr__res_high_po w=0.69 l=16.35 ; 8.2 kohm arm
+XR2AN X1N J2N VSS sky130_fd_pr__res_high_po w=0.69 l=16.35
+XR2BP J2P VG2P VSS sky130_fd_pr__res_high_po w=0.69 l=16.35
+XR2BN J2N VG2N VSS sky130_fd_pr__res_high_po w=0.69 l=16.35
+XR2S J2P J2N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24.95 ; 6.0 kohm bridge, k = 1.37 centred on the drift of f0 in place
 XOTA2 VDD VSS VG2P VG2N X2P X2N VCM IB2 ota
-XRZ2P X2N Z2P VSS sky130_fd_pr__res_high_po w=2.85 l=0.58 ; 210 ohm, likewise for ota2
-XRZ2N X2P Z2N VSS sky130_fd_pr__res_high_po w=2.85 l=0.58
-XC2P VSS Z2P VG2P TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 capbank
-XC2N VSS Z2N VG2N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 capbank
+XRZ2P X2N Z2P VSS sky130_fd_pr__res_high_po w=2.85 l=0.89 ; 245 ohm, likewise for ota2
+XRZ2N X2P Z2N VSS sky130_fd_pr__res_high_po w=2.85 l=0.89
+XC2P VSS Z2P VG2P TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 capbank
+XC2N VSS Z2N VG2N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 capbank
 
 * feedback, crossed so the two integrators ring
-XRFBP X2P VGN VSS sky130_fd_pr__res_high_po w=0.69 l=83.4 ; 39.8 kohm, rfb*c1 = 1/w0
-XRFBN X2N VGP VSS sky130_fd_pr__res_high_po w=0.69 l=83.4
+* rfb, the same t-network, rfb*c1 = 1/w0
+XRFBAP X2P JFP VSS sky130_fd_pr__res_high_po w=0.69 l=16.35
+XRFBAN X2N JFN VSS sky130_fd_pr__res_high_po w=0.69 l=16.35
+XRFBBP JFP VGN VSS sky130_fd_pr__res_high_po w=0.69 l=16.35
+XRFBBN JFN VGP VSS sky130_fd_pr__res_high_po w=0.69 l=16.35
+XRFBS JFP JFN VSS sky130_fd_pr__res_generic_nd w=0.5 l=24.95
 
 * reset
 * without it both integrators can start with their outputs at vss and hold each other's

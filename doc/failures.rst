@@ -21,7 +21,7 @@ The trim switches were first scaled in width with their capacitors. The ``capban
 Resonator Q with the planned Rz
 -------------------------------
 
-Rz was first set to 1.5·f0/GBW of each integrator's resistor (354 Ω and 280 Ω). The ``resonator`` bench at tt_27c_1v80 gave Q = 193 after trim, below the project's floor of 200, because the rule ignores the phase lead that the rest of the loop already gives. Rz is 285 Ω and 210 Ω, and the same bench gives Q = 567.
+Rz was first set to 1.5·f0/GBW of each integrator's resistor (354 Ω and 280 Ω). The ``resonator`` bench at tt_27c_1v80 gave Q = 193 after trim, below the project's floor of 200, because the rule ignores the phase lead that the rest of the loop already gives. Rz is 285 Ω and 210 Ω, and the same bench gave Q = 584 at tt_27c_1v80 in the run whose figures the README gives, with single resistors in R2 and Rfb.
 
 Reset switches fighting the OTAs
 --------------------------------

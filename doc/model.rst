@@ -10,7 +10,7 @@ The resonator states x1 and x2 obey dx/dt = A x + b (d - u), with t in units of 
 
 The input is u(t) = input_gain (amplitude cos(2π frequency t + phase) + n_k), where t = 0 is the first rising clock edge and n_k is a Gaussian level held from rising edge k to rising edge k + 1. The held noise reaches the band at sinc(1/4) of its rms, while the tone is not held.
 
-At each rising edge the comparator decides D = 1 when y + offset ≥ 0, with y = -(k0 x1 + Σ fast_k t_k), where t_k is +1 or -1 for TAP[k] high or low. The FIR level is d = Σ fir_gain_k s_k t_k / 4 with s = (+1, -1, +1, -1). The register shifts on the falling edge, and d follows TAP at that instant. Both OTA outputs are clipped at ±limit after each step.
+At each rising edge the comparator decides D = 1 when y + offset ≥ 0, with y = -(k0 x1 + Σ fast_k t_k), where t_k is +1 or -1 for TAP[k] high or low. Only the sign of y matters, so y, k0, fast_k and offset may take any common unit. The design defaults are loop units. The parameters of a corner (``blocks.model_parameters``) give them in volts at node Y, v(YP) - v(YN), as the impulse run measures it, while x1, x2, u, d and limit stay in loop units. There the offset is OTA2's offset at Y (``benches/ota_offset.sp``) less the comparator's trip point (``benches/offset.sp``), because Q, and with it D, turns high once v(YP) - v(YN) exceeds the trip point. The FIR level is d = Σ fir_gain_k s_k t_k / 4 with s = (+1, -1, +1, -1). The register shifts on the falling edge, and d follows TAP at that instant. Both OTA outputs are clipped at ±limit after each step.
 
 Timing and reset
 ----------------
@@ -43,10 +43,10 @@ phase           0                         Tone phase at t = 0 (rad)
 input_gain      sinc(1/4) = 0.9003        Weight of the input against the FIR DAC
 detuning        0                         Relative error of the resonance frequency
 quality         inf                       Resonator Q, ``inf`` for none
-k0              -sqrt(2)/3                Weight of x1 at node Y
-fast0..fast3    -7/12, 5/12, -3/12, 1/12  Fast-path weights at samples 2, 4, 6, 8
+k0              -sqrt(2)/3                Weight of x1 at node Y, unit of y
+fast0..fast3    -7/12, 5/12, -3/12, 1/12  Fast-path weights at samples 2, 4, 6, 8, unit of y
 fir_gain0..3    1                         Relative weight of each FIR tap
-offset          0                         Comparator offset at node Y, loop units
+offset          0                         Offset added to y, unit of y
 limit           1e6                       OTA output limit on x1 and x2, loop units
 noise_rms       0                         Held input noise, rms per cycle, input units
 jitter_rms      0                         Falling edge jitter, rms in units of T
@@ -68,33 +68,33 @@ Function                                      Returns
 ``execute(text, count, folder)``              The same for the text of a parameter file
 ``worst_sndr(parameters, phases, ...)``       Worst SNDR (dB) over the phases and the figure of each
 ``settled(parameters, tone, folder)``         The 2^16 bits that follow 1024 cycles of settling
-``records(cases, folder, workers)``           ``settled`` of each (parameters, tone) case, two runs at a time
+``records(cases, folder, workers)``           ``settled`` of each (parameters, tone) case, four runs at a time
 ``parameters_from_json(path)``                ``Parameters`` from a corner's ``parameters.json``
 ``plain(parameters)``                         The same circuit as the plain NRZ loop
 ============================================  ================================================================
 
 A corner's ``parameters.json`` is a JSON object that gives every field of ``Parameters`` once, with ``fast`` and ``fir_gains`` as lists of four numbers and ``seed`` and ``release`` as whole numbers. ``quality`` may be any number or ``Infinity``. A file that cannot be read or parsed, a missing or unknown field, or a value of the wrong type raises ``ValueError``. ``tests/cases/model_parameters.json`` is an example.
 
-A missing iverilog or vvp, a failed compile, a non-zero exit, an error line from vvp, or a bit file of the wrong length or with any other content raises ``ModelError``. Values that cannot be written (NaN, an infinite value other than Q, a count or release below 1) raise ``ValueError``. ``worst_sndr`` runs 1024 cycles of settling ahead of each record.
+A missing iverilog or vvp, a failed compile, a non-zero exit, an error line from vvp, or a bit file of the wrong length or with any other content raises ``ModelError``. Values that cannot be written (NaN, an infinite value other than Q, a count or release below 1) raise ``ValueError``. ``worst_sndr`` runs 1024 cycles of settling ahead of each record and runs the phases through ``records``.
 
 SNDR
 ----
 
-``giabandpassfir/sndr.py`` measures the SNDR of the -6 dBFS tone at 251.302 kHz on a record of 2^16 samples with a Blackman-Harris window, in the band from 248.05 to 251.95 kHz. The eleven bins around the tone are the signal. A record of another length, one with NaN, or a bitstream with values other than ±1 is rejected. The figure of the model is the worst over the input phases 0, 2.1 and 4.2 rad, because the loop is tonal.
+``giabandpassfir/sndr.py`` measures the SNDR of the -6 dBFS tone at 251.302 kHz on a record of 2^16 samples with a Blackman-Harris window, in the band from 248.05 to 251.95 kHz. The eleven bins around the tone are the signal. A record of another length, one with NaN, or a bitstream with values other than ±1 is rejected. The figure of the model is the worst over eight input phases, k·π/8 for k = 0 to 7, because the loop is tonal. The loop's equations are odd in the input, so half a period of phases is taken. The start from the cleared register is not odd, and in the ideal loop a phase and its opposite differ by up to 3.9 dB.
 
 Figures
 -------
 
 ``scripts/model_sndr.py`` gives these figures at the design parameters.
 
-==========================================  ===========================
-Case                                        SNDR, worst of three phases
-==========================================  ===========================
-Ideal                                       57.0 dB (59.4, 57.0, 60.1)
-1% rms jitter on the falling edge, seed 1   53.2 dB (53.2, 54.0, 53.4)
-==========================================  ===========================
+==========================================  =======================================================
+Case                                        SNDR, worst of eight phases (each phase, k = 0 to 7)
+==========================================  =======================================================
+Ideal                                       56.0 dB (59.4, 63.5, 63.3, 61.8, 57.6, 61.8, 57.4, 56.0)
+1% rms jitter on the falling edge, seed 1   52.8 dB (53.2, 53.7, 53.4, 53.2, 52.8, 54.4, 53.9, 53.6)
+==========================================  =======================================================
 
-A run of 2^16 cycles takes 1.5 s of CPU ideal and 3.0 s with jitter, because every moved edge needs its own transition matrix.
+A run of 2^16 cycles took 2.6 s of CPU ideal and 4.5 s with jitter, because every moved edge needs its own transition matrix. The ``model`` bench runs four records at once, so its eight phases take about 8.5 s of wall time, against 14.6 s on two.
 
 The tests in ``tests/test_model.py`` check the model against ``loop.simulate`` bit for bit over 4096 bits, with and without circuit errors, and check the levels of noise and jitter against their closed-form SNDR.
 

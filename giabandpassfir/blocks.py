@@ -7,21 +7,16 @@ import numpy as np
 from . import loop, model
 from .decks import (F0, FULL_SCALE, GUIDES, PERIOD, TONE, count_feedback_errors, register_nodes,
                     resonance_values, run_deck, run_plain, stimulus)
-from .integrators import NODES, R2, RFB, RIN, RUNIT, cut, resonator_with
+from .integrators import NODES, cut, resonator_with
 from .measure import SimulationError, fast_path_errors, read_columns, swing_limit
 
-BOLTZMANN = 1.380649e-23
-
 # loop opened at the register input
-IMPULSE_CORE = ("XDUT vdd 0 vrefp vrefn ibias inp inn clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 d q dout giabandpassfir_core",
+IMPULSE_CORE = ("XDUT vdd 0 vrefp vrefn ibias inp inn clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 d q dout giabandpassfir_core",
                 "VD sd 0 PWL({pattern})",
                 "RD sd d 1k")
 RELEASE_CYCLES = 4
 FLIP = 16
 SAMPLES = 12
-
-# FIR units at the first virtual ground, each side, for the noise that ngspice leaves out
-FIR_UNITS = 4
 
 # away from the peak, where the input gain is read against the fitted resonator
 GAIN_FREQUENCIES = (200e3, 300e3)
@@ -131,6 +126,23 @@ def comparator_offset(folder):
     return values["cmp_offset_mv"] * 1e-3
 
 
+def ota_offset_at_y(folder):
+    """OTA2's offset as it reaches node Y, v(yp) - v(yn) in volts, signed."""
+    values = run_plain(folder, "ota_offset", "benches/ota_offset.sp")
+    if "y_offset_mv" not in values:
+        raise SimulationError("ota_offset: no offset at node Y printed")
+    return values["y_offset_mv"] * 1e-3
+
+
+def decision_offset(y_offset, trip):
+    """The model's offset at node Y, in volts, from OTA2's offset there and the comparator's trip point.
+
+    The comparator's INP is YP and Q drives D, so D = 1 once v(yp) - v(yn) = y + y_offset
+    exceeds the trip point, and the model's test y + offset >= 0 takes y_offset - trip.
+    """
+    return y_offset - trip
+
+
 def array_weights(folder):
     """FIR and fast-path tap weights of the array in units of one pair (design +-1 and 7, -5, 3, -1)."""
     values = run_plain(folder, "array", "benches/array.sp")
@@ -159,13 +171,12 @@ def ota_swing(folder, supply, code, which, threshold=0.005):
     return swing_limit(output, error, threshold)
 
 
-def noise_density(folder, supply, code, x1_per_source, temp):
+def noise_density(folder, supply, code, x1_per_source):
     """Input-referred noise density at the source (V^2/Hz, differential) near the tone.
 
-    The transistors' share comes from .noise of the resonator in place, referred to the
-    source through the AC gain to x1. The kit's poly resistors make no noise in ngspice, so
-    the 4kT/R of every resistor at the first virtual ground is added by hand, R2 with the
-    weight of Rfb, and the DAC units of each side in parallel.
+    .noise of the resonator in place at x1, referred to the source through the AC gain to x1.
+    The combined models give res_high_po and res_generic_nd their thermal noise, so the
+    resistors, the T-networks and the OTAs' noise gain are all in it, and nothing is added.
     """
     control = [f"noise v(xdut.xcore.x1p, xdut.xcore.x1n) vinp lin 3 {TONE - 200} {TONE + 200}",
                "setplot noise1",
@@ -174,17 +185,14 @@ def noise_density(folder, supply, code, x1_per_source, temp):
     values = run_deck(folder, "noise", stimulus(supply, code, 1), control, options=())
     if "onoise_density" not in values:
         raise SimulationError("noise: no output density printed")
-    transistors = (values["onoise_density"] / x1_per_source) ** 2
-    four_kt = 4 * BOLTZMANN * (temp + 273.15)
-    resistors = 2 * four_kt * (RIN + RIN ** 2 / RFB + RIN ** 2 * R2 / RFB ** 2 + RIN ** 2 * FIR_UNITS / RUNIT)
-    return transistors, resistors
+    return (values["onoise_density"] / x1_per_source) ** 2
 
 
 def detuning_of(f0):
     return f0 / F0 - 1
 
 
-def model_parameters(folder, supply, code, temp, seed=1):
+def model_parameters(folder, supply, code, seed=1):
     """The real-number model's parameters from this corner's block runs at the trim code.
 
     y, the fast-path taps and the offset stay in volts at node Y, because the model only
@@ -195,6 +203,7 @@ def model_parameters(folder, supply, code, temp, seed=1):
     path = impulse(folder, supply, code, detuning, resonator["quality"])
     gain, gain_imaginary = input_gain(resonator["y_per_source"], path["k0"], detuning, resonator["quality"])
     trip = comparator_offset(folder)
+    y_offset = ota_offset_at_y(folder)
     fir, _ = array_weights(folder)
 
     # each OTA output limit in the units of its own state
@@ -203,20 +212,19 @@ def model_parameters(folder, supply, code, temp, seed=1):
     swings = (ota_swing(folder, supply, code, 1), ota_swing(folder, supply, code, 2))
     limit = min(swings[0] / x1_volts, swings[1] / x2_volts)
 
-    transistors, resistors = noise_density(folder, supply, code, resonator["x1_per_source"], temp)
+    density = noise_density(folder, supply, code, resonator["x1_per_source"])
     # a level held for one cycle reaches fs/4 at sinc(1/4) of its rms
-    noise_rms = np.sqrt((transistors + resistors) / (2 * PERIOD)) / FULL_SCALE / np.sinc(0.25)
+    noise_rms = np.sqrt(density / (2 * PERIOD)) / FULL_SCALE / np.sinc(0.25)
 
-    # q turns high above the trip point, so the model's decision takes y minus it
     parameters = model.Parameters(
         input_gain=gain, detuning=detuning, quality=resonator["quality"], k0=float(path["k0"]),
         fast=tuple(float(tap) for tap in path["fast"]), fir_gains=tuple(float(abs(weight)) for weight in fir),
-        offset=-trip, limit=float(limit), noise_rms=float(noise_rms), seed=seed)
+        offset=decision_offset(y_offset, trip), limit=float(limit), noise_rms=float(noise_rms), seed=seed)
     figures = {"f0_khz": resonator["f0"] / 1e3, "q": resonator["quality"], "k0_volts": path["k0"],
                "input_gain": gain, "input_gain_imaginary": gain_imaginary, "comparator_trip_mv": 1e3 * trip,
+               "ota2_offset_at_y_mv": 1e3 * y_offset, "decision_offset_mv": 1e3 * decision_offset(y_offset, trip),
                "x1_volts_per_unit": x1_volts, "ota1_swing_v": swings[0], "ota2_swing_v": swings[1],
-               "limit_units": limit, "noise_transistors_nv": 1e9 * np.sqrt(transistors),
-               "noise_resistors_nv": 1e9 * np.sqrt(resistors), "noise_rms": noise_rms,
+               "limit_units": limit, "noise_density_nv": 1e9 * np.sqrt(density), "noise_rms": noise_rms,
                "impulse_feedback_errors": path["feedback_errors"], "fit_residual_pct": path["residual"]}
     figures |= {f"fast{k}_volts": tap for k, tap in enumerate(path["fast"])}
     figures |= {f"fir{k}_weight": abs(weight) for k, weight in enumerate(fir)}

@@ -19,13 +19,14 @@ RESET_CYCLES = 16
 BENCH_SETTLE_CYCLES = 48
 
 TRIM_VDD = 1.8
+TRIM_BITS = 9
 TRIM_TEMP = 27.0
 
 # a kit flip-flop can change state on a steady clock when one time step spans a
 # clock edge and a comparator decision, so clocked runs take breakpoints after every edge
 GUIDES = f'.include "{ROOT / "benches/fixtures/edge_steps.cir"}"'
 
-TOP = "XDUT vdd 0 vrefp vrefn ibias inp inn clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 dout giabandpassfir"
+TOP = "XDUT vdd 0 vrefp vrefn ibias inp inn clk rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 dout giabandpassfir"
 
 
 def run_deck(folder, name, params, control, temp=None, circuit=(TOP,), options=("klu",), parents=None):
@@ -47,10 +48,21 @@ def run_deck(folder, name, params, control, temp=None, circuit=(TOP,), options=(
 
 def run_plain(folder, name, source):
     """Run a plain deck of the project (title, circuit and control) in this corner's environment."""
-    body = (ROOT / source).read_text().splitlines()[1:]
+    body = [absolute_include(line, (ROOT / source).parent) for line in (ROOT / source).read_text().splitlines()[1:]]
     lines = [f"* {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"', *body]
     return run_lines(folder, name, lines)
+
+
+def absolute_include(line, directory):
+    """An .include of a path relative to the deck, rewritten for a deck that runs from another folder."""
+    words = line.split(None, 1)
+    if len(words) != 2 or words[0].lower() != ".include":
+        return line
+    path = words[1].strip().strip('"')
+    if Path(path).is_absolute() or path.startswith("$"):
+        return line
+    return f'.include "{(Path(directory) / path).resolve()}"'
 
 
 def run_lines(folder, name, lines):
@@ -70,20 +82,20 @@ def stimulus(supply, code, steady, amplitude_dbfs=-6.0):
     params = {"supply": supply, "steady": steady, "running": steady, "ramp": "5u",
               "release": f"{RESET_CYCLES * PERIOD}", "period": f"{PERIOD}", "tone": TONE,
               "amplitude": FULL_SCALE * 10 ** (amplitude_dbfs / 20), "phase": 0}
-    params |= {f"bit{index}": (code >> index) & 1 for index in range(8)}
+    params |= {f"bit{index}": (code >> index) & 1 for index in range(TRIM_BITS)}
     return params
 
 
-def resonance(folder, code, supply, temp=None):
+def resonance(folder, code, supply, temp=None, parents=None):
     """Centre frequency and Q of the resonator in place, from the input to the first integrator."""
-    found, _ = resonance_values(folder, code, supply, temp)
+    found, _ = resonance_values(folder, code, supply, temp, parents=parents)
     return found
 
 
-def resonance_values(folder, code, supply, temp=None, extra=(), name=None):
+def resonance_values(folder, code, supply, temp=None, extra=(), name=None, parents=None):
     """(f0, Q) as resonance gives them, and every measure of the AC run, extra control lines included."""
     control = [
-        "ac lin 4801 120k 600k",
+        "ac lin 6301 90k 720k",
         "let h = (v(xdut.xcore.x1p) - v(xdut.xcore.x1n)) / (v(inp) - v(inn))",
         "let gain = mag(h)",
         "let phase = 180 / pi * cph(h)",
@@ -95,20 +107,20 @@ def resonance_values(folder, code, supply, temp=None, extra=(), name=None):
         "meas ac phaseright find phase at=$&fright",
         *extra,
     ]
-    values = run_deck(folder, name or f"trim_{code}", stimulus(supply, code, 1), control, temp)
+    values = run_deck(folder, name or f"trim_{code}", stimulus(supply, code, 1), control, temp, parents=parents)
     return resonance_from(values), values
 
 
-def search_trim(folder, supply=TRIM_VDD, temp=TRIM_TEMP):
-    """The code whose centre frequency lies nearest fs/4, its f0 and Q, and the f0 at codes 0 and 255."""
+def search_trim(folder, supply=TRIM_VDD, temp=TRIM_TEMP, parents=None):
+    """The code whose centre frequency lies nearest fs/4, its f0 and Q, and the f0 at the lowest and highest code."""
     found = {}
 
     def frequency_of(code):
-        found[code] = resonance(folder, code, supply, temp)
+        found[code] = resonance(folder, code, supply, temp, parents)
         return found[code][0]
 
-    code, _ = nearest_code(frequency_of, F0)
-    return code, found[code], (found[0][0], found[255][0])
+    code, _ = nearest_code(frequency_of, F0, codes=2 ** TRIM_BITS)
+    return code, found[code], (found[0][0], found[2 ** TRIM_BITS - 1][0])
 
 
 def register_nodes(core):

@@ -5,11 +5,8 @@ from pathlib import Path
 from . import cuts
 from .decks import ROOT
 
-# the resonator's resistors at tt and 27 C, each side, as cells/ draws them
-RIN = 85e3         # cells/giabandpassfir.spice, XRINP
-RFB = 39.8e3       # cells/resonator.spice, XRFBP
-R2 = 39.8e3        # cells/resonator.spice, XR2P
-RUNIT = 305.98e3   # cells/dac_array.spice, one FIR unit
+# transresistance of the R2 T-network at tt and 27 C, each side (cells/resonator.spice, XR2*)
+R2 = 39.8e3
 
 CORE = "xdut.xcore"
 RESONATOR = f"{CORE}.xres"

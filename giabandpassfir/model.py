@@ -25,6 +25,10 @@ TOP = "giabandpassfir_bench"
 RELEASE_CYCLES = 16
 SETTLE_CYCLES = 1024
 
+# One settled record takes about 3.6 s of vvp. Eight phases on four runs at once take
+# about 8.5 s, against 14.6 s on two, and the bench's ngspice runs take the rest of its minutes.
+WORKERS = 4
+
 # vvp reports some run-time faults on its output and still exits with 0
 FAULT = re.compile(r"^\s*(VVP ERROR|ERROR|FATAL|error|Error)", re.MULTILINE)
 
@@ -219,12 +223,14 @@ def settled(parameters=Parameters(), tone=Tone(), folder="build/model"):
     return run(SETTLE_CYCLES + sndr.RECORD, parameters, tone, folder)[SETTLE_CYCLES:]
 
 
-def worst_sndr(parameters=Parameters(), phases=sndr.PHASES, amplitude=sndr.AMPLITUDE, folder="build/model"):
+def worst_sndr(parameters=Parameters(), phases=sndr.PHASES, amplitude=sndr.AMPLITUDE, folder="build/model",
+               workers=WORKERS):
     """Worst SNDR (dB) of the test tone over the input phases, with the figure of each phase."""
-    return sndr.worst_over_phases(lambda phase: settled(parameters, Tone(amplitude, phase=phase), folder), phases)
+    bits = records([(parameters, Tone(amplitude, phase=phase)) for phase in phases], folder, workers)
+    return sndr.worst_over_phases(dict(zip(phases, bits)).__getitem__, phases)
 
 
-def records(cases, folder="build/model", workers=2):
+def records(cases, folder="build/model", workers=WORKERS):
     """Settled records of every (parameters, tone) case, on at most workers runs of vvp at once."""
     compile_model(folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -9,8 +9,10 @@ TONE = 251302.0 / 1e6
 AMPLITUDE = 10 ** (-6 / 20)
 BAND = (248050.0 / 1e6, 251950.0 / 1e6)
 
-# the second-order loop is tonal, so one phase can flatter it
-PHASES = (0.0, 2.1, 4.2)
+# The second-order loop is tonal, so one phase can flatter it. Its equations are odd in
+# the input, but the start from the cleared register is not, and a phase and its opposite
+# differ by up to 4 dB in the ideal loop, so the phases cover a whole period.
+PHASES = tuple(k * np.pi / 8 for k in range(16))
 
 
 def sndr_db(samples):

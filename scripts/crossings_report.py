@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generates doc/crossings.rst from the runs of make crossings: the sim folder, its printed output and the configuration."""
+"""Generates doc/crossings.rst from the runs of make crossings: the sim folders, their printed output and the configuration."""
 
 import argparse
 import datetime
@@ -12,6 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 BENCHES = ["ota", "comparator", "offset", "tap_driver", "bias", "capbank", "startup", "resonator"]
+TRIM_BENCH = "trim_range"
+TRIM_FIGURES = ["bridge_scale", "trim_code", "trim_f0_khz", "trim_error_pct", "f0_code0_khz", "f0_code511_khz"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?![\w.])")
 ERRORS = ("error", "aborted", "timestep too small", "traceback")
@@ -91,6 +93,68 @@ def judge(runs, rows):
     return misses
 
 
+def trim_cases(figures):
+    """One dict of TRIM_FIGURES for each bridge scaling that the trim range bench printed, in its order."""
+    counts = {len(figures.get(name, [])) for name in TRIM_FIGURES}
+    if len(counts) != 1:
+        raise ValueError(f"{TRIM_BENCH} printed its figures unevenly: "
+                         + ", ".join(f"{name} {len(figures.get(name, []))}" for name in TRIM_FIGURES))
+    return [dict(zip(TRIM_FIGURES, values)) for values in zip(*(figures.get(name, []) for name in TRIM_FIGURES))]
+
+
+def trim_section(corners, runs, rows):
+    """The trim range table, one line per corner and bridge scaling."""
+    limits = {name: [row for row in rows if row["figure"] == f"{TRIM_BENCH}.{name}" and not row.get("stretch")]
+              for name in ("trim_code", "trim_error_pct")}
+    missing = [name for name, found in limits.items() if not found]
+    if missing:
+        raise ValueError(f"no row for {', '.join(f'{TRIM_BENCH}.{name}' for name in missing)}")
+    lines = [
+        "Trim range",
+        "----------",
+        "",
+        "The resistor corners of the kit move poly and diffusion together, while the process variation",
+        "draws them apart (sigma 3.5% for res_high_po and 2.5% for res_generic_nd, about ±13% on their",
+        "ratio at 3 sigma), and the transresistance of the T-networks follows that ratio. A ``.param``",
+        "after the kit's library does not reach its sheet parameters, so ``make crossings`` writes copies",
+        "of the resonator into ``build/trim_range`` with the length of both bridges (XR2S and XRFBS) times",
+        "1.13 (diffusion high) and times 0.87 (diffusion low). The ``trim_range`` bench runs the trim search",
+        "at 27 °C and 1.8 V on each copy, at the corners of the specification and at every crossing. The",
+        "code must lie from " + " and ".join(limit_text(row) for row in limits["trim_code"])
+        + ", and the error of f0 at that code against 250 kHz from "
+        + " and ".join(limit_text(row) for row in limits["trim_error_pct"]) + ".",
+        "",
+    ]
+    body, failed = [], []
+    for corner in corners:
+        figures, error = runs[TRIM_BENCH, corner]
+        if error:
+            failed.append((corner, error))
+        try:
+            cases = trim_cases(figures)
+        except ValueError:
+            cases = []
+        for case in cases:
+            cells = [corner, f"{case['bridge_scale']:g}"]
+            for name, text in [("trim_code", f"{case['trim_code']:.0f}"),
+                               ("trim_f0_khz", f"{case['trim_f0_khz']:.3f}"),
+                               ("trim_error_pct", f"{case['trim_error_pct']:+.3f}")]:
+                if any(excess(case[name], row) > 0 for row in limits.get(name, [])):
+                    text += " (miss)"
+                cells.append(text)
+            cells += [f"{case['f0_code0_khz']:.1f}", f"{case['f0_code511_khz']:.1f}"]
+            body.append(cells)
+    for corner, error in failed:
+        lines += [f"The run at {corner} failed: ``{error}``.", ""]
+    if body:
+        lines += table(["Corner", "Bridge length (times drawn)", "Code", "f0 (kHz)", "Error (%)", "f0 at code 0 (kHz)",
+                        "f0 at code 511 (kHz)"], body)
+    else:
+        lines.append("No case was printed at any corner.")
+    lines.append("")
+    return lines
+
+
 def tree_state():
     def git(*args):
         done = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
@@ -118,7 +182,7 @@ def table(headers, lines):
     return out
 
 
-def report(out, config, printed):
+def report(out, config, printed, trim_out, trim_printed):
     corners, rows = load_config(config)
     base = {corner["name"] for corner in load_config(ROOT / "signoff/giabandpassfir.toml")[0]}
     crossings = [corner for corner in corners if corner["name"] not in base]
@@ -135,9 +199,24 @@ def report(out, config, printed):
             stamps += [log.stat().st_mtime for log in folder.glob("*.log")]
     if not stamps:
         raise ValueError(f"no run under {out}")
+
+    # the trim range runs at every corner, so it has its own sim folder
+    reported = sim_failures(Path(trim_printed).read_text(), [TRIM_BENCH])
+    trim_runs = {}
+    for corner in corners:
+        folder = Path(trim_out) / "spec" / TRIM_BENCH / corner["name"]
+        figures, error = read_run(folder)
+        if not error:
+            try:
+                trim_cases(figures)
+            except ValueError as garbled:
+                error = str(garbled)
+        trim_runs[TRIM_BENCH, corner["name"]] = figures, reported.get((TRIM_BENCH, corner["name"]), error)
+        stamps += [log.stat().st_mtime for log in folder.glob("*.log")]
     day = datetime.date.fromtimestamp(max(stamps)).isoformat()
     misses = judge(runs, rows)
     missed = {(bench, name, corner) for bench, name, corner, _, _ in misses}
+    misses += judge(trim_runs, rows)
 
     lines = [
         "Corner crossings",
@@ -191,7 +270,10 @@ def report(out, config, printed):
         lines += table(["Figure", "Limit", *[c["name"] for c in crossings]], body)
         lines.append("")
 
+    lines += trim_section([corner["name"] for corner in corners], trim_runs, rows)
+
     lines += ["Misses", "------", ""]
+    runs |= trim_runs
     failures = [(bench, corner, runs[bench, corner][1]) for bench, corner in runs if runs[bench, corner][1]]
     if not misses and not failures:
         lines += ["Every figure meets its rows at every crossing, and every run completed.", ""]
@@ -209,9 +291,11 @@ def main(argv=None):
     parser.add_argument("out")
     parser.add_argument("config")
     parser.add_argument("printed")
+    parser.add_argument("trim_out")
+    parser.add_argument("trim_printed")
     args = parser.parse_args(argv)
     try:
-        print(report(args.out, args.config, args.printed))
+        print(report(args.out, args.config, args.printed, args.trim_out, args.trim_printed))
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"crossings_report: {error}")
 

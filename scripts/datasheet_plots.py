@@ -13,9 +13,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from giabandpassfir.decks import TRIM_BITS  # noqa: E402
 from giabandpassfir.measure import log_values  # noqa: E402
 
 CORNERS = ["tt_27c_1v80", "ss_0c_1v62", "ff_70c_1v98"]
+TOP_CODE = 2 ** TRIM_BITS - 1
 BLOCKS = ["bias", "resonator", "comparator", "register", "tap_drivers"]
 LABELS = {"bias": "bias", "resonator": "resonator", "comparator": "comparator", "register": "register",
           "tap_drivers": "tap drivers"}
@@ -41,6 +43,8 @@ def trim_curve(values):
     codes = sorted(int(code) for code in re.findall(r"f0_code(\d+)_khz", " ".join(values)))
     if len(codes) < 2:
         raise ValueError("fewer than two trim codes were printed")
+    if codes[0] != 0 or codes[-1] != TOP_CODE:
+        raise ValueError(f"the sweep runs from code {codes[0]} to {codes[-1]}, not 0 to {TOP_CODE}")
     missing = [code for code in codes if f"q_code{code}" not in values]
     if missing:
         raise ValueError(f"no Q printed for codes {missing}")
@@ -70,7 +74,7 @@ def plot_trim(curves, label, output):
     for corner, (codes, f0, _) in curves.items():
         axis.plot(codes, f0, marker=".", linewidth=0.8, label=corner)
     axis.axhline(250, color="0.5", linewidth=0.6)
-    axis.set_xlim(0, 255)
+    axis.set_xlim(0, TOP_CODE)
     axis.set_xlabel("trim code")
     axis.set_ylabel("f0 (kHz)")
     axis.set_title(f"f0 at 27 °C, 1.8 V, extracted array ({label})", fontsize=7)

@@ -1,17 +1,16 @@
 #!/usr/bin/env python3
-"""Loop-model SNDR with the main path's weight and the resonator moved by temperature, worst of three input phases."""
+"""Loop-model SNDR with the main path's weight and the resonator moved by temperature, worst of the eight input phases of the model rows."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from giabandpassfir import loop, spectrum  # noqa: E402
+from giabandpassfir import loop, sndr, spectrum  # noqa: E402
 
 COUNT = 32768
 TONE = 251302.0 / 1e6
 AMPLITUDE = 10 ** (-6 / 20)
-PHASES = (0.0, 2.1, 4.2)
 QUALITY = 500.0
 
 # main-path weight against the fast path, and detuning, as the drift bench and the resonator bench give them
@@ -28,7 +27,7 @@ CASES = [
 
 def worst_sndr(scale, detuning):
     figures = []
-    for phase in PHASES:
+    for phase in sndr.PHASES:
         bits, _, _ = loop.simulate(COUNT, AMPLITUDE, TONE, scale * loop.FOUR_K0, loop.FOUR_FAST, loop.FOUR_DELAYS,
                                    phase=phase, detuning=detuning, quality=QUALITY)
         figures.append(spectrum.sndr_db(bits[COUNT // 8:], TONE))

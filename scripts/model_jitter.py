@@ -32,7 +32,7 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3, 4, 5])
     parser.add_argument("--out", default="doc/plots", help="folder for model_jitter.rst")
     parser.add_argument("--folder", default="build/model_jitter", help="folder for the compiled model and its runs")
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=int, default=model.WORKERS)
     args = parser.parse_args(argv)
 
     four, source = model.chosen(args.parameters)
@@ -92,7 +92,7 @@ def main(argv=None):
             f"Real-number model with {source}, commit {commit}, run on {date}. The plain NRZ loop is the same "
             "circuit with k0 = -sqrt(2)/3, one fast tap of -1/3 at sample 2 and fir_gains = (4, 0, 0, 0). The tone is at "
             f"{20 * np.log10(sndr.AMPLITUDE):.0f} dBFS and each figure is the worst of the input phases "
-            f"{', '.join(f'{phase:g}' for phase in phases)} rad. The falling edge has {100 * args.jitter:g}% T rms "
+            f"{', '.join(f'{phase:.3f}' for phase in phases)} rad. The falling edge has {100 * args.jitter:g}% T rms "
             f"jitter with the seeds {seeds}. The step and the share of moving edges are those of the ideal loop at "
             "phase 0, and the last column is the SNDR that the edge error alone would leave.", "",
             check, "", rule, formatted[0], rule, *formatted[1:], rule]

@@ -46,7 +46,7 @@ def main(argv=None):
     parser.add_argument("parameters", nargs="?", help="parameters.json of a corner, the design parameters without it")
     parser.add_argument("--out", default="doc/plots", help="folder for model_levels.rst and model_levels.png")
     parser.add_argument("--folder", default="build/model_levels", help="folder for the compiled model and its runs")
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=int, default=model.WORKERS)
     args = parser.parse_args(argv)
 
     parameters, source = model.chosen(args.parameters)
@@ -66,7 +66,7 @@ def main(argv=None):
     best, best_level = sndr.peak(levels, worst)
     crossing = sndr.zero_crossing(levels, worst)
     limit = sndr.overload(levels, worst)
-    phases = ", ".join(f"{phase:g}" for phase in sndr.PHASES)
+    phases = ", ".join(f"{phase:.3f}" for phase in sndr.PHASES)
     summary = [f"The peak SNDR is {best:.1f} dB at {best_level:g} dBFS.",
                f"SNDR crosses 0 dB at {crossing:.1f} dBFS, a dynamic range of {-crossing:.1f} dB."]
     held = [level for level, figure in zip(levels, worst) if figure == -np.inf]

@@ -31,7 +31,8 @@ def main(argv=None):
                              ("1% jitter", model.Parameters(jitter_rms=0.01, seed=args.seed))):
         worst, figures = model.worst_sndr(parameters, folder=args.folder)
         each = ", ".join(f"{figure:.1f}" for figure in figures)
-        print(f"{name:<10} worst {worst:.1f} dB over phases {sndr.PHASES} ({each} dB)")
+        phases = ", ".join(f"{phase:.3f}" for phase in sndr.PHASES)
+        print(f"{name:<10} worst {worst:.1f} dB over phases {phases} rad ({each} dB)")
 
 
 if __name__ == "__main__":

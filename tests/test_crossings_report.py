@@ -66,8 +66,53 @@ def test_report_fails_without_runs_or_with_garbled_config(tmp_path):
     printed.write_text("")
     config = Path(__file__).resolve().parents[1] / "crossings" / "crossings.toml"
     with pytest.raises(ValueError):
-        crossings_report.report(tmp_path, config, printed)
+        crossings_report.report(tmp_path, config, printed, tmp_path, printed)
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("[[corner]\nname = ")
     with pytest.raises(crossings_report.tomllib.TOMLDecodeError):
-        crossings_report.report(tmp_path, garbled, printed)
+        crossings_report.report(tmp_path, garbled, printed, tmp_path, printed)
+
+
+def trim_log(*cases):
+    return "".join(f"bridge_scale = {scale}\ntrim_code = {code}\ntrim_f0_khz = {f0}\n"
+                   f"trim_error_pct = {100 * (f0 / 250 - 1):.4f}\nf0_code0_khz = 305.0\nf0_code511_khz = 124.0\n"
+                   for scale, code, f0 in cases)
+
+
+def test_trim_cases_pairs_values_in_order(tmp_path):
+    write_run(tmp_path / "a", trim_log((1.13, 77, 249.855), (0.87, 17, 249.713)), "command.log")
+    figures, error = crossings_report.read_run(tmp_path / "a")
+    assert error is None
+    cases = crossings_report.trim_cases(figures)
+    assert [(case["bridge_scale"], case["trim_code"]) for case in cases] == [(1.13, 77), (0.87, 17)]
+    assert cases[1]["trim_error_pct"] == pytest.approx(-0.1148)
+    figures["trim_code"].pop()
+    with pytest.raises(ValueError, match="unevenly"):
+        crossings_report.trim_cases(figures)
+
+
+def test_report_judges_trim_cases(tmp_path):
+    config = Path(__file__).resolve().parents[1] / "crossings" / "crossings.toml"
+    corners = [corner["name"] for corner in crossings_report.load_config(config)[0]]
+    write_run(tmp_path / "blocks" / "spec" / "bias" / "sf_27c_1v62", "ib1_ua = 10.0\n")
+    for corner in corners:
+        cases = [(1.13, 300, 250.1), (0.87, 200, 249.9)]
+        if corner == "ss_0c_1v62":
+            cases = [(1.13, 77, 249.855), (0.87, 0, 262.0)]
+        if corner == "ff_70c_1v98":
+            cases = [(1.13, 500, 250.6), (0.87, 450, 250.0)]
+        if corner != "fs_27c_1v62":
+            write_run(tmp_path / "trim" / "spec" / "trim_range" / corner, trim_log(*cases), "command.log")
+    printed = tmp_path / "printed.log"
+    printed.write_text("")
+    text = crossings_report.report(tmp_path / "blocks", config, printed, tmp_path / "trim", printed)
+
+    section = text.split("Trim range")[1].split("Misses")[0]
+    assert "     - 0 (miss)\n     - 262.000\n     - +4.800 (miss)" in section
+    assert "     - 77\n     - 249.855\n     - -0.058\n" in section
+    assert "     - 500\n     - 250.600\n     - +0.240 (miss)" in section
+    assert section.count("(miss)") == 3
+    assert "The run at fs_27c_1v62 failed: ``no log``." in section
+    misses = text.split("Misses")[1]
+    assert "``trim_range.trim_code``" in misses and "``trim_range.trim_error_pct``" in misses
+    assert "   * - ``trim_range``\n     - run failed\n     -\n     - fs_27c_1v62" in misses

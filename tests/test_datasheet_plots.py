@@ -10,21 +10,29 @@ spec.loader.exec_module(datasheet_plots)
 
 
 def test_trim_curve_orders_codes_numerically():
-    values = {"f0_code16_khz": 339.5, "q_code16": -425.3, "f0_code0_khz": 360.1, "q_code0": -306.7,
-              "f0_code255_khz": 183.7, "q_code255": 220.0}
+    values = {"f0_code64_khz": 339.5, "q_code64": -425.3, "f0_code0_khz": 360.1, "q_code0": -306.7,
+              "f0_code511_khz": 183.7, "q_code511": 220.0}
     codes, f0, quality = datasheet_plots.trim_curve(values)
-    assert codes == [0, 16, 255]
+    assert codes == [0, 64, 511]
     assert f0 == [360.1, 339.5, 183.7]
     assert quality == [-306.7, -425.3, 220.0]
 
 
 def test_trim_curve_fails_on_missing_q_or_rising_f0():
     with pytest.raises(ValueError):
-        datasheet_plots.trim_curve({"f0_code0_khz": 360.1, "q_code0": 1.0, "f0_code16_khz": 339.5})
+        datasheet_plots.trim_curve({"f0_code0_khz": 360.1, "q_code0": 1.0, "f0_code511_khz": 339.5})
     with pytest.raises(ValueError):
-        datasheet_plots.trim_curve({"f0_code0_khz": 339.5, "q_code0": 1.0, "f0_code16_khz": 360.1, "q_code16": 1.0})
+        datasheet_plots.trim_curve({"f0_code0_khz": 339.5, "q_code0": 1.0, "f0_code511_khz": 360.1, "q_code511": 1.0})
     with pytest.raises(ValueError):
         datasheet_plots.trim_curve({"f0_code0_khz": 360.1, "q_code0": 1.0})
+
+
+def test_trim_curve_fails_on_an_eight_bit_sweep():
+    values = {"f0_code0_khz": 360.1, "q_code0": 1.0, "f0_code255_khz": 250.0, "q_code255": 1.0}
+    with pytest.raises(ValueError, match="not 0 to 511"):
+        datasheet_plots.trim_curve(values)
+    values |= {"f0_code511_khz": 183.7, "q_code511": 1.0}
+    assert datasheet_plots.trim_curve(values)[0] == [0, 255, 511]
 
 
 def test_read_figures_and_block_table(tmp_path):

@@ -34,6 +34,25 @@ def test_ideal_bits_match_loop(folder):
         assert np.array_equal(model.run(4096, tone=tone, folder=folder), loop_bits(4096, tone=tone))
 
 
+def test_offset_adds_to_y(folder):
+    # the cleared register puts sum(fast) = -1/3 on y at the release edge, with no input
+    silent = model.Tone(amplitude=0.0)
+    assert model.run(4, model.Parameters(offset=0.34), silent, folder)[0] == 1
+    assert model.run(4, model.Parameters(offset=0.32), silent, folder)[0] == -1
+
+
+def test_sixteen_phases_over_a_whole_period():
+    assert len(sndr.PHASES) == 16
+    assert sndr.PHASES[0] == 0 and np.allclose(np.diff(sndr.PHASES), np.pi / 8)
+
+
+def test_worst_sndr_takes_every_phase(folder):
+    phases = (0.0, 2.1)
+    worst, figures = model.worst_sndr(phases=phases, folder=folder, workers=2)
+    expected = [sndr.bitstream_sndr_db(model.settled(tone=model.Tone(phase=phase), folder=folder)) for phase in phases]
+    assert figures == expected and worst == min(expected)
+
+
 def test_circuit_errors_match_loop(folder):
     cases = [
         model.Parameters(quality=500.0, detuning=0.0126),

@@ -89,7 +89,7 @@ With Rx a decade low the impulse run finds k0 doubled (-131.7 mV) and the fast-p
 | Pin | Direction | Level | Use |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | Analog and logic supply |
-| VREFP, VREFN | input | 0.95 V, 0.65 V | DAC references. Each sources or sinks about 10 µA. |
+| VREFP, VREFN | input | 0.95 V, 0.65 V | DAC references. Each sources or sinks about 11 µA (10.8 µA into VREFP and 11.5 µA out of VREFN in the `block_current` bench at tt_27c_1v80). |
 | IBIAS | input | 10 µA into the pin | Bias current for the mirror |
 | INP, INN | input | 0.8 V common mode, 0.3 V differential peak full scale | Signal, through the input resistors |
 | CLK | input | 1 MHz, 50% | Clock, comparator on the rising edge, register on the falling edge |
@@ -137,7 +137,7 @@ The logic bench takes about 10 s and the flow about 80 s on two cores. The setup
 
 ## Real-number model
 
-The model (`model/giabandpassfir_model.sv` and `model/giabandpassfir_bench.sv`, described in `doc/model.rst`) advances the resonator's two states exactly between clock events, forms node Y from k0·x1 and the fast-path taps, lets the comparator decide with its offset, and drives the FIR DAC from the register's own RTL (`rtl/taps.sv`), which shifts at the falling edge. Both OTA outputs are clipped at the level that the transistors reach. It runs in Icarus Verilog, compiled from source by every bench that uses it. The SNDR is taken on 2^16 samples with a Blackman-Harris window in the 3.9 kHz band, as the worst of three input phases (0, 2.1 and 4.2 rad), because the second-order loop is tonal.
+The model (`model/giabandpassfir_model.sv` and `model/giabandpassfir_bench.sv`, described in `doc/model.rst`) advances the resonator's two states exactly between clock events, forms node Y from k0·x1 and the fast-path taps, lets the comparator decide with its offset, and drives the FIR DAC from the register's own RTL (`rtl/taps.sv`), which shifts at the falling edge. Both OTA outputs are clipped at the level that the transistors reach. It runs in Icarus Verilog, compiled from source by every bench that uses it. The SNDR is taken on 2^16 samples with a Blackman-Harris window in the 3.9 kHz band, as the worst of eight input phases (k·π/8, k = 0 to 7), because the second-order loop is tonal.
 
 The `model` bench makes the model's parameters from block runs at its own corner, through the netlist that the sign-off supplies, and the `modulator` bench makes the same set for its comparison with the transistors.
 
@@ -148,13 +148,13 @@ The `model` bench makes the model's parameters from block runs at its own corner
 | Input weight | The same AC run: node Y per volt of source at 200 and 300 kHz, against k0 times the fitted resonator |
 | k0, fast-path taps | The loop opened at the register, one decision flipped, node Y sampled and fitted (as the `impulse` bench) |
 | FIR tap weights | `benches/array.sp` on the extracted array |
-| Comparator offset | `benches/offset.sp`, successive approximation of the trip point |
+| Offset at node Y | OTA2's offset at Y (`benches/ota_offset.sp`) less the comparator's trip point (`benches/offset.sp`, successive approximation) |
 | OTA output limit | DC sweep of each OTA cut in place, the differential output at which its input moves by 5 mV (resolved to 0.24 V) |
-| Noise | .noise of the resonator in place at x1, referred to the source, with the 4kT/R of Rin, Rfb, R2 and the FIR units added by hand |
+| Noise | .noise of the resonator in place at x1, referred to the source |
 
-The noise is an estimate. ngspice has no periodic noise analysis, and the kit's poly resistors make no noise in it, so the resistors' share is computed from their design values at the corner's temperature. The model adds it as a seeded Gaussian level at the input, held for each cycle.
+The noise is an estimate, because ngspice has no periodic noise analysis. In the combined models that the sign-off loads, res_high_po and res_generic_nd make their thermal noise in .noise (the `resistor_noise` row checks one unit against 4kT/R at each corner), so nothing is added by hand. The model adds the noise as a seeded Gaussian level at the input, held for each cycle.
 
-Under `samples = 20` at ss_0c_1v62 each sample makes every parameter from its own transistor runs, its comparator offset and tap weights included. The decks draw their mismatch separately, so the comparator of the offset deck and that of the impulse run are two draws of the same distribution.
+Under `samples = 20` at ss_0c_1v62 each sample makes every parameter from its own transistor runs, its comparator offset, OTA2's offset at Y and tap weights included. The decks draw their mismatch separately, so the comparator of the offset deck and that of the impulse run are two draws of the same distribution.
 
 | Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V |
 |---|---|---|---|---|
