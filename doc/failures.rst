@@ -67,9 +67,39 @@ First, the sign-off reads the kit's ``libs.tech/combined`` models. There the bod
 
 Second, the body's resistance falls to zero at about 94 V across it and turns negative beyond, so the circuit has a second operating point, in which the virtual ground of OTA2 sat at +193 V, the midpoint of R2 at +502 V and X1 at -0.79 V and +2.61 V. ngspice found it under the sign-off's settings in the AC runs of the trim search and of the ``ota`` bench at ss_0c_1v62 and at four of the six crossings. A nodeset on every integrator node and on the bodies, an operating point taken with reset held and then released, and resistors that pulled the integrator outputs to VCM and were stepped from 100 Ω up to 1 TΩ each ended on a false point in at least one run.
 
-The resonator therefore keeps single res_high_po resistors, and ``resonator_detuning`` stays in ``signoff/pending`` with its figures. ``scripts/drift_sndr.py`` gives the loop model's SNDR for the detuning that is left.
+The resonator then kept single res_high_po resistors for one landing, with ``resonator_detuning`` in ``signoff/pending``. The real-number model, with every parameter from the block runs at the corner, turned the detuning into 49.7 dB of SNDR at ss_0c_1v62 and 43.5 dB at ff_70c_1v98, below the 50 dB of ``sndr_trimmed``, and left one of the 20 mismatch samples at ss_0c_1v62 at 46.8 dB, below the 47 dB of ``sndr_mismatch``. Trimming at 27 °C to a frequency that centres the drift over 0 to 70 °C was worked through and not built, because it leaves about ±1.8% at both ends.
 
-The real-number model, with every parameter from the block runs at the corner, turns the detuning into 49.7 dB of SNDR at ss_0c_1v62 and 43.5 dB at ff_70c_1v98, below the 50 dB of ``sndr_trimmed``, and leaves one of the 20 mismatch samples at ss_0c_1v62 at 46.8 dB, below the 47 dB of ``sndr_mismatch``. Both stay in ``signoff/pending`` on the same three attempts. Trimming at 27 °C to a frequency that centres the drift over 0 to 70 °C was worked through and not built, because it leaves about ±1.8% at both ends and both corners would still miss.
+The fourth attempt holds. R2 and Rfb are T-networks of res_high_po arms with a res_generic_nd bridge between the P and N junctions, whose cross term drifts by the arms' coefficients less the bridge's and cancels the arms (see the next entries and the README's Temperature section).
+
+Compensation centred on the resistors alone
+-------------------------------------------
+
+The T-networks were first sized from the resistors alone, with arms of 9.1 kΩ and a bridge of 7.6 kΩ (K = Ra/Rs = 1.2), where the networks drift +0.23% at 0 °C and +0.22% at 70 °C at tt. In place, the resonator trimmed at 27 °C and 1.8 V then read -0.12% at 0 °C and -0.38% at 70 °C at tt_27c_1v80, and -0.50% at 70 °C at ff_70c_1v98 (the ``f0_temperature`` runs of the datasheet configuration), because the OTAs add a drift of their own that grows with the network's noise gain. K was raised to 1.37 (arms of 8.2 kΩ, bridge 6.0 kΩ), which moves the resistors to +0.33% at 0 °C and +0.06% at 70 °C and balances f0 in place at tt within 0.07% between the two ends.
+
+Trim bank short for the T-networks
+----------------------------------
+
+The eight-bit bank spanned 0.71 to 1.39 of the nominal capacitance, and the single resistors needed codes 29 to 249 of it over the corners and crossings. The transresistance of a T-network moves about twice as hard as a lone poly resistor when the poly and diffusion sheets part, and the kit's process variation parts them by ±13% at 3 sigma. With poly low and diffusion high at the low-passive corners the resonator needs about 1.46 of nominal, past the end of the bank, and halving the step instead would have left half a step of 0.24% at the low end, past the 0.2% of the trim budget. The bank has a ninth bit and a 30 fF step (0.66 to 1.6 of nominal), and the trim-range cases of ``doc/crossings.rst`` land on codes 15 to 444 of 511.
+
+Resonance sweep below the bank's end
+------------------------------------
+
+The trim search's AC run swept from 120 to 600 kHz. With the ninth bit the resonance at code 511 is 115.8 kHz at ss_0c_1v62, so the ``resonator`` bench failed there with no lower edge found. The sweep runs from 90 to 720 kHz with the same 100 Hz step.
+
+Resonator Q and OTA gain with the network's load
+------------------------------------------------
+
+Each port of a T-network sees about 12 kΩ where a single resistor gave 39.8 kΩ, and the OTA output stage is load-dominated. With the earlier OTA the ``ota`` bench gave 64.7 dB for OTA1 at tt_27c_1v80 and 59.9 dB at ff_70c_1v98, under the specification's 60 dB, and the ``resonator`` bench gave Q = 171 at ff_70c_1v98, under the project's 200. The first-stage loads are 24 µm by 2.4 µm (10 by 1), the output sinks carry 120 µA (80), the Miller capacitors are 0.72 pF (0.51), and Rz is 320 Ω and 245 Ω (285 and 210). Loads of 30 µm by 3 µm took the CMFB phase margin down to 35° at ff_70c_1v98, so that is the limit of that lever.
+
+OTA2's offset at node Y through the network
+-------------------------------------------
+
+C2 blocks DC, so the arm next to OTA2's virtual ground carries no current and the junction sits at OTA2's offset, and the bridge current through the other arm sets X1 = (1 + 2·Ra/Rs)·Vos2, 3.8 times Vos2 at tt with K = 1.37. The ``ota_offset`` bench, rewritten to hold the real resonator with both capacitors open, gave 14.4 mV worst at node Y over 20 samples at tt_27c_1v80 with the earlier OTA, against the project's 2.5 mV. A 1 mV step on each device's gate in place showed the input pair (weight 1.0) and the first-stage loads (0.54) dominating. The pair is eight devices of 24 µm by 1 µm on each side, written as separate instances because a pair written with ``m=4`` drew one mismatch for all four and gave twice the offset that its area should, and the loads and keepers are larger. The same samples now give at most 2.21, 2.40 and 1.99 mV at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98.
+
+Input phases of the model taken over half a period
+--------------------------------------------------
+
+The SNDR rows were to take eight input phases over half a period, on the ground that the loop is odd in its input. The start from the cleared register is not odd (every tap starts at -1), and in the ideal loop the phase 3π/8 gave 61.84 dB where the opposite phase gave 57.93 dB. The rows take sixteen phases over a whole period, which holds the eight as its first half, and the phases run four at a time, so each record costs about 3 s of wall time.
 
 Clock load lost from the routed register
 ----------------------------------------
