@@ -79,7 +79,7 @@ crossings: build
 # the whole modulator over 4096 recorded cycles at typical and at the corner
 # where the model's SNDR is lowest, outside ci (about two hours of one core each,
 # so long/long.toml lengthens the time-out)
-LONG_CORNERS ?= tt_27c_1v80,ff_70c_1v98
+LONG_CORNERS ?= tt_27c_1v80,ss_0c_1v62
 comma := ,
 # the two runs side by side; a missed row still leaves its record for long_record
 long: build

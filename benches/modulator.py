@@ -65,7 +65,7 @@ def main():
     # the model's block runs take two minutes, so they run beside the transient
     with ThreadPoolExecutor(max_workers=2) as pool:
         whole = pool.submit(transient, folder, supply, code)
-        blocks_run = pool.submit(blocks.model_parameters, folder, supply, code, float(os.environ["SIGNOFF_TEMP"]))
+        blocks_run = pool.submit(blocks.model_parameters, folder, supply, code)
         values, margin, start = whole.result()
         parameters, figures = blocks_run.result()
 

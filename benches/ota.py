@@ -44,7 +44,9 @@ def differential(folder, supply, code, which, swing):
         "meas ac gbw_hz when vdb(loop)=0 fall=last",
         "meas ac pm_rad find phase when vdb(loop)=0 fall=last",
     ]
-    return run_deck(folder, name, stimulus(supply, code, 1), control,
+    # KLU's operating point of this cut ring fell on a second solution at ss_0c_1v62_low,
+    # with OTA2's pair cut off and its outputs 0.2 V low, so the default solver is used
+    return run_deck(folder, name, stimulus(supply, code, 1), control, options=(),
                     parents=resonator_with(folder, name, cut(which, push)))
 
 
@@ -60,9 +62,9 @@ def common_mode(folder, supply, code, which):
     index = next(i for i, w in enumerate(words) if w and w[0].upper() == NODES[which]["instance"])
     lines[index] = " ".join(words[index][:-1] + ["ota_cut"])
     # With the ring closed at dc and some trim switches open, KLU's operating point
-    # failed at ss_0c_1v62 and fell back to a transient one, whose loop gain was -154 dB.
-    # A gmin of 0.1 nS converges and moves no bias current by more than 0.1 nA.
-    cell = cell + [".option gmin=1e-10"]
+    # failed at ss_0c_1v62 and sf_27c_1v62 and fell back to a transient one, whose loop
+    # gain was -150 dB. The default solver with a gmin of 0.1 nS converges, and the gmin
+    # moves no bias current by more than 0.1 nA.
     name = f"cm{which}"
     ota = NODES[which]["ota"]
     control = [
@@ -73,7 +75,7 @@ def common_mode(folder, supply, code, which):
         "meas ac cm_pm_rad find phase when vdb(loop)=0 fall=last",
         "meas ac cm_gain_db find vdb(loop) at=1k",
     ]
-    return run_deck(folder, name, stimulus(supply, code, 1), control,
+    return run_deck(folder, name, stimulus(supply, code, 1), control, options=("gmin=1e-10",),
                     parents=resonator_with(folder, name, lines + cell))
 
 

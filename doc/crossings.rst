@@ -4,7 +4,7 @@ Corner crossings
 The blocks are run at corners beyond the three of the specification, in which process, supply,
 temperature and passives move apart. These runs are not part of the sign-off. Every figure comes
 from the schematic cells, with the DAC array extracted from its drawn layout wherever a bench holds
-it, run on 2026-12-21 from commit 78921b44a432 by ``make crossings``, which runs the
+it, run on 2026-12-21 from commit 05fa5a63e57b with uncommitted changes by ``make crossings``, which runs the
 shortest bench of each block once at each crossing, without mismatch. This document is generated
 by ``scripts/crossings_report.py`` from those runs and is not edited by hand.
 
@@ -60,6 +60,8 @@ are judged here on the nominal run.
 ``ota``
 ~~~~~~~
 
+The run at sf_27c_1v62 failed: ``the command of bench ota exited with 1: ota: cm1: the measures ['cm_gbw_hz', 'cm_pm_rad'] found nothing; see build/crossings/spec/ota/sf_27c_1v62/command.log``.
+
 .. list-table::
    :header-rows: 1
 
@@ -73,124 +75,124 @@ are judged here on the nominal run.
      - fs_27c_1v62
    * - ``trim_code``
      -
-     - 249
-     - 233
-     - 29
-     - 39
-     - 117
-     - 117
+     - 352
+     - 389
+     - 69
+     - 46
+     - 178
+     - 178
    * - ``gain_db``
      - at least 60 dB
-     - 71.77, 78.53
-     - 66.14, 73.34
-     - 67.94, 74.07
-     - 70.82, 76.81
-     - 72.02, 78.09
-     - 68.58, 75.12
+     - 73.35, -10.42 (miss)
+     - 68.71, 70.33
+     - 70.78, 72.22
+     - 73.04, 74.43
+     - 74.02
+     - 70.8, 72.27
    * - ``gbw_mhz``
      - at least 10 MHz
-     - 49.55, 57.04
-     - 42.55, 49.46
-     - 42.69, 52.53
-     - 39.48, 46.91
-     - 48.12, 56.92
-     - 44.15, 52.14
+     - 42.06, 0.033 (miss)
+     - 34.73, 38.88
+     - 38.64, 49.15
+     - 34.09, 40.06
+     - 43.05
+     - 37.55, 43.25
    * - ``pm_deg``
      - at least 60 deg
-     - 76.65, 78.76
-     - 75.28, 77.23
-     - 92.02, 95.71
-     - 89.65, 93.3
-     - 87.53, 91.15
-     - 81.16, 83.69
+     - 64.89, -95.12 (miss)
+     - 67.09, 66.82
+     - 81.99, 78.58
+     - 80.66, 80.02
+     - 76.62
+     - 71.53, 70.67
    * - ``ota1_tail_v``
      -
-     - 0.252
-     - 0.3332
-     - 0.3373
-     - 0.2922
-     - 0.317
-     - 0.265
+     - 0.3181
+     - 0.3985
+     - 0.3996
+     - 0.3667
+     - 0.3763
+     - 0.3338
    * - ``ota1_pair_vds_v``
      -
-     - 0.2027
-     - 0.2385
-     - 0.3359
-     - 0.2797
-     - 0.2398
-     - 0.2649
+     - 0.1996
+     - 0.2352
+     - 0.3332
+     - 0.2753
+     - 0.2365
+     - 0.2612
    * - ``ota1_swing_v``
      -
-     - 0.4972
-     - 0.5323
-     - 0.7107
-     - 0.6884
-     - 0.6001
-     - 0.6001
+     - 0.5105
+     - 0.4846
+     - 0.6782
+     - 0.7144
+     - 0.6003
+     - 0.6003
    * - ``ota1_gain_at_swing_db``
      -
-     - 71.33
-     - 65.46
-     - 67.19
-     - 70.02
-     - 71.48
-     - 67.87
+     - 72.48
+     - 67.62
+     - 69.43
+     - 71.71
+     - 73.1
+     - 69.5
    * - ``cmfb_gain_db``
      -
-     - 50.65, 56.14
-     - 55.33, 65.63
-     - 57.27, 64.81
-     - 53.33, 57.72
-     - 52.7, 58.92
-     - 53.39, 55.96
+     - 51.05, 55.83
+     - 52.09, 57.71
+     - 53.69, 58.09
+     - 53.22, 57.06
+     - none
+     - 53, 57.32
    * - ``cmfb_ugf_mhz``
      -
-     - 11.51, 12.52
-     - 9.417, 10.35
-     - 6.723, 7.203
-     - 7.446, 7.986
-     - 8.466, 9.101
-     - 8.905, 9.673
+     - 8.61, 9.101
+     - 6.965, 7.401
+     - 5.238, 5.481
+     - 5.84, 6.123
+     - none
+     - 7.057, 7.459
    * - ``cmfb_pm_deg``
      - at least 45 deg
-     - 74.07, 73.03
-     - 75.76, 74.98
-     - 82.18, 82.35
-     - 80.22, 80.11
-     - 78.89, 78.77
-     - 77.63, 77.16
+     - 44.85, 42.06 (miss)
+     - 50.47, 48.16
+     - 62.29, 61.35
+     - 57.89, 56.56
+     - none
+     - 52.04, 49.94
    * - ``ota2_tail_v``
      -
-     - 0.2241
-     - 0.3058
-     - 0.3125
-     - 0.2652
-     - 0.2875
-     - 0.2422
+     - 0.0074
+     - 0.3765
+     - 0.3778
+     - 0.3467
+     - none
+     - 0.3155
    * - ``ota2_pair_vds_v``
      -
-     - 0.2037
-     - 0.2395
-     - 0.3367
-     - 0.2809
-     - 0.241
-     - 0.2658
+     - 0.4843
+     - 0.2361
+     - 0.3339
+     - 0.2764
+     - none
+     - 0.2621
    * - ``ota2_swing_v``
      -
-     - 0.4972
-     - 0.5323
-     - 0.7107
-     - 0.6884
-     - 0.6001
-     - 0.6001
+     - 0.5105
+     - 0.4847
+     - 0.6782
+     - 0.7144
+     - none
+     - 0.6003
    * - ``ota2_gain_at_swing_db``
      -
-     - 78.22
-     - 72.8
-     - 73.51
-     - 75.93
-     - 77.61
-     - 74.46
+     - 74.25
+     - 69.56
+     - 71.25
+     - 73.37
+     - none
+     - 71.31
 
 ``comparator``
 ~~~~~~~~~~~~~~
@@ -524,20 +526,20 @@ are judged here on the nominal run.
      - fs_27c_1v62
    * - ``capbank_tau_ns``
      - at most 0.6 ns
-     - 0.2169, 0.3233, 0.3456, 0.369, 0.4009, 0.4346, 0.4315, 0.4299
-     - 0.06325, 0.09916, 0.1234, 0.1471, 0.1634, 0.1793
-     - 0.02951, 0.04519, 0.05589, 0.06956, 0.07636, 0.08315, 0.08273, 0.08243
-     - 0.2145, 0.3156, 0.3709, 0.4167, 0.4509, 0.4871, 0.4822, 0.4793
-     - 0.07367, 0.1137, 0.1392, 0.1587, 0.1756, 0.1921, 0.1918, 0.1915
-     - 0.2405, 0.3544, 0.3901, 0.4172, 0.4511, 0.4874, 0.4829, 0.4803
+     - 0.1494, 0.2263, 0.2442, 0.2627, 0.2875, 0.3999, 0.3977, 0.397, 0.3968
+     - 0.0435, 0.06937, 0.08715, 0.1047, 0.1171, 0.1643, 0.1649, 0.1654, 0.1657
+     - 0.02052, 0.03187, 0.0397, 0.04969, 0.05487, 0.07643, 0.07624, 0.07614, 0.07605
+     - 0.1493, 0.2226, 0.2635, 0.2976, 0.3239, 0.4489, 0.445, 0.443, 0.4418
+     - 0.05092, 0.07984, 0.09854, 0.1131, 0.1259, 0.1762, 0.1765, 0.1767, 0.1768
+     - 0.1666, 0.2492, 0.2764, 0.2975, 0.3239, 0.4492, 0.4455, 0.4439, 0.443
    * - ``capbank_lsb_ff``
      -
-     - 37.76
-     - 37.78
-     - 51.3
-     - 51.3
-     - 44.2
-     - 44.2
+     - 25.38
+     - 25.39
+     - 35.09
+     - 35.08
+     - 29.98
+     - 29.97
 
 ``startup``
 ~~~~~~~~~~~
@@ -555,36 +557,36 @@ are judged here on the nominal run.
      - fs_27c_1v62
    * - ``error``
      -
-     - 0.009152, 0.009343, 0.009153, 0.009418, 0.009149
-     - 0.01143, 0.01168, 0.01142
-     - 0.01727, 0.01761, 0.01713, 0.0176, 0.01714
-     - 0.01116, 0.01146, 0.01115, 0.01149, 0.01148
-     - 0.006499, 0.006646, 0.006488, 0.006641, 0.006514, 0.006638
-     - 0.02145, 0.02191, 0.02148, 0.02211, 0.0215
+     - -0.003933, -0.003994, -0.003935, -0.00396, -0.003939, -0.003953
+     - -0.01237, -0.01249, -0.0124, -0.01253, -0.01244, -0.0125
+     - -0.01227, -0.01239, -0.01226, -0.0124
+     - -0.005307, -0.005368, -0.005318, -0.00536, -0.005313, -0.005363
+     - -0.01274, -0.01288, -0.01273, -0.01289, -0.01268, -0.01291
+     - 0.001949, 0.001946, 0.001929, 0.001917, 0.00197, 0.001906
    * - ``cm_error_v``
      - at most 0.05 V
-     - 0.009152, 0.009343, 0.009153, 0.009418, 0.009149
-     - 0.01143, 0.01168, 0.01142
-     - 0.01727, 0.01761, 0.01713, 0.0176, 0.01714
-     - 0.01116, 0.01146, 0.01115, 0.01149, 0.01148
-     - 0.006499, 0.006646, 0.006488, 0.006641, 0.006514, 0.006638
-     - 0.02145, 0.02191, 0.02148, 0.02211, 0.0215
+     - 0.003933, 0.003994, 0.003935, 0.00396, 0.003939, 0.003953
+     - 0.01237, 0.01249, 0.0124, 0.01253, 0.01244, 0.0125
+     - 0.01227, 0.01239, 0.01226, 0.0124
+     - 0.005307, 0.005368, 0.005318, 0.00536, 0.005313, 0.005363
+     - 0.01274, 0.01288, 0.01273, 0.01289, 0.01268, 0.01291
+     - 0.001949, 0.001946, 0.001929, 0.001917, 0.00197, 0.001906
    * - ``diff``
      -
-     - 0.1059, 0.04267, 0.106, 0.04274, 0.1309, -0.008544, 0.1308, -0.008384, -0.1379, -0.06308, -0.138, -0.06322
-     - 0.03345, 0.006077, 0.193, -0.1146, -0.1756, 0.1068
-     - 0.01951, 0.004612, -0.1024, -0.1314, -0.003736, 0.1252
-     - 0.02108, -0.03743, 0.02109, -0.1337, -0.1274, 0.07098, 0.1439
-     - 0.02528, 0.001874, 0.02739, -0.2188, -0.1327, 0.3138
-     - 0.1177, -0.08999, 0.1178, -0.0902, 0.02643, -0.3485, 0.02635, -0.3487, -0.1284, 0.3344, -0.1283, 0.3346
+     - 0.1029, 0.02018, 0.02016, 0.1685, -0.0533, -0.05329, -0.1437, 0.003719, 0.003748
+     - 0.03105, 0.01007, 0.1829, -0.02599, -0.2159, -0.1314
+     - 0.01946, 0.004811, -0.0864, -0.1453, -0.001746, 0.05393
+     - 0.01863, -0.0259, -0.132, -0.1166, 0.07837, 0.1636
+     - 0.02476, 0.004501, 0.02923, -0.2174, -0.1398, 0.3153
+     - 0.08824, -0.06457, 0.0883, -0.0646, 0.02381, -0.3111, 0.02383, -0.1287, 0.3015, 0.3016
    * - ``diff_out_v``
      -
-     - 0.1059, 0.04267, 0.106, 0.04274, 0.1309, -0.008544, 0.1308, -0.008384, -0.1379, -0.06308, -0.138, -0.06322
-     - 0.03345, 0.006077, 0.193, -0.1146, -0.1756, 0.1068
-     - 0.01951, 0.004612, -0.1024, -0.1314, -0.003736, 0.1252
-     - 0.02108, -0.03743, 0.02109, -0.1337, -0.1274, 0.07098, 0.1439
-     - 0.02528, 0.001874, 0.02739, -0.2188, -0.1327, 0.3138
-     - 0.1177, -0.08999, 0.1178, -0.0902, 0.02643, -0.3485, 0.02635, -0.3487, -0.1284, 0.3344, -0.1283, 0.3346
+     - 0.1029, 0.02018, 0.02016, 0.1685, -0.0533, -0.05329, -0.1437, 0.003719, 0.003748
+     - 0.03105, 0.01007, 0.1829, -0.02599, -0.2159, -0.1314
+     - 0.01946, 0.004811, -0.0864, -0.1453, -0.001746, 0.05393
+     - 0.01863, -0.0259, -0.132, -0.1166, 0.07837, 0.1636
+     - 0.02476, 0.004501, 0.02923, -0.2174, -0.1399, 0.3153
+     - 0.08824, -0.06457, 0.0883, -0.0646, 0.02381, -0.3111, 0.02383, -0.1287, 0.3015, 0.3016
 
 ``resonator``
 ~~~~~~~~~~~~~
@@ -602,68 +604,217 @@ are judged here on the nominal run.
      - fs_27c_1v62
    * - ``trim_code``
      -
-     - 249
-     - 233
-     - 29
-     - 39
-     - 117
-     - 117
+     - 352
+     - 389
+     - 69
+     - 46
+     - 178
+     - 178
    * - ``f0_at_trim_khz``
      -
-     - 249.9
-     - 249.9
-     - 250.2
-     - 249.9
      - 249.8
+     - 250
      - 249.7
+     - 249.8
+     - 250.1
+     - 249.8
    * - ``f0_code0_khz``
      -
-     - 483.5
-     - 468.5
-     - 278.2
-     - 287.1
-     - 360.1
-     - 360
-   * - ``f0_code255_khz``
+     - 495.7
+     - 522.9
+     - 298.7
+     - 282.6
+     - 375.7
+     - 375.1
+   * - ``f0_code511_khz``
      -
-     - 247
-     - 239.3
-     - 141.7
-     - 146.3
-     - 183.7
-     - 183.6
+     - 204.2
+     - 215
+     - 121.9
+     - 115.5
+     - 153.9
+     - 153.7
    * - ``f0_khz``
      -
-     - 253.2
-     - 243.9
-     - 244.2
-     - 243.9
+     - 249.2
+     - 249.1
+     - 248.9
+     - 249.2
+     - 250
      - 249.8
-     - 249.7
    * - ``q``
      -
-     - 250.6
-     - 413.5
-     - -2404
-     - -2546
-     - 580.1
-     - 434.3
+     - 412.3
+     - 539.4
+     - -467.8
+     - -267.8
+     - 1473
+     - 1348
    * - ``q_abs``
      - at least 200
-     - 250.6
-     - 413.5
-     - 2404
-     - 2546
-     - 580.1
-     - 434.3
+     - 412.3
+     - 539.4
+     - 467.8
+     - 267.8
+     - 1473
+     - 1348
    * - ``detune_pct``
      - at most 0.5 %
-     - 1.274 (miss)
-     - 2.436 (miss)
-     - 2.316 (miss)
-     - 2.442 (miss)
-     - 0.0829
-     - 0.1228
+     - 0.3052
+     - 0.3787
+     - 0.4213
+     - 0.3032
+     - 0.0168
+     - 0.0957
+
+Trim range
+----------
+
+The resistor corners of the kit move poly and diffusion together, while the process variation
+draws them apart (sigma 3.5% for res_high_po and 2.5% for res_generic_nd, about ±13% on their
+ratio at 3 sigma), and the transresistance of the T-networks follows that ratio. A ``.param``
+after the kit's library does not reach its sheet parameters, so ``make crossings`` writes copies
+of the resonator into ``build/trim_range`` with the length of both bridges (XR2S and XRFBS) times
+1.13 (diffusion high) and times 0.87 (diffusion low). The ``trim_range`` bench runs the trim search
+at 27 °C and 1.8 V on each copy, at the corners of the specification and at every crossing. The
+code must lie from 1 to 510, and the error of f0 at that code against 250 kHz from -0.2 to 0.2 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bridge length (times drawn)
+     - Code
+     - f0 (kHz)
+     - Error (%)
+     - f0 at code 0 (kHz)
+     - f0 at code 511 (kHz)
+   * - tt_27c_1v80
+     - 1.13
+     - 217
+     - 249.933
+     - -0.027
+     - 402.9
+     - 165.0
+   * - tt_27c_1v80
+     - 0.87
+     - 135
+     - 249.836
+     - -0.066
+     - 344.8
+     - 141.4
+   * - ss_0c_1v62
+     - 1.13
+     - 76
+     - 250.172
+     - +0.069
+     - 304.2
+     - 124.3
+   * - ss_0c_1v62
+     - 0.87
+     - 12
+     - 250.135
+     - +0.054
+     - 258.7
+     - 105.8
+   * - ff_70c_1v98
+     - 1.13
+     - 441
+     - 249.858
+     - -0.057
+     - 559.1
+     - 229.8
+   * - ff_70c_1v98
+     - 0.87
+     - 332
+     - 249.862
+     - -0.055
+     - 482.2
+     - 198.4
+   * - ss_0c_1v62_low
+     - 1.13
+     - 404
+     - 249.845
+     - -0.062
+     - 532.4
+     - 219.2
+   * - ss_0c_1v62_low
+     - 0.87
+     - 294
+     - 249.873
+     - -0.051
+     - 455.0
+     - 187.6
+   * - ff_70c_1v62_low
+     - 1.13
+     - 441
+     - 249.858
+     - -0.057
+     - 559.1
+     - 229.8
+   * - ff_70c_1v62_low
+     - 0.87
+     - 332
+     - 249.862
+     - -0.055
+     - 482.2
+     - 198.4
+   * - ff_70c_1v98_high
+     - 1.13
+     - 99
+     - 249.785
+     - -0.086
+     - 320.2
+     - 130.6
+   * - ff_70c_1v98_high
+     - 0.87
+     - 35
+     - 249.845
+     - -0.062
+     - 274.8
+     - 112.2
+   * - ss_70c_1v62_high
+     - 1.13
+     - 76
+     - 250.172
+     - +0.069
+     - 304.2
+     - 124.3
+   * - ss_70c_1v62_high
+     - 0.87
+     - 12
+     - 250.135
+     - +0.054
+     - 258.7
+     - 105.8
+   * - sf_27c_1v62
+     - 1.13
+     - 217
+     - 250.046
+     - +0.018
+     - 403.2
+     - 165.1
+   * - sf_27c_1v62
+     - 0.87
+     - 135
+     - 249.977
+     - -0.009
+     - 345.1
+     - 141.4
+   * - fs_27c_1v62
+     - 1.13
+     - 216
+     - 250.209
+     - +0.084
+     - 402.6
+     - 164.9
+   * - fs_27c_1v62
+     - 0.87
+     - 134
+     - 250.153
+     - +0.061
+     - 344.5
+     - 141.3
 
 Misses
 ------
@@ -676,24 +827,29 @@ Misses
      - Limit
      - Crossing
      - Worst value
-   * - ``resonator.detune_pct``
-     - resonator_detuning
-     - at most 0.5 %
+   * - ``ota.gain_db``
+     - ota_gain
+     - at least 60 dB
      - ss_0c_1v62_low
-     - 1.274
-   * - ``resonator.detune_pct``
-     - resonator_detuning
-     - at most 0.5 %
-     - ff_70c_1v62_low
-     - 2.436
-   * - ``resonator.detune_pct``
-     - resonator_detuning
-     - at most 0.5 %
-     - ff_70c_1v98_high
-     - 2.316
-   * - ``resonator.detune_pct``
-     - resonator_detuning
-     - at most 0.5 %
-     - ss_70c_1v62_high
-     - 2.442
+     - -10.42
+   * - ``ota.gbw_mhz``
+     - ota_gbw
+     - at least 10 MHz
+     - ss_0c_1v62_low
+     - 0.033
+   * - ``ota.pm_deg``
+     - ota_phase_margin
+     - at least 60 deg
+     - ss_0c_1v62_low
+     - -95.12
+   * - ``ota.cmfb_pm_deg``
+     - cmfb_phase_margin
+     - at least 45 deg
+     - ss_0c_1v62_low
+     - 42.06
+   * - ``ota``
+     - run failed
+     -
+     - sf_27c_1v62
+     - the command of bench ota exited with 1: ota: cm1: the measures ['cm_gbw_hz', 'cm_pm_rad'] found nothing; see build/crossings/spec/ota/sf_27c_1v62/command.log
 

@@ -3,16 +3,16 @@ giabandpassfir
 
 giabandpassfir is a second-order, single-bit, continuous-time bandpass delta-sigma modulator for the SKY130 process. It converts a 250 kHz carrier at fs/4 with a 1 MHz clock and an oversampling ratio of 128, which gives a band of 3.906 kHz around the carrier. The bitstream on DOUT carries the I and Q parts of the carrier, so no analog demodulator is needed.
 
-The loop is an active-RC resonator of two fully differential OTAs, a StrongARM comparator with an SR latch, and an eight-bit tap register on the kit's logic cells. The single-bit feedback reaches the first virtual ground through a semi-digital bandpass FIR DAC of four equal taps, F(z) = (1 - z^-2 + z^-4 - z^-6)/4, which keeps the error at the resonator input small. A resistive fast-path DAC at the comparator input restores the target noise transfer function NTF(z) = (1 + z^-2)/(1 + z^-2/3). The resonator's integrating capacitors are set by an eight-bit trim code on pins, which is found once at 27 °C and 1.8 V.
+The loop is an active-RC resonator of two fully differential OTAs, a StrongARM comparator with an SR latch, and an eight-bit tap register on the kit's logic cells. The single-bit feedback reaches the first virtual ground through a semi-digital bandpass FIR DAC of four equal taps, F(z) = (1 - z^-2 + z^-4 - z^-6)/4, which keeps the error at the resonator input small. A resistive fast-path DAC at the comparator input restores the target noise transfer function NTF(z) = (1 + z^-2)/(1 + z^-2/3). The resonator's integrating capacitors are set by a nine-bit trim code on pins, which is found once at 27 °C and 1.8 V. R2 and Rfb are temperature-compensated T-networks, so the trimmed centre frequency holds from 0 to 70 °C (`Temperature`_).
 
 Block diagram
 -------------
 
 ::
 
-                      ┌──────────────── Rfb 39.8k, crossed ◄───────────────────┐
+                      ┌────────────── Rfb T-network, crossed ◄─────────────────┐
                       ▼                                                         │
-    INP/INN ── Rin ──► VG1 ── OTA1 ──► X1 ── R2 39.8k ──► VG2 ── OTA2 ──► X2 ───┘
+    INP/INN ── Rin ──► VG1 ── OTA1 ──► X1 ── R2 T-network ─► VG2 ── OTA2 ──► X2 ─┘
                85k     ▲   C1 bank + Rz   │                   C2 bank + Rz
                        │                  └── Rx 28k ──► Y ◄── fast-path units
              FIR units │                                 │     (7, 5, 3, 1)
@@ -60,10 +60,10 @@ Pins
      - input
      - logic, active low
      - Clears the tap register and shorts both integrating capacitors
-   * - TRIM[7:0]
+   * - TRIM[8:0]
      - input
      - static logic
-     - Integrating capacitor code, 43 fF a step on 11.3 pF
+     - Integrating capacitor code, 30 fF a step on 10.2 pF
    * - DOUT
      - output
      - logic

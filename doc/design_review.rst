@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan was reviewed before any circuit work by reviewers who had no part in it. They worked concrete cases through the plan and recomputed its budgets with ideal loop models; no circuit was simulated in the review. A second reading of the plan and the specification added cases 9 and 10, a review of the first landing added cases 11 to 16, and the model and the routed register added cases 17 and 18. The table keeps each finding with its fix and the test or run of this project that covers it.
+The architecture plan was reviewed before any circuit work by reviewers who had no part in it. They worked concrete cases through the plan and recomputed its budgets with ideal loop models; no circuit was simulated in the review. A second reading of the plan and the specification added cases 9 and 10, a review of the first landing added cases 11 to 16, the model and the routed register added cases 17 and 18, and a review of the temperature compensation of R2 and Rfb by T-networks added cases 19 to 23. The table keeps each finding with its fix and the test or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
      - The thermal-noise estimate left out R2 and both OTAs.
      - minor
      - The estimate was restated at about 76 dB below a -6 dBFS tone.
-     - The ``model`` bench runs .noise of the whole resonator in place (both OTAs) at every corner, refers it to the source, adds the 4kT/R of Rin, Rfb, R2 and the FIR units by hand because the kit's poly resistors are silent in ngspice, and gives the model that level as seeded noise. It prints both parts (193 and 134 nV/√Hz at tt_27c_1v80, about 77 dB below the tone in the band).
+     - The ``model`` bench runs .noise of the whole resonator in place (both OTAs and every resistor, which make their noise in the combined models) at every corner, refers it to the source, and gives the model that level as seeded noise (case 23). It prints the density at the source (NOISE_TT nV/√Hz at tt_27c_1v80).
    * - 8
      - Only the FIR DAC works into a virtual ground. The fast-path DAC current moves by about ±6 µA.
      - minor
@@ -102,3 +102,28 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
      - minor
      - The start-up bench is kept for what it measures. The wiring of the register is covered elsewhere.
      - The ``impulse`` bench (k0 and the fast-path taps collapse when the register is miswired) and the feedback error rows of the ``modulator``, ``impulse`` and ``startup`` benches, at every corner.
+   * - 19
+     - The trim bank cannot cover the T-network's process spread. Rt moves about 2.2 times as hard as a lone poly resistor when the poly to diffusion ratio moves, the kit's res corners move both sheets together, and its process variation parts them by ±13% at 3 sigma. With poly low and diffusion high the resonator needs about 24 pF against the eight-bit bank's 22.3 pF.
+     - critical
+     - A ninth trim bit (TRIM8) with a 30 fF step. The bank spans 0.66 to 1.6 of the nominal 16 pF and half a step stays under 0.15% of f0 at its low end.
+     - The ``trim_range`` bench of ``crossings/crossings.toml`` (``make crossings``): the bridge is scaled by 1.13 and 0.87 in a copy of the resonator, because a later ``.param`` does not override the kit's sheet parameters, and the trim search runs at each of the three corners and six crossings. Every case is recorded in ``doc/crossings.rst`` with its code and f0, against 0.2% and codes 1 to 510. The ``capbank`` bench holds the ninth branch to 0.6 ns.
+   * - 20
+     - OTA2's offset reaches node Y about 3.4 times larger. C2 blocks DC, so the junction next to OTA2 sits at its offset and X1 = (1 + 2·Ra/Rs)·Vos2. The offset bench had no R2 in it, and the model's offset was the comparator's trip point alone.
+     - serious
+     - OTA2's offset is cut by the input pair (eight devices of 24 µm by 1 µm a side, each its own instance) and larger first-stage loads and keepers. The 7.98 mV that costs 1 dB keeps its split of 5.4 and 2.5 mV.
+     - ``ota_offset_at_y`` over 20 samples at every corner, from ``benches/ota_offset.sp``, which holds the real resonator with both capacitors open. Each mismatch sample of the ``model`` bench adds OTA2's offset at Y from its own run to the comparator's trip point (``tests/test_blocks.py`` holds the sign).
+   * - 21
+     - The network loads both OTAs about three times harder. Each port sees about 12 kΩ, so OTA1's gain in place falls by about 7 dB, under the specification's 60 dB at ff_70c_1v98, and the finite-gain lead takes Q under 200.
+     - serious
+     - First-stage loads of 24 µm by 2.4 µm, output sinks of 120 µA and Miller capacitors of 0.72 pF, with Rz re-centred to 320 Ω and 245 Ω. The supply current rises by about 160 µA.
+     - The locked OTA rows and the ``resonator_q`` row at every corner, and the ``ota`` and ``resonator`` benches at the six crossings (``doc/crossings.rst``).
+   * - 22
+     - 0.2% of drift is not reachable with the kit's second-order coefficients. The network's curvature leaves about +0.2% at both ends when centred, the OTAs add a drift of their own that grows with the noise gain, and half a trim step adds up to 0.15%.
+     - moderate
+     - The budget is the project's 0.5%. K is centred against the drift of f0 in the resonator in place (1.37, not the 1.2 that the resistors alone give), which leaves f0 0.1% to 0.35% low at both ends of the temperature range.
+     - ``resonator_detuning`` at every corner and at the six crossings. The ``f0_temperature`` bench of the datasheet configuration gives f0 at 0, 27 and 70 °C at each corner.
+   * - 23
+     - The model's resistor noise was counted twice. In the combined models that the sign-off loads, res_high_po and res_generic_nd make their thermal noise in .noise, and the model added 4kT/R of every resistor by hand on top of it.
+     - minor
+     - The model's noise is .noise of the resonator in place alone, which also holds the network's own noise and the OTAs' higher noise gain.
+     - The ``resistor_noise`` row at every corner (one res_high_po unit in .noise against 4kT/R of its resistance). The ``model`` bench prints the noise density at the source.

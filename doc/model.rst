@@ -80,21 +80,21 @@ A missing iverilog or vvp, a failed compile, a non-zero exit, an error line from
 SNDR
 ----
 
-``giabandpassfir/sndr.py`` measures the SNDR of the -6 dBFS tone at 251.302 kHz on a record of 2^16 samples with a Blackman-Harris window, in the band from 248.05 to 251.95 kHz. The eleven bins around the tone are the signal. A record of another length, one with NaN, or a bitstream with values other than ±1 is rejected. The figure of the model is the worst over eight input phases, k·π/8 for k = 0 to 7, because the loop is tonal. The loop's equations are odd in the input, so half a period of phases is taken. The start from the cleared register is not odd, and in the ideal loop a phase and its opposite differ by up to 3.9 dB.
+``giabandpassfir/sndr.py`` measures the SNDR of the -6 dBFS tone at 251.302 kHz on a record of 2^16 samples with a Blackman-Harris window, in the band from 248.05 to 251.95 kHz. The eleven bins around the tone are the signal. A record of another length, one with NaN, or a bitstream with values other than ±1 is rejected. The figure of the model is the worst over sixteen input phases, k·π/8 for k = 0 to 15, because the loop is tonal. The loop's equations are odd in the input, but the start from the cleared register is not, and in the ideal loop a phase and its opposite differ by up to 3.9 dB (61.84 dB at 3π/8 against 57.93 dB at 11π/8), so the phases cover a whole period and not half of it.
 
 Figures
 -------
 
 ``scripts/model_sndr.py`` gives these figures at the design parameters.
 
-==========================================  =======================================================
-Case                                        SNDR, worst of eight phases (each phase, k = 0 to 7)
-==========================================  =======================================================
-Ideal                                       56.0 dB (59.4, 63.5, 63.3, 61.8, 57.6, 61.8, 57.4, 56.0)
-1% rms jitter on the falling edge, seed 1   52.8 dB (53.2, 53.7, 53.4, 53.2, 52.8, 54.4, 53.9, 53.6)
-==========================================  =======================================================
+==========================================  ========================================================================================================
+Case                                        SNDR, worst of sixteen phases (each phase, k = 0 to 15)
+==========================================  ========================================================================================================
+Ideal                                       56.0 dB (59.4, 63.5, 63.3, 61.8, 57.6, 61.8, 57.4, 56.0, 60.6, 62.4, 65.8, 57.9, 58.4, 62.8, 56.4, 58.5)
+1% rms jitter on the falling edge, seed 1   52.8 dB (53.2, 53.7, 53.4, 53.2, 52.8, 54.4, 53.9, 53.6, 53.9, 53.4, 53.8, 53.4, 53.4, 53.3, 54.1, 54.2)
+==========================================  ========================================================================================================
 
-A run of 2^16 cycles took 2.6 s of CPU ideal and 4.5 s with jitter, because every moved edge needs its own transition matrix. The ``model`` bench runs four records at once, so its eight phases take about 8.5 s of wall time, against 14.6 s on two.
+A run of 2^16 cycles took 2.6 s of CPU ideal and 4.5 s with jitter, because every moved edge needs its own transition matrix. The ``model`` bench runs four records at once, so its sixteen phases take about 17 s of wall time.
 
 The tests in ``tests/test_model.py`` check the model against ``loop.simulate`` bit for bit over 4096 bits, with and without circuit errors, and check the levels of noise and jitter against their closed-form SNDR.
 

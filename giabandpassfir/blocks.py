@@ -192,7 +192,7 @@ def detuning_of(f0):
     return f0 / F0 - 1
 
 
-def model_parameters(folder, supply, code, seed=1):
+def model_parameters(folder, supply, code, *, seed=1):
     """The real-number model's parameters from this corner's block runs at the trim code.
 
     y, the fast-path taps and the offset stay in volts at node Y, because the model only

@@ -2,14 +2,14 @@
 
 giabandpassfir is a second-order, single-bit, continuous-time bandpass delta-sigma modulator for the SKY130 process. It digitizes a 250 kHz bioimpedance carrier at fs/4 with a 1 MHz clock and an oversampling ratio of 128 (a band of 3.906 kHz), so that the bitstream yields I and Q without an analog demodulator. The single-bit feedback passes through a semi-digital bandpass FIR DAC of four equal taps, F(z) = (1 - z^-2 + z^-4 - z^-6)/4, which keeps the error at the resonator input small. A second resistive DAC, the fast path Fc, restores the target noise transfer function NTF(z) = (1 + z^-2)/(1 + z^-2/3). Its taps were found by closed-loop fitting of sampled impulse responses ("On the Use of FIR Feedback in Bandpass Delta-Sigma Modulators", Section III-B).
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices. The tap register is SystemVerilog, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow, and its routed netlist is simulated as the kit's cells, each from its own layout extracted by Magic. The FIR and fast-path unit array is drawn (`doc/dac_array.rst`), and every bench of the modulator simulates it extracted. The part is trimmed once, at 27 °C and 1.8 V, and then runs from 0 to 70 °C and 1.62 to 1.98 V. A real-number SystemVerilog model of the whole loop, around the register's own RTL, takes its parameters from block runs at each corner and carries the SNDR rows (`doc/model.rst`). `doc/datasheet.rst` is the reference manual of the part.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices. The tap register is SystemVerilog, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow, and its routed netlist is simulated as the kit's cells, each from its own layout extracted by Magic. The FIR and fast-path unit array is drawn (`doc/dac_array.rst`), and every bench of the modulator simulates it extracted. The part is trimmed once, at 27 °C and 1.8 V, and then runs from 0 to 70 °C and 1.62 to 1.98 V, because R2 and Rfb are temperature-compensated T-networks (see Temperature). A real-number SystemVerilog model of the whole loop, around the register's own RTL, takes its parameters from block runs at each corner and carries the SNDR rows (`doc/model.rst`). `doc/datasheet.rst` is the reference manual of the part.
 
 ## Block diagram
 
 ```
-                   ┌──────────────── Rfb 39.8k, crossed ◄───────────────────┐
+                   ┌────────────── Rfb T-network, crossed ◄─────────────────┐
                    ▼                                                         │
- INP/INN ── Rin ──► VG1 ── OTA1 ──► X1 ── R2 39.8k ──► VG2 ── OTA2 ──► X2 ───┘
+ INP/INN ── Rin ──► VG1 ── OTA1 ──► X1 ── R2 T-network ─► VG2 ── OTA2 ──► X2 ─┘
             85k     ▲   C1 bank + Rz   │                   C2 bank + Rz
                     │                  └── Rx 28k ──► Y ◄── fast-path units
           FIR units │                                 │     (7, 5, 3, 1)
@@ -84,6 +84,31 @@ In the sign-off run named under Results, with nothing else on the machine, `.ci/
 
 With Rx a decade low the impulse run finds k0 doubled (-131.7 mV) and the fast-path taps a quarter of their design, and the model still gives 55.4, 51.9 and 55.5 dB with f0 held at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98, above the row's 50 dB. The loop keeps its notch at f0 with a wrong fast path and loses only 4.5 to 10 dB, so a slip of this kind moves the model's figure without failing a row at the specification's 50 dB. A tighter row of the project's own would sit within 3 dB of the loop's tonal spread at typical, so it is not added. The case stays in `signoff/pending` as a listed miss. The uncrossed Rx turns the sign of k0, which the model shows at once.
 
+## Temperature
+
+The part is trimmed once, at 27 °C and 1.8 V, and the code is held from 0 to 70 °C. f0 = 1/(2π·sqrt(R2·C2·Rfb·C1)) then follows R2 and Rfb alone, because cap_mim_m3_1 has no temperature coefficient in the kit's models. The body of res_high_po drifts +514 ppm/K and its head not at all, so single resistors left f0 1.26% off at ss_0c_1v62 and 2.43% off at ff_70c_1v98 after the trim.
+
+R2 and Rfb are therefore T-networks. Each side has two res_high_po arms in series (0.69 µm by 16.35 µm, 8.2 kΩ), and one res_generic_nd bridge (0.5 µm by 24.95 µm, 6.0 kΩ) joins the junctions of the P and N sides. Each junction sees half the bridge to the differential ground, and the bridge carries no common-mode current. With equal arms Ra the differential transresistance is
+
+```
+Rt = 2·Ra + Ra²/(Rs/2) = 2·Ra·(1 + K),   K = Ra/Rs = 1.37
+```
+
+which is 39.8 kΩ at tt. The cross term drifts by twice the arms' coefficient less the bridge's (+1422 ppm/K), which is negative, so it cancels the arms. The resistors alone cancel near K = 1.2 once the heads are counted. K is 1.37 because the OTAs add a drift of their own that grows with the network's noise gain, and K is centred on f0 of the resonator in place (`doc/failures.rst`). The network's curvature (about +1.9e-6/K²) is left, so f0 sits up to about 0.35% low at both ends of the range.
+
+F0TABLE
+
+The network has its costs, each with its row or run.
+
+| Effect | Size | Answer | Check |
+|---|---|---|---|
+| Trim range | Rt moves about twice as hard as a lone poly resistor when the poly and diffusion sheets part, ±13% at 3 sigma of the kit's process variation | a ninth trim bit, 30 fF a step, from 0.66 to 1.6 of nominal | `trim_range` cases in `doc/crossings.rst` |
+| OTA2's offset at Y | X1 = (1 + 2·Ra/Rs)·Vos2, 3.8 times OTA2's offset | a pair of 192 µm² a side, larger loads and keepers | `ota_offset_at_y` |
+| OTA load | about 12 kΩ at each port, where a single resistor gave 39.8 kΩ | larger first-stage loads, 120 µA output sinks, Rz re-centred | OTA rows and `resonator_q` |
+| Noise | the network's noise current is (1 + 2K) times that of one resistor, and the OTAs' noise gain rises | .noise of the resonator in place, nothing added by hand | `model` bench, `resistor_noise` |
+
+The kit gives one temperature coefficient for each device at every process corner, so a spread of the coefficients between poly and diffusion is not simulated. res_generic_nd has neither a voltage coefficient nor mismatch in its model, so the bridge adds no offset or distortion in simulation. ngspice ignores tref on the diffusion card and references it to 27 °C. res_xhigh_po, the kit's one resistor with a negative coefficient, cannot serve: in the combined models that the sign-off loads, ngspice drops the coefficient of its behavioural body, whose resistance also collapses at high voltage and gives false operating points.
+
 ## Pins
 
 | Pin | Direction | Level | Use |
@@ -94,7 +119,7 @@ With Rx a decade low the impulse run finds k0 doubled (-131.7 mV) and the fast-p
 | INP, INN | input | 0.8 V common mode, 0.3 V differential peak full scale | Signal, through the input resistors |
 | CLK | input | 1 MHz, 50% | Clock, comparator on the rising edge, register on the falling edge |
 | RST_N | input | logic, active low | Clears the tap register and resets both integrators |
-| TRIM[7:0] | input | static logic | Integrating capacitor code, 43 fF a step on 11.3 pF |
+| TRIM[8:0] | input | static logic | Integrating capacitor code, 30 fF a step on 10.2 pF |
 | DOUT | output | logic | Bitstream, stable from nT + T/2 to (n+1)T + T/2 |
 
 ## Tap register
@@ -137,7 +162,7 @@ The logic bench takes about 10 s and the flow about 80 s on two cores. The setup
 
 ## Real-number model
 
-The model (`model/giabandpassfir_model.sv` and `model/giabandpassfir_bench.sv`, described in `doc/model.rst`) advances the resonator's two states exactly between clock events, forms node Y from k0·x1 and the fast-path taps, lets the comparator decide with its offset, and drives the FIR DAC from the register's own RTL (`rtl/taps.sv`), which shifts at the falling edge. Both OTA outputs are clipped at the level that the transistors reach. It runs in Icarus Verilog, compiled from source by every bench that uses it. The SNDR is taken on 2^16 samples with a Blackman-Harris window in the 3.9 kHz band, as the worst of eight input phases (k·π/8, k = 0 to 7), because the second-order loop is tonal.
+The model (`model/giabandpassfir_model.sv` and `model/giabandpassfir_bench.sv`, described in `doc/model.rst`) advances the resonator's two states exactly between clock events, forms node Y from k0·x1 and the fast-path taps, lets the comparator decide with its offset, and drives the FIR DAC from the register's own RTL (`rtl/taps.sv`), which shifts at the falling edge. Both OTA outputs are clipped at the level that the transistors reach. It runs in Icarus Verilog, compiled from source by every bench that uses it. The SNDR is taken on 2^16 samples with a Blackman-Harris window in the 3.9 kHz band, as the worst of sixteen input phases over a whole period (k·π/8, k = 0 to 15), because the second-order loop is tonal and its start from the cleared register is not odd in the input.
 
 The `model` bench makes the model's parameters from block runs at its own corner, through the netlist that the sign-off supplies, and the `modulator` bench makes the same set for its comparison with the transistors.
 
@@ -179,9 +204,9 @@ python3 -m pip install -r requirements.txt
 make modulator        # build the register netlist and the array's GDS, then the whole modulator at tt_27c_1v80
 make test             # unit tests of the loop model, the fitter, the tone fit and the bench measurements
 make crossings        # the shortest bench of each block at six corner crossings, into doc/crossings.rst
-make datasheet_runs   # f0 against trim code and current by block at the three corners, into build/datasheet
+make datasheet_runs   # f0 against trim code, current by block and f0 at 0, 27 and 70 °C at the three corners, into build/datasheet
 make plots            # the datasheet's plots from those runs, with their tables on stdout
-make long             # the whole modulator over 4096 cycles at tt and ff beside the model, into doc/long_runs.rst
+make long             # the whole modulator over 4096 cycles at tt and ss beside the model, into doc/long_runs.rst
 make long_record      # doc/long_runs.rst and its plot again from the runs that make long left in build/
 make record_spread    # the spread of the fitted tone over windows of 512 and 1024 cycles, in the model
 make model_levels     # the model's SNDR against input level (MODEL_PARAMETERS=parameters.json of a corner)
@@ -195,14 +220,15 @@ make model_plots      # the model's spectrum
 
 - The bias block has no ICMP output, because the StrongARM comparator draws no static current.
 - The capacitor bank has no VDD pin. Its switches need only VSS for their bodies.
-- Rz is 285 Ω with C1 and 210 Ω with C2, not 1.5·f0/GBW of R (354 and 280 Ω). The rule ignores the lead that the rest of the loop already gives, and it left Q at 193.
+- Rz is 320 Ω with C1 and 245 Ω with C2, not 1.5·f0/GBW of R. The rule ignores the lead that the rest of the loop already gives. With single resistors it left Q at 193, and the T-networks needed Rz raised from 285 and 210 Ω.
 - The integrators are reset by shorting their capacitors, so the OTAs settle in unity gain and their CMFB brings everything to VCM. Switches from the outputs or the virtual grounds to VCM made the OTAs fight the switches or pulled VCM off by up to 120 mV.
-- Each OTA draws 199 µA (the plan allotted 200 and 160 µA), so both share one cell.
+- Each OTA draws about 280 µA (the plan allotted 200 and 160 µA), so both share one cell. The T-networks load each OTA about three times harder than single resistors, and the output stage and first-stage loads grew to keep the gain in place.
 - The benches drive the references through 100 Ω. Through 1 kΩ the fast-path current drops 10 mV on each reference, which moves the DAC full scale by 0.6 dB.
 - The benches clock the circuit with 200 ps edges. With 1 ns edges the kit's flip-flops, simulated at ngspice's default tolerances, passed data through on the rising clock edge in some runs.
 - The trim search runs at 27 °C and 1.8 V, and the code found there is kept at every corner (a static trim on pins).
-- R2 and Rfb stay single res_high_po resistors. A series pair with res_xhigh_po cancels their +514 ppm/K in the kit's `libs.tech/ngspice` models, but ngspice drops that coefficient in the combined models that the sign-off reads, and the pair's behavioural body gave false operating points (`doc/failures.rst`).
-- Rin, Rx and the DAC units stay res_high_po. Rin against the DAC units sets the signal gain, and both drift alike. A main-path weight moved by +1.5% and -2.1% (the drift of the resonator resistors against Rx from 27 °C to 0 °C and 70 °C, if the resonator were compensated) gives 59.9 and 59.0 dB against 59.5 dB tuned in the loop model (`scripts/drift_sndr.py`, worst of three input phases), so Rx need not follow.
+- K of the T-networks is 1.37, not the 1.2 at which the resistors alone cancel, because the OTAs add a drift of their own that grows with the network's noise gain (`doc/failures.rst`).
+- The trim bank has nine bits (TRIM[8:0]) and a 30 fF step, not eight. The T-networks move about twice as hard as a lone poly resistor when the poly and diffusion sheets part, and the eight-bit bank could not cover that spread.
+- Rin, Rx and the DAC units stay res_high_po. Rin against the DAC units sets the signal gain, and both drift alike. The trimmed resonator no longer follows them, so k0 against the fast-path taps moves with temperature and with the poly to diffusion ratio (the `fast_path_taps` row reads FASTTAPS). A main-path weight moved by +1.5% and -2.1% (the drift of poly from 27 °C to 0 °C and 70 °C) gives 59.9 and 59.0 dB against 59.5 dB tuned in the loop model (`scripts/drift_sndr.py`), so Rx need not follow.
 - The comparator's input pair is 16 µm by 2 µm, not 8 µm by 0.5 µm, to bring its offset under mismatch inside what the loop tolerates (see below). Its decision takes up to 2.3 ns and its kickback at node Y is larger.
 - Each DAC unit is four res_high_po segments of 161.3 µm in series, 305.98 kΩ at 27 °C, as drawn.
 - The wire loads on the DAC nets are only the routes outside the drawn array. The array's own tracks (31 to 78 fF a port) come with its extraction.
