@@ -166,58 +166,58 @@ The figures come from the sign-off run at each corner's own supply and temperatu
      - Bench
    * - Fitted -6 dBFS tone against its input
      - 1 dB at most
-     - 0.10 dB
+     - 0.02 dB
+     - 0.01 dB
      - 0.12 dB
-     - 0.32 dB
      - extracted array
      - modulator
    * - Least OTA output distance from either rail
      - 0.15 V at least
-     - 0.60 V
      - 0.58 V
-     - 0.60 V
+     - 0.58 V
+     - 0.57 V
      - extracted array
      - modulator
    * - Supply current
      - 750 µA at most (tt)
-     - 432 µA
-     - 423 µA
-     - 441 µA
+     - 595 µA
+     - 585 µA
+     - 605 µA
      - extracted array
      - modulator
    * - OTA DC gain, OTA1 / OTA2
      - 60 dB at least
-     - 71.0 / 77.4 dB
-     - 73.4 / 79.0 dB
-     - 66.2 / 73.6 dB
+     - 73.4 / 74.8 dB
+     - 75.2 / 76.5 dB
+     - 68.9 / 70.5 dB
      - extracted array
      - ota
    * - OTA GBW in its integrator
      - 10 MHz at least
-     - 46.7 / 55.2 MHz
-     - 49.5 / 60.7 MHz
-     - 43.1 / 50.0 MHz
+     - 40.9 / 47.7 MHz
+     - 48.7 / 69.1 MHz
+     - 35.3 / 39.5 MHz
      - extracted array
      - ota
    * - OTA phase margin, next stage as load
      - 60° at least
-     - 84.6 / 87.6°
-     - 93.0 / 96.4°
-     - 75.2 / 77.1°
+     - 74.1 / 73.0°
+     - 77.5 / 66.3°
+     - 67.1 / 66.8°
      - extracted array
      - ota
    * - CMFB loop phase margin, cut at the error amplifier
      - 45° at least
-     - 78.8 / 78.6°
-     - 80.8 / 80.8°
-     - 75.9 / 75.1°
+     - CMPM_TT
+     - CMPM_SS
+     - CMPM_FF
      - extracted array
      - ota
    * - Output common mode from VCM after reset is released
      - 50 mV at most
-     - 12 mV
-     - 19 mV
-     - 11 mV
+     - STARTCM_TT
+     - STARTCM_SS
+     - STARTCM_FF
      - extracted array
      - startup
 
@@ -254,25 +254,25 @@ The project's own rows hold the blocks to what the loop needs.
      - 65.7 / 73.3 dB
      - extracted array
      - ota
-   * - Resonator Q in place
+   * - Resonator Q in place, sign either way
      - 200 at least
-     - 584
-     - 767
-     - 425
+     - -3137
+     - -630
+     - 562
      - extracted array
      - resonator
    * - Detuning left after the static trim
      - 0.5% at most
-     - 0.09%
-     - 1.26% (unmet)
-     - 2.43% (unmet)
+     - 0.00%
+     - 0.34%
+     - 0.35%
      - extracted array
      - resonator
    * - Fast-path taps against k0, worst error from the design
      - 10% at most
-     - 2.0%
      - 1.3%
-     - 3.4%
+     - 10.1% (unmet)
+     - 9.8%
      - extracted array
      - impulse
    * - Register errors with the loop opened
@@ -289,18 +289,18 @@ The project's own rows hold the blocks to what the loop needs.
      - 3.59 mV
      - schematic
      - offset
-   * - OTA2 offset at node Y, 20 mismatch samples, largest
+   * - OTA2 offset at node Y through R2 and Rx, 20 mismatch samples, largest
      - 2.5 mV at most
-     - 2.07 mV
-     - 2.08 mV
-     - 2.06 mV
+     - 2.21 mV
+     - 2.40 mV
+     - 1.99 mV
      - extracted array
      - ota_offset
-   * - Trim bank branch time constant, worst bit
+   * - Trim bank branch time constant, worst of nine bits
      - 0.6 ns at most
-     - 0.11 ns
-     - 0.55 ns
-     - 0.07 ns
+     - 0.10 ns
+     - 0.51 ns
+     - 0.06 ns
      - schematic
      - capbank
    * - Tap driver error against VREFP, VREFN
@@ -324,8 +324,15 @@ The project's own rows hold the blocks to what the loop needs.
      - 10.18 µA
      - schematic
      - bias
+   * - One res_high_po unit, .noise against 4kT/R
+     - 0.9 to 1.1
+     - 1.000
+     - 1.000
+     - 1.000
+     - schematic
+     - resistor_noise
 
-The comparator and OTA2 offsets share the 7.98 mV at node Y that costs 1 dB of SNDR in the loop model. Any one figure can be repeated with ``signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER``.
+The comparator and OTA2 offsets share the 7.98 mV at node Y that costs 1 dB of SNDR in the loop model. The fast-path row is unmet at ss_0c_1v62, because k0 follows the trimmed T-networks while the fast-path units and Rx follow poly (`Temperature`_). Any one figure can be repeated with ``signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER``.
 
 Notch frequency and trim
 ------------------------

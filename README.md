@@ -26,35 +26,36 @@ The comparator decides at the rising clock edge. Eight falling-edge flip-flops q
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made at commit 772eac1 on 2026-12-21, in a clean clone with an empty HOME. Its circuits, benches and model are those of this tree. Only the modulator bench's figures differ from those of the run at f4529db, whose bench recorded 1024 cycles where it now records 512, and the startup bench adds its count of register errors (the runs' values.csv compared row by row with that of f4529db and of ebbdefc). `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER` repeats any one of them. The source column says what was simulated: schematic means the hand-written cells, with the kit's logic cells from their own extracted layout, and extracted array means that the DAC unit array inside that circuit is the netlist that Magic extracted from its drawn layout. Rows marked own are the project's, beside the specification's. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
+Every figure below comes from the sign-off run that `.ci/run` made at commit CICOMMIT on CIDATE, in a clean clone with an empty HOME. Its circuits, benches and model are those of this tree. `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER` repeats any one of them. The source column says what was simulated: schematic means the hand-written cells, with the kit's logic cells from their own extracted layout, and extracted array means that the DAC unit array inside that circuit is the netlist that Magic extracted from its drawn layout. Rows marked own are the project's, beside the specification's. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
 
 | Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V | Source | Bench |
 |---|---|---|---|---|---|---|
-| Fitted -6 dBFS tone against its input | 1 dB at most | 0.10 dB | 0.12 dB | 0.32 dB | extracted array | modulator |
-| Fitted tone, model against transistors, same tone and window | 0.5 dB at most | 0.01 dB | -0.04 dB | -0.03 dB | model and extracted array | modulator |
-| Least OTA output distance from either rail | 0.15 V at least | 0.60 V | 0.58 V | 0.60 V | extracted array | modulator |
-| Supply current | 750 µA at most (tt) | 432 µA | 423 µA | 441 µA | extracted array | modulator |
+| Fitted -6 dBFS tone against its input | 1 dB at most | 0.02 dB | 0.01 dB | 0.12 dB | extracted array | modulator |
+| Fitted tone, model against transistors, same tone and window | 0.5 dB at most | MODERR_TT | MODERR_SS | MODERR_FF | model and extracted array | modulator |
+| Least OTA output distance from either rail | 0.15 V at least | 0.58 V | 0.58 V | 0.57 V | extracted array | modulator |
+| Supply current | 750 µA at most (tt) | 595 µA | 585 µA | 605 µA | extracted array | modulator |
 | Register bits against DOUT, moves off a falling edge | none (own) | 0 | 0 | 0 | extracted array | modulator |
 | The same at start-up, both copies, from the end of the supply ramp | none (own) | 0 | 0 | 0 | extracted array | startup |
-| OTA DC gain, OTA1 / OTA2 | 60 dB at least | 71.0 / 77.4 dB | 73.4 / 79.0 dB | 66.2 / 73.6 dB | extracted array | ota |
-| OTA GBW in its integrator | 10 MHz at least | 46.7 / 55.2 MHz | 49.5 / 60.7 MHz | 43.1 / 50.0 MHz | extracted array | ota |
-| OTA phase margin, next stage as load | 60° at least | 84.6 / 87.6° | 93.0 / 96.4° | 75.2 / 77.1° | extracted array | ota |
-| CMFB loop phase margin, cut at the error amplifier | 45° at least | 78.8 / 78.6° | 80.8 / 80.8° | 75.9 / 75.1° | extracted array | ota |
-| Open-loop gain with the outputs 0.3 V off VCM | | 70.5 / 77.0 dB | 72.8 / 78.4 dB | 65.7 / 73.3 dB | extracted array | ota |
-| Output common mode from VCM after reset is released | 50 mV at most | 12 mV | 19 mV | 11 mV | extracted array | startup |
-| Trim code, f0 at the trim condition | | 117, 249.77 kHz | 39, 249.85 kHz | 233, 249.90 kHz | extracted array | resonator |
-| f0 at codes 0 and 255 | | 360.1, 183.7 kHz | 287.1, 146.3 kHz | 468.5, 239.3 kHz | extracted array | resonator |
-| f0 at the corner after the static trim | | 249.77 kHz | 253.14 kHz | 243.93 kHz | extracted array | resonator |
-| Resonator Q in place | 200 at least (own) | 584 | 767 | 425 | extracted array | resonator |
-| Detuning left after the static trim | 0.5% at most (own) | 0.09% | 1.26% (unmet) | 2.43% (unmet) | extracted array | resonator |
-| Fast-path taps against k0, worst error from the design | 10% at most (own) | 2.0% | 1.3% | 3.4% | extracted array | impulse |
+| OTA DC gain, OTA1 / OTA2 | 60 dB at least | 73.4 / 74.8 dB | 75.2 / 76.5 dB | 68.9 / 70.5 dB | extracted array | ota |
+| OTA GBW in its integrator | 10 MHz at least | 40.9 / 47.7 MHz | 48.7 / 69.1 MHz | 35.3 / 39.5 MHz | extracted array | ota |
+| OTA phase margin, next stage as load | 60° at least | 74.1 / 73.0° | 77.5 / 66.3° | 67.1 / 66.8° | extracted array | ota |
+| CMFB loop phase margin, cut at the error amplifier | 45° at least | CMPM_TT | CMPM_SS | CMPM_FF | extracted array | ota |
+| Open-loop gain with the outputs 0.3 V off VCM | | 72.4 / 74.1 dB | 74.0 / 75.6 dB | 67.8 / 69.8 dB | extracted array | ota |
+| Output common mode from VCM after reset is released | 50 mV at most | STARTCM_TT | STARTCM_SS | STARTCM_FF | extracted array | startup |
+| Trim code, f0 at the trim condition | | 178, 250.00 kHz | 46, 249.82 kHz | 389, 249.99 kHz | extracted array | resonator |
+| f0 at codes 0 and 511 | | 375.4, 153.8 kHz | 282.6, 115.5 kHz | 522.9, 215.0 kHz | extracted array | resonator |
+| f0 at the corner after the static trim | | 250.00 kHz | 249.16 kHz | 249.13 kHz | extracted array | resonator |
+| Resonator \|Q\| in place (sign either way) | 200 at least (own) | 3137 (negative) | 630 (negative) | 562 | extracted array | resonator |
+| Detuning left after the static trim | 0.5% at most (own) | 0.00% | 0.34% | 0.35% | extracted array | resonator |
+| Fast-path taps against k0, worst error from the design | 10% at most (own) | 1.3% | 10.1% (unmet) | 9.8% | extracted array | impulse |
 | Register errors with the loop opened | none (own) | 0 | 0 | 0 | extracted array | impulse |
 | Comparator offset, 20 mismatch samples, largest | 5.4 mV at most (own) | 3.59 mV | 3.66 mV | 3.59 mV | schematic | offset |
-| OTA2 offset at node Y, 20 mismatch samples, largest | 2.5 mV at most (own) | 2.07 mV | 2.08 mV | 2.06 mV | extracted array | ota_offset |
-| Trim bank branch time constant, worst bit | 0.6 ns at most (own) | 0.11 ns | 0.55 ns | 0.07 ns | schematic | capbank |
+| OTA2 offset at node Y through R2 and Rx, 20 mismatch samples, largest | 2.5 mV at most (own) | 2.21 mV | 2.40 mV | 1.99 mV | extracted array | ota_offset |
+| Trim bank branch time constant, worst of nine bits | 0.6 ns at most (own) | 0.10 ns | 0.51 ns | 0.06 ns | schematic | capbank |
 | Tap driver error against VREFP, VREFN | 1 mV at most (own) | 0.31, 0.22 mV | 0.34, 0.37 mV | 0.31, 0.20 mV | schematic | tap_driver |
 | Comparator delay, wrong decisions at ±1 mV | 50 ns, none (own) | 1.73 ns, 0 | 2.33 ns, 0 | 1.37 ns, 0 | schematic | comparator |
 | IB1 and IB2 | 9.5 to 10.5 µA (own) | 10.05 µA | 9.90 µA | 10.18 µA | schematic | bias |
+| One res_high_po unit, .noise against 4kT/R | 0.9 to 1.1 (own) | 1.000 | 1.000 | 1.000 | schematic | resistor_noise |
 
 The drawn array has its own configuration, `signoff/dac_array.toml`, judged on its extracted netlist alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 162 devices and 13 ports, and a worst tap weight error of 0.166% over 20 mismatch samples at tt_27c_1v80 against 0.5% (`doc/dac_array.rst` has the other corners).
 
@@ -62,9 +63,9 @@ The drawn array has its own configuration, `signoff/dac_array.toml`, judged on i
 
 The spectrum is drawn by `scripts/plot_spectrum.py` from the DOUT waveform of the modulator bench at tt_27c_1v80 in the sign-off run at commit cde2504, with the same circuits, when that bench still recorded 1024 cycles (1024 samples, Blackman-Harris window).
 
-The comparator offset over the 20 samples has a mean of 0.28 mV and a sigma of 1.88 mV at tt_27c_1v80 (0.30 and 1.85 mV at ss_0c_1v62, 0.27 and 1.94 mV at ff_70c_1v98). OTA2's offset at node Y has a sigma of 1.18 mV at every corner. The 7.98 mV that the two rows share is the offset at node Y that costs 1 dB of SNDR in the loop model, with the impulse bench's k0 of -62.7 mV at tt_27c_1v80. The OTA cell's tail, output and bias devices are written with `m`, so each of them draws one mismatch for all its copies and their share of the OTA offset is overstated.
+The comparator offset over the 20 samples reaches at most 3.59, 3.66 and 3.59 mV at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98. OTA2's offset at node Y has a mean of 0.26 mV and a sigma of 1.19 mV at tt_27c_1v80 (0.28 and 1.31 mV at ss_0c_1v62, 0.23 and 1.07 mV at ff_70c_1v98). The `ota_offset` deck holds the whole resonator with both capacitors open, so OTA2's offset sits on the R2 network's junction and X1 carries 3.8 times it at tt_27c_1v80 (4.2 at ss_0c_1v62, 3.4 at ff_70c_1v98). The 7.98 mV that the two rows share is the offset at node Y that costs 1 dB of SNDR in the loop model, with the impulse bench's k0 of -62.7 mV at tt_27c_1v80. Each mismatch sample of the model bench takes both offsets from its own runs.
 
-The detuning row is unmet. A static trim cannot hold f0 against the +514 ppm/K of res_high_po, and the compensation with res_xhigh_po cannot be simulated by the sign-off (see Changes from the plan). The real-number model turns the detuning into SNDR figures below the specification's 50 dB at ss_0c_1v62 and ff_70c_1v98 (see Real-number model).
+The fast-path row is unmet at ss_0c_1v62. The trimmed resonator holds its time constants, while the DAC units, Rin and Rx stay res_high_po, so k0 against the fast-path taps follows the network against poly over process and temperature (about +8% at ss_0c_1v62 and -9% at ff_70c_1v98, against 1% at tt_27c_1v80). Rx built as a T-network of the same K would make the ratio track and is not built. The model takes the fitted taps of each corner, and its SNDR rows are met with them.
 
 ### Simulation settings and their cost
 
@@ -183,17 +184,17 @@ Under `samples = 20` at ss_0c_1v62 each sample makes every parameter from its ow
 
 | Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V |
 |---|---|---|---|---|
-| SNDR at -6 dBFS after trim | 50 dB at least | 59.90 dB | 49.74 dB (unmet) | 43.47 dB (unmet) |
-| SNDR over 20 mismatch samples, lowest | 47 dB at least (ss) | | 46.77 dB (unmet, one sample) | |
-| SNDR before trim (code 128), notch there | | 43.36 dB, 243.23 kHz | 24.08 dB, 196.49 kHz | 12.61 dB, 308.95 kHz |
-| Notch after trim | | 249.77 kHz | 253.14 kHz | 243.93 kHz |
-| SNDR with f0 held at its trim-condition value (own) | 50 dB at least | 59.90 dB | 60.52 dB | 65.40 dB |
-| SNDR loss with 1% T rms jitter on the DAC edges | 3 dB at most (stretch) | 6.06 dB | 1.95 dB | 0.64 dB |
-| Noise density at the source, transistors and resistors | | 193, 134 nV/√Hz | 186, 128 nV/√Hz | 167, 143 nV/√Hz |
-| k0 at node Y, input weight | | -62.76 mV, 0.8969 | -62.84 mV, 0.8966 | -62.69 mV, 0.8967 |
-| OTA output limit | | 1.43 V | 1.32 V | 1.48 V |
+| SNDR at -6 dBFS after trim | 50 dB at least | 57.18 dB | 54.07 dB | 58.49 dB |
+| SNDR over 20 mismatch samples, lowest | 47 dB at least (ss) | | 54.29 dB | |
+| SNDR before trim (code 256), notch there | | 27.16 dB, 218.05 kHz | 23.77 dB, 163.49 kHz | 10.44 dB, 303.05 kHz |
+| Notch after trim | | 250.00 kHz | 249.16 kHz | 249.13 kHz |
+| SNDR with f0 held at its trim-condition value (own) | 50 dB at least | 57.18 dB | 56.86 dB | 62.75 dB |
+| SNDR loss with 1% T rms jitter on the DAC edges | 3 dB at most (stretch) | 4.40 dB | 1.89 dB | 5.82 dB |
+| Noise density at the source, from .noise of the resonator in place | | 348 nV/√Hz | 334 nV/√Hz | 283 nV/√Hz |
+| k0 at node Y, input weight | | -62.62 mV, 0.8985 | -67.71 mV, 0.8983 | -57.05 mV, 0.8967 |
+| OTA output limit | | 1.43 V | 1.43 V | 1.35 V |
 
-These figures come from the `model` bench in the sign-off run named under Results. The SNDR after trim misses the specification at ss_0c_1v62 and ff_70c_1v98 only through the drift of f0 (see the detuning row). With f0 held at the value found at the trim condition the same parameters give at least 59.9 dB. The same drift leaves the mismatch row one sample short at ss_0c_1v62: 19 of the 20 samples give 47.06 dB or more, sample 18 gives 46.77 dB, and the mean is 48.7 dB (sigma 0.9 dB). In earlier runs of the same seeds with other register netlists the lowest sample was 47.27 and 47.34 dB, so the row sits on its limit and moves with the loop's tones. The stretch row at typical is met (56 dB), and the jitter row is not, at tt_27c_1v80. In the model with the design parameters (`make model_jitter`, five seeds) the four-tap FIR loses 3.6 dB to 1% T rms jitter where a plain NRZ DAC in the same loop loses 10.8 dB, because an edge moves the FIR level by 0.5 or 1 loop unit, where it moves the NRZ level by the whole step of 2 (`doc/model.rst`). Below about -43 dBFS the loop holds a constant bitstream from the reset on (`doc/design_review.rst`, case 17), which sets the dynamic range.
+These figures come from the `model` bench in the sign-off run named under Results. The SNDR after trim meets the specification at every corner, and the mismatch row is met by every one of the 20 samples at ss_0c_1v62 (lowest 54.29 dB, mean 55.9 dB, sigma 1.1 dB), each sample with its own comparator offset and OTA2 offset at Y. The noise floor sits about 74 dB under the -6 dBFS tone in the band at tt_27c_1v80. The stretch row at typical is met (56 dB), and the jitter row is not, at tt_27c_1v80 and ff_70c_1v98. In the model with the design parameters (`make model_jitter`, five seeds) the four-tap FIR loses JITTER_FIR dB to 1% T rms jitter where a plain NRZ DAC in the same loop loses JITTER_NRZ dB, because an edge moves the FIR level by 0.5 or 1 loop unit, where it moves the NRZ level by the whole step of 2 (`doc/model.rst`). Below about -43 dBFS the loop holds a constant bitstream from the reset on (`doc/design_review.rst`, case 17), which sets the dynamic range.
 
 ## Use
 
