@@ -46,7 +46,7 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
      - The thermal-noise estimate left out R2 and both OTAs.
      - minor
      - The estimate was restated at about 76 dB below a -6 dBFS tone.
-     - The ``model`` bench runs .noise of the whole resonator in place (both OTAs and every resistor, which make their noise in the combined models) at every corner, refers it to the source, and gives the model that level as seeded noise (case 23). It prints the density at the source (NOISE_TT nV/√Hz at tt_27c_1v80).
+     - The ``model`` bench runs .noise of the whole resonator in place (both OTAs and every resistor, which make their noise in the combined models) at every corner, refers it to the source, and gives the model that level as seeded noise (case 23). It prints the density at the source (348 nV/√Hz at tt_27c_1v80, about 74 dB below the tone in the band).
    * - 8
      - Only the FIR DAC works into a virtual ground. The fast-path DAC current moves by about ±6 µA.
      - minor

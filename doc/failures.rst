@@ -125,3 +125,18 @@ Modulator bench past its time-out
 ---------------------------------
 
 The sign-off run that CI made at 6ab37bf failed with an error, not a missed row: at ss_0c_1v62 the ``modulator`` bench had not finished after its 60 minutes, so tone_corners, ota_headroom, model_agreement and feedback_errors had no value there. The same bench took 48 to 52 minutes at each corner in the run at f4529db on a fully loaded machine of 8 cores, and 37 to 38 minutes in an earlier run. Its transient of 1088 cycles (16 of reset, 48 of settling and a record of 1024) is the longest single job of the sign-off, and it grew by a third when the routed register's cells came into it. The record is now 512 cycles. ``make record_spread`` runs the model with each corner's parameters from the sign-off run at f4529db over 64 windows of 512 cycles: the fitted tone spreads by 0.017, 0.014 and 0.048 dB rms at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98 (0.007, 0.013 and 0.044 dB over 32 windows of 1024), and the worst window reads -0.457 dB at ff_70c_1v98 against the 1 dB of the tone rows. The register is checked on half as many cycles in ci, and on the 4096 cycles of each long run (``doc/long_runs.rst``). In the sign-off run at ebbdefc the bench took 20 to 23 minutes at each corner, and the whole ``.ci/run`` 41 minutes, against 70 at f4529db. In the next run, at 772eac1 on the same machine, they took 26 to 29 and 51 minutes.
+
+Modulator bench left with an old call
+-------------------------------------
+
+The model's block runs lost their temperature argument when the hand-added resistor noise was taken out, and the modulator bench still passed the corner's temperature in that place, where the seed now stands. In the sign-off run at 05fa5a6 every modulator run finished its transient and then stopped with "seed must be a whole number ... not 27.0", so the tone, headroom, supply, agreement and register rows had no value. The bench passes the three arguments that the function takes, and the seed is keyword-only, so a stray positional value now fails at once.
+
+Second operating point of the cut ring
+--------------------------------------
+
+At the crossing ss_0c_1v62_low the ``ota`` bench gave -10.4 dB of gain for OTA2 and a tail node at 7 mV. Its deck cuts OTA2's inputs with 1 GH inductors, so the operating point is that of the closed ring at DC, and KLU under the sign-off's ngspice settings converged there on a second solution with OTA2's pair cut off and its outputs 0.2 V low. The same deck gave the expected point with the default sparse solver. The ring's own start-up from the supply ramp and from outputs held at 0 V reaches the intended point at every corner and crossing (``startup`` bench), so the cut decks of the ``ota`` bench run on the default solver, and the common-mode decks add a gmin of 0.1 nS, without which the operating point failed at sf_27c_1v62.
+
+Fast-path taps against k0 with the T-networks
+---------------------------------------------
+
+The T-networks hold the resonator's time constants over process and temperature, but the FIR units, Rin and Rx stay res_high_po. After the trim, C1 follows the network, so the main-path gain per DAC unit (k0) follows the network against poly, while the fast-path taps follow poly alone. The ``impulse`` bench in the sign-off run at 05fa5a6 gave tap errors from the design of at most 1.29% at tt_27c_1v80, 10.08% at ss_0c_1v62 and 9.75% at ff_70c_1v98, against the project's 10% (3.4% at worst with single resistors). Rx built as a T-network of the same K would make k0 and the taps track, and is not built, because it would lower OTA1's load from about 9 kΩ to about 5 kΩ. The row stands in ``signoff/pending``. The model takes the fitted taps of each corner, and its SNDR rows are met with them.

@@ -26,12 +26,12 @@ The comparator decides at the rising clock edge. Eight falling-edge flip-flops q
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made at commit CICOMMIT on CIDATE, in a clean clone with an empty HOME. Its circuits, benches and model are those of this tree. `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER` repeats any one of them. The source column says what was simulated: schematic means the hand-written cells, with the kit's logic cells from their own extracted layout, and extracted array means that the DAC unit array inside that circuit is the netlist that Magic extracted from its drawn layout. Rows marked own are the project's, beside the specification's. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
+Every figure below comes from the sign-off run that `.ci/run` made at commit 266a50c on 2026-12-22, in a clean clone with an empty HOME. Its circuits, benches and model are those of this tree. `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER` repeats any one of them. The source column says what was simulated: schematic means the hand-written cells, with the kit's logic cells from their own extracted layout, and extracted array means that the DAC unit array inside that circuit is the netlist that Magic extracted from its drawn layout. Rows marked own are the project's, beside the specification's. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
 
 | Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V | Source | Bench |
 |---|---|---|---|---|---|---|
 | Fitted -6 dBFS tone against its input | 1 dB at most | 0.02 dB | 0.01 dB | 0.12 dB | extracted array | modulator |
-| Fitted tone, model against transistors, same tone and window | 0.5 dB at most | MODERR_TT | MODERR_SS | MODERR_FF | model and extracted array | modulator |
+| Fitted tone, model against transistors, same tone and window | 0.5 dB at most | 0.06 dB | 0.09 dB | 0.00 dB | model and extracted array | modulator |
 | Least OTA output distance from either rail | 0.15 V at least | 0.58 V | 0.58 V | 0.57 V | extracted array | modulator |
 | Supply current | 750 µA at most (tt) | 595 µA | 585 µA | 605 µA | extracted array | modulator |
 | Register bits against DOUT, moves off a falling edge | none (own) | 0 | 0 | 0 | extracted array | modulator |
@@ -39,9 +39,9 @@ Every figure below comes from the sign-off run that `.ci/run` made at commit CIC
 | OTA DC gain, OTA1 / OTA2 | 60 dB at least | 73.4 / 74.8 dB | 75.2 / 76.5 dB | 68.9 / 70.5 dB | extracted array | ota |
 | OTA GBW in its integrator | 10 MHz at least | 40.9 / 47.7 MHz | 48.7 / 69.1 MHz | 35.3 / 39.5 MHz | extracted array | ota |
 | OTA phase margin, next stage as load | 60° at least | 74.1 / 73.0° | 77.5 / 66.3° | 67.1 / 66.8° | extracted array | ota |
-| CMFB loop phase margin, cut at the error amplifier | 45° at least | CMPM_TT | CMPM_SS | CMPM_FF | extracted array | ota |
+| CMFB loop phase margin, cut at the error amplifier | 45° at least | 54.5 / 52.9° | 58.2 / 57.0° | 50.3 / 48.0° | extracted array | ota |
 | Open-loop gain with the outputs 0.3 V off VCM | | 72.4 / 74.1 dB | 74.0 / 75.6 dB | 67.8 / 69.8 dB | extracted array | ota |
-| Output common mode from VCM after reset is released | 50 mV at most | STARTCM_TT | STARTCM_SS | STARTCM_FF | extracted array | startup |
+| Output common mode from VCM after reset is released | 50 mV at most | 8.0 mV | 2.8 mV | 14.2 mV | extracted array | startup |
 | Trim code, f0 at the trim condition | | 178, 250.00 kHz | 46, 249.82 kHz | 389, 249.99 kHz | extracted array | resonator |
 | f0 at codes 0 and 511 | | 375.4, 153.8 kHz | 282.6, 115.5 kHz | 522.9, 215.0 kHz | extracted array | resonator |
 | f0 at the corner after the static trim | | 250.00 kHz | 249.16 kHz | 249.13 kHz | extracted array | resonator |
@@ -71,19 +71,19 @@ The fast-path row is unmet at ss_0c_1v62. The trimmed resonator holds its time c
 
 The kit's logic cells are simulated from their own layout extracted by Magic (`parasitics = "c"`), so every junction and wire of the register carries its capacitance. The clocked benches (modulator, impulse, startup) add breakpoints 0.25, 0.5, 1, 1.5, 2.5, 4, 8 and 16 ns after every clock edge (`benches/fixtures/edge_steps.cir`), and ngspice shortens its step after each one, so that no step spans a comparator decision or a flip-flop transition. The truncation tolerance stays at its default. Three runs of the modulator bench at tt_27c_1v80, made side by side on a loaded machine with the kit cells and the array extracted and with the comparator and resistors of the first landing, all counted no register error. They took 24 min at default settings, 35 min with the breakpoints and 37 min with trtol = 1. At default settings one step of 1.45 ns still crossed the instant 0.7 ns after a rising edge, where the comparator decides. With the breakpoints no step longer than 0.17 ns crossed it, so the breakpoints are kept for 46% more time. The modulator bench shortened its settling from 128 to 48 cycles, and later its record from 1024 to 512 cycles, when 1024 cycles took it past its 60 minutes at ss_0c_1v62 in a sign-off run (`doc/failures.rst`). `make record_spread` gives the spread that one window of each length carries in the model: with the model bench's parameters of the sign-off run at f4529db, 0.048 dB rms at ff_70c_1v98 for 512 cycles, and -0.457 dB for the worst of 64 windows, against the 1 dB of the tone rows.
 
-In the sign-off run named under Results, with nothing else on the machine, `.ci/run` took 51 minutes on 8 cores and the whole `signoff run signoff/giabandpassfir.toml` 48 minutes: 36 for the rows and 12 for the planted faults. The modulator bench took 26 to 29 minutes at each corner, with its model block runs beside the transient, the model bench 7 to 8 minutes at each corner and about 6 minutes for each of the 20 mismatch samples, and the startup bench about 6 minutes. The run before it, at ebbdefc with the same benches except for the startup bench's register count, took 41 minutes in all and 20 to 23 minutes for the modulator bench at each corner on the same machine, so two runs of the same work differ by a quarter. With the record of 1024 cycles the modulator bench had taken 48 to 52 minutes at each corner and the whole `.ci/run` 70 minutes (run at f4529db). `signoff run signoff/dac_array.toml` took 11 seconds. Both circuit faults of the earlier landings (OTA compensation, array jumper) and the logic fault were caught. The model fault with Rx a decade low was not (see Planted faults). The impulse run inside the model and modulator benches flips its decision at cycle 16, where the `impulse` bench flipped it at cycle 40 before, to halve its time. The resonator is still ringing from the release then, but the fit takes the difference of two runs, so the ringing cancels.
+In the sign-off run named under Results, `.ci/run` took 71 minutes on 8 cores and the whole `signoff run signoff/giabandpassfir.toml` 68 minutes: 50 for the rows and 18 for the planted faults. The modulator bench was the longest job, 33 to 36 minutes at each corner with its model block runs beside the transient. The model bench took 11 to 12 minutes at each corner and about 9 minutes for each of the 20 mismatch samples, and the startup bench 6 minutes. Datasheet and crossing runs shared the machine at the lowest priority during that run. CI aims at 30 minutes, and this run took more than twice that. The modulator bench took 18 to 29 minutes at each corner before the T-networks, and the OTA cell now holds eight input devices a side where it held one, but the share of each change in the longer run was not measured. `signoff run signoff/dac_array.toml` took 12 seconds. The impulse run inside the model and modulator benches flips its decision at cycle 16 to halve its time. The resonator is still ringing from the release then, but the fit takes the difference of two runs, so the ringing cancels.
 
 ### Planted faults
 
 | Patch | Slip | Row it must fail | Result in the sign-off run |
 |---|---|---|---|
-| `tests/faults/ota_compensation.patch` | Miller capacitors ten times too small | `ota_phase_margin` | caught |
+| `tests/faults/ota_compensation.patch` | Miller capacitors ten times too small (6 µm for 19 µm a side) | `ota_phase_margin` | caught |
 | `tests/faults/tap_complement_stage.patch` | complements registered from the tap stages themselves | `logic_bench` | caught |
 | `tests/faults/rx_decade.patch` | Rx entered 5.83 µm long, 2.9 kΩ for 28 kΩ | `sndr_held_f0` (model) | not caught, a listed miss |
-| `tests/faults/rx_uncrossed.patch` | Rx wired straight instead of crossed | `sndr_held_f0` (model) | added after that run; one run of the model bench at tt_27c_1v80 with the patch gave k0 = +62.7 mV and a bitstream that held one value |
+| `tests/faults/rx_uncrossed.patch` | Rx wired straight instead of crossed | `sndr_held_f0` (model) | caught, the bitstream held one value at every corner |
 | `tests/faults/unit_jumper_overrun.patch` | a jumper of the array one segment too far | LVS of `signoff/dac_array.toml` | caught |
 
-With Rx a decade low the impulse run finds k0 doubled (-131.7 mV) and the fast-path taps a quarter of their design, and the model still gives 55.4, 51.9 and 55.5 dB with f0 held at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98, above the row's 50 dB. The loop keeps its notch at f0 with a wrong fast path and loses only 4.5 to 10 dB, so a slip of this kind moves the model's figure without failing a row at the specification's 50 dB. A tighter row of the project's own would sit within 3 dB of the loop's tonal spread at typical, so it is not added. The case stays in `signoff/pending` as a listed miss. The uncrossed Rx turns the sign of k0, which the model shows at once.
+With Rx a decade low the impulse run finds k0 about doubled (-131.6 mV at tt_27c_1v80) and the fast-path taps a quarter of their design, and the model still gives 51.69, 50.83 and 54.95 dB with f0 held at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98, above the row's 50 dB. The loop keeps its notch at f0 with a wrong fast path and loses only part of its margin, so a slip of this kind moves the model's figure without failing a row at the specification's 50 dB. A tighter row of the project's own would sit within the loop's tonal spread at typical, so it is not added. The case stays in `signoff/pending` as a listed miss. The uncrossed Rx turns the sign of k0, which the model shows at once.
 
 ## Temperature
 
@@ -97,7 +97,13 @@ Rt = 2·Ra + Ra²/(Rs/2) = 2·Ra·(1 + K),   K = Ra/Rs = 1.37
 
 which is 39.8 kΩ at tt. The cross term drifts by twice the arms' coefficient less the bridge's (+1422 ppm/K), which is negative, so it cancels the arms. The resistors alone cancel near K = 1.2 once the heads are counted. K is 1.37 because the OTAs add a drift of their own that grows with the network's noise gain, and K is centred on f0 of the resonator in place (`doc/failures.rst`). The network's curvature (about +1.9e-6/K²) is left, so f0 sits up to about 0.35% low at both ends of the range.
 
-F0TABLE
+| Corner (process, passives, supply) | Trim code | f0 at 0 °C | f0 at 27 °C | f0 at 70 °C |
+|---|---|---|---|---|
+| tt_27c_1v80 | 178 | 249.48 kHz, -0.21% | 250.00 kHz, 0.00% | 249.31 kHz, -0.28% |
+| ss_0c_1v62 | 46 | 249.16 kHz, -0.34% | 249.76 kHz, -0.10% | 249.24 kHz, -0.30% |
+| ff_70c_1v98 | 389 | 249.68 kHz, -0.13% | 250.03 kHz, +0.01% | 249.13 kHz, -0.35% |
+
+The table gives f0 and its distance from fs/4 at each corner's process, passives and supply, at three temperatures, with the code found at 27 °C and 1.8 V (`f0_temperature` bench of `datasheet/datasheet.toml`, `make datasheet_runs`, run at commit 266a50c on the extracted array). The sign-off corners read the entry at their own temperature (the `resonator_detuning` row), and the six crossings of `doc/crossings.rst` read 0.42% at worst.
 
 The network has its costs, each with its row or run.
 
@@ -115,7 +121,7 @@ The kit gives one temperature coefficient for each device at every process corne
 | Pin | Direction | Level | Use |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | Analog and logic supply |
-| VREFP, VREFN | input | 0.95 V, 0.65 V | DAC references. Each sources or sinks about 11 µA (10.8 µA into VREFP and 11.5 µA out of VREFN in the `block_current` bench at tt_27c_1v80). |
+| VREFP, VREFN | input | 0.95 V, 0.65 V | DAC references. Each sources or sinks about 11 µA (11.4 µA into VREFP and 10.9 µA out of VREFN in the `block_current` bench at tt_27c_1v80 of the datasheet run). |
 | IBIAS | input | 10 µA into the pin | Bias current for the mirror |
 | INP, INN | input | 0.8 V common mode, 0.3 V differential peak full scale | Signal, through the input resistors |
 | CLK | input | 1 MHz, 50% | Clock, comparator on the rising edge, register on the falling edge |
@@ -194,7 +200,7 @@ Under `samples = 20` at ss_0c_1v62 each sample makes every parameter from its ow
 | k0 at node Y, input weight | | -62.62 mV, 0.8985 | -67.71 mV, 0.8983 | -57.05 mV, 0.8967 |
 | OTA output limit | | 1.43 V | 1.43 V | 1.35 V |
 
-These figures come from the `model` bench in the sign-off run named under Results. The SNDR after trim meets the specification at every corner, and the mismatch row is met by every one of the 20 samples at ss_0c_1v62 (lowest 54.29 dB, mean 55.9 dB, sigma 1.1 dB), each sample with its own comparator offset and OTA2 offset at Y. The noise floor sits about 74 dB under the -6 dBFS tone in the band at tt_27c_1v80. The stretch row at typical is met (56 dB), and the jitter row is not, at tt_27c_1v80 and ff_70c_1v98. In the model with the design parameters (`make model_jitter`, five seeds) the four-tap FIR loses JITTER_FIR dB to 1% T rms jitter where a plain NRZ DAC in the same loop loses JITTER_NRZ dB, because an edge moves the FIR level by 0.5 or 1 loop unit, where it moves the NRZ level by the whole step of 2 (`doc/model.rst`). Below about -43 dBFS the loop holds a constant bitstream from the reset on (`doc/design_review.rst`, case 17), which sets the dynamic range.
+These figures come from the `model` bench in the sign-off run named under Results. The SNDR after trim meets the specification at every corner, and the mismatch row is met by every one of the 20 samples at ss_0c_1v62 (lowest 54.29 dB, mean 55.9 dB, sigma 1.1 dB), each sample with its own comparator offset and OTA2 offset at Y. The noise floor sits about 74 dB under the -6 dBFS tone in the band at tt_27c_1v80. The stretch row at typical is met (56 dB), and the jitter row is not, at tt_27c_1v80 and ff_70c_1v98. In the model with the design parameters (`make model_jitter`, five seeds) the four-tap FIR loses 3.2 dB to 1% T rms jitter where a plain NRZ DAC in the same loop loses 11.0 dB, because an edge moves the FIR level by 0.5 or 1 loop unit, where it moves the NRZ level by the whole step of 2 (`doc/model.rst`). Below about -43 dBFS the loop holds a constant bitstream from the reset on (`doc/design_review.rst`, case 17), which sets the dynamic range.
 
 ## Use
 
@@ -229,21 +235,21 @@ make model_plots      # the model's spectrum
 - The trim search runs at 27 °C and 1.8 V, and the code found there is kept at every corner (a static trim on pins).
 - K of the T-networks is 1.37, not the 1.2 at which the resistors alone cancel, because the OTAs add a drift of their own that grows with the network's noise gain (`doc/failures.rst`).
 - The trim bank has nine bits (TRIM[8:0]) and a 30 fF step, not eight. The T-networks move about twice as hard as a lone poly resistor when the poly and diffusion sheets part, and the eight-bit bank could not cover that spread.
-- Rin, Rx and the DAC units stay res_high_po. Rin against the DAC units sets the signal gain, and both drift alike. The trimmed resonator no longer follows them, so k0 against the fast-path taps moves with temperature and with the poly to diffusion ratio (the `fast_path_taps` row reads FASTTAPS). A main-path weight moved by +1.5% and -2.1% (the drift of poly from 27 °C to 0 °C and 70 °C) gives 59.9 and 59.0 dB against 59.5 dB tuned in the loop model (`scripts/drift_sndr.py`), so Rx need not follow.
+- Rin, Rx and the DAC units stay res_high_po. Rin against the DAC units sets the signal gain, and both drift alike. The trimmed resonator no longer follows them, so k0 against the fast-path taps moves with temperature and with the poly to diffusion ratio (the `fast_path_taps` row reads up to 10.08% at ss_0c_1v62 against 10%, and stands in `signoff/pending`). A main-path weight moved by +1.5% and -2.1% (the drift of poly from 27 °C to 0 °C and 70 °C) gives 59.9 and 59.0 dB against 59.5 dB tuned in the loop model (`scripts/drift_sndr.py`), so Rx need not follow.
 - The comparator's input pair is 16 µm by 2 µm, not 8 µm by 0.5 µm, to bring its offset under mismatch inside what the loop tolerates (see below). Its decision takes up to 2.3 ns and its kickback at node Y is larger.
 - Each DAC unit is four res_high_po segments of 161.3 µm in series, 305.98 kΩ at 27 °C, as drawn.
 - The wire loads on the DAC nets are only the routes outside the drawn array. The array's own tracks (31 to 78 fF a port) come with its extraction.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part of the specification that is not built yet, with its reason. `.ci/run` prints it. The jitter stretch row stands there under a key of the project's own (`jitter_stretch`), because the sign-off prints a stretch row as a note and fails nothing under it.
+`signoff/pending` lists every row that is not met and every part of the specification that is not built yet, with its reason. `.ci/run` prints it. It holds the fast-path row at ss_0c_1v62 (10.08% against 10%), the planted fault with Rx a decade low (a listed miss), the CMFB phase margin at the crossing ss_0c_1v62_low (42.06° against 45°), and the jitter stretch row under a key of the project's own (`jitter_stretch`), because the sign-off prints a stretch row as a note and fails nothing under it.
 
 ## Documents
 
 - `doc/datasheet.rst`: the reference manual of the IP, with every figure at every corner and its run.
 - `doc/design_review.rst`: the findings of the design review and the test or run that covers each.
 - `doc/failures.rst`: each design failure met so far, with its cause and fix.
-- `doc/crossings.rst`: the shortest bench of each block at six corner crossings beyond the specification's corners, outside CI. `make crossings` runs them and generates the document.
+- `doc/crossings.rst`: the shortest bench of each block at six corner crossings beyond the specification's corners, and the trim-range cases with the poly to diffusion ratio moved by ±13% at every corner and crossing, outside CI. `make crossings` runs them and generates the document.
 - `doc/dac_array.rst`: the drawn FIR and fast-path unit array, its placement, ports and matching.
 - `doc/model.rst`: the real-number model, its equations, parameter file and driver, and its sweeps.
-- `doc/long_runs.rst`: the whole modulator on transistors over 4096 recorded cycles at tt_27c_1v80 and ff_70c_1v98 beside the model on the same tone and window, generated by `scripts/long_runs.py` (`make long`, outside CI, about three hours of two cores). In the runs of 26903dc the transistors gave 62.1 and 46.1 dB on that window and the model 61.8 and 41.6 dB; over 16 windows of that length the model spreads from 56.3 to 69.8 dB and from 41.4 to 48.6 dB. The two runs were started by hand with the two commands that `make long` now starts side by side.
+- `doc/long_runs.rst`: the whole modulator on transistors over 4096 recorded cycles beside the model on the same tone and window, generated by `scripts/long_runs.py` (`make long`, outside CI, about three hours of two cores). Its runs come from the circuit of commit 26903dc, with single res_high_po resistors in R2 and Rfb and the eight-bit bank, at tt_27c_1v80 and ff_70c_1v98: the transistors gave 62.1 and 46.1 dB on that window and the model 61.8 and 41.6 dB. `make long` on the T-network circuit, at tt_27c_1v80 and ss_0c_1v62, was started and stopped unfinished, so the record does not yet cover it.
