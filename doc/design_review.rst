@@ -95,7 +95,7 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
    * - 17
      - With no input, or an input below about -43 dBFS, the loop rests on a constant bitstream. With every bit equal the FIR DAC gives nothing (F(1) = 0), and the fast path's DC weight of -1/3 keeps the comparator on the same side. The target NTF has L(1) = -1/3, so the ideal loop has the same fixed point.
      - major
-     - None yet. The specification's rows are at -6 dBFS, where the loop converts from the release on. The model's level sweep puts the 0 dB crossing of the SNDR at -43 dBFS with the design parameters, so the dynamic range is set by this fixed point and not by noise. A dither or a start-up kick that breaks the fixed point is not designed.
+     - None yet. The specification's rows are at -6 dBFS, where the loop converts from the release on. The model's level sweep puts the 0 dB crossing of the SNDR at -43 dBFS with the design parameters, so the dynamic range is set by this fixed point and not by noise. A dither or a start-up kick that breaks the fixed point is not designed. With the corner parameters of the sign-off run at 266a50c, whose noise estimate rose with the T-networks, the model's noise breaks the fixed point at tt_27c_1v80 and ss_0c_1v62 (0 dB crossing near -79 dBFS) but not at ff_70c_1v98 (-37.6 dBFS). The circuit's own noise is not simulated in transient.
      - ``make model_levels`` (the model's SNDR against input level, ``doc/model.rst``). The datasheet states the range.
    * - 18
      - The start-up bench passed with RST_N tied to DOUT in a netlist whose register pins were swapped, because the output common modes do not depend on the register.

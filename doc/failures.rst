@@ -74,7 +74,7 @@ The fourth attempt holds. R2 and Rfb are T-networks of res_high_po arms with a r
 Compensation centred on the resistors alone
 -------------------------------------------
 
-The T-networks were first sized from the resistors alone, with arms of 9.1 kΩ and a bridge of 7.6 kΩ (K = Ra/Rs = 1.2), where the networks drift +0.23% at 0 °C and +0.22% at 70 °C at tt. In place, the resonator trimmed at 27 °C and 1.8 V then read -0.12% at 0 °C and -0.38% at 70 °C at tt_27c_1v80, and -0.50% at 70 °C at ff_70c_1v98 (the ``f0_temperature`` runs of the datasheet configuration), because the OTAs add a drift of their own that grows with the network's noise gain. K was raised to 1.37 (arms of 8.2 kΩ, bridge 6.0 kΩ), which moves the resistors to +0.33% at 0 °C and +0.06% at 70 °C and balances f0 in place at tt within 0.07% between the two ends.
+The T-networks were first sized from the resistors alone, with arms of 9.1 kΩ and a bridge of 7.6 kΩ (K = Ra/Rs = 1.2), where the networks drift +0.23% at 0 °C and +0.22% at 70 °C at tt. In place, the resonator trimmed at 27 °C and 1.8 V then read -0.12% at 0 °C and -0.38% at 70 °C at tt_27c_1v80, and -0.50% at 70 °C at ff_70c_1v98 (runs of the resonator in place at 0, 27 and 70 °C, as the ``f0_temperature`` bench of the datasheet configuration now makes them), because the OTAs add a drift of their own that grows with the network's noise gain. K was raised to 1.37 (arms of 8.2 kΩ, bridge 6.0 kΩ), which moves the resistors to +0.33% at 0 °C and +0.06% at 70 °C and balances f0 in place at tt within 0.07% between the two ends.
 
 Trim bank short for the T-networks
 ----------------------------------

@@ -61,7 +61,7 @@ The drawn array has its own configuration, `signoff/dac_array.toml`, judged on i
 
 ![Spectrum of DOUT at tt_27c_1v80](doc/plots/spectrum_tt.png)
 
-The spectrum is drawn by `scripts/plot_spectrum.py` from the DOUT waveform of the modulator bench at tt_27c_1v80 in the sign-off run at commit cde2504, with the same circuits, when that bench still recorded 1024 cycles (1024 samples, Blackman-Harris window).
+The spectrum is drawn by `scripts/plot_spectrum.py` from the DOUT waveform of the modulator bench at tt_27c_1v80 in the sign-off run named above (512 samples after 48 cycles of settling, Blackman-Harris window), so its bins are 1.95 kHz wide and the band holds only two of them.
 
 The comparator offset over the 20 samples reaches at most 3.59, 3.66 and 3.59 mV at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98. OTA2's offset at node Y has a mean of 0.26 mV and a sigma of 1.19 mV at tt_27c_1v80 (0.28 and 1.31 mV at ss_0c_1v62, 0.23 and 1.07 mV at ff_70c_1v98). The `ota_offset` deck holds the whole resonator with both capacitors open, so OTA2's offset sits on the R2 network's junction and X1 carries 3.8 times it at tt_27c_1v80 (4.2 at ss_0c_1v62, 3.4 at ff_70c_1v98). The 7.98 mV that the two rows share is the offset at node Y that costs 1 dB of SNDR in the loop model, with the impulse bench's k0 of -62.7 mV at tt_27c_1v80. Each mismatch sample of the model bench takes both offsets from its own runs.
 
@@ -200,7 +200,7 @@ Under `samples = 20` at ss_0c_1v62 each sample makes every parameter from its ow
 | k0 at node Y, input weight | | -62.62 mV, 0.8985 | -67.71 mV, 0.8983 | -57.05 mV, 0.8967 |
 | OTA output limit | | 1.43 V | 1.43 V | 1.35 V |
 
-These figures come from the `model` bench in the sign-off run named under Results. The SNDR after trim meets the specification at every corner, and the mismatch row is met by every one of the 20 samples at ss_0c_1v62 (lowest 54.29 dB, mean 55.9 dB, sigma 1.1 dB), each sample with its own comparator offset and OTA2 offset at Y. The noise floor sits about 74 dB under the -6 dBFS tone in the band at tt_27c_1v80. The stretch row at typical is met (56 dB), and the jitter row is not, at tt_27c_1v80 and ff_70c_1v98. In the model with the design parameters (`make model_jitter`, five seeds) the four-tap FIR loses 3.2 dB to 1% T rms jitter where a plain NRZ DAC in the same loop loses 11.0 dB, because an edge moves the FIR level by 0.5 or 1 loop unit, where it moves the NRZ level by the whole step of 2 (`doc/model.rst`). Below about -43 dBFS the loop holds a constant bitstream from the reset on (`doc/design_review.rst`, case 17), which sets the dynamic range.
+These figures come from the `model` bench in the sign-off run named under Results. The SNDR after trim meets the specification at every corner, and the mismatch row is met by every one of the 20 samples at ss_0c_1v62 (lowest 54.29 dB, mean 55.9 dB, sigma 1.1 dB), each sample with its own comparator offset and OTA2 offset at Y. The noise floor sits about 74 dB under the -6 dBFS tone in the band at tt_27c_1v80. The stretch row at typical is met (56 dB), and the jitter row is not, at tt_27c_1v80 and ff_70c_1v98. In the model with the design parameters (`make model_jitter`, five seeds) the four-tap FIR loses 3.2 dB to 1% T rms jitter where a plain NRZ DAC in the same loop loses 11.0 dB, because an edge moves the FIR level by 0.5 or 1 loop unit, where it moves the NRZ level by the whole step of 2 (`doc/model.rst`). With the design parameters and no noise the loop holds a constant bitstream from the reset on below about -43 dBFS (`doc/design_review.rst`, case 17). With each corner's parameters of the sign-off run, whose noise estimate rose with the T-networks, the noise breaks that fixed point at tt_27c_1v80 and ss_0c_1v62, where the model's SNDR crosses 0 dB near -79 dBFS, but not at ff_70c_1v98, where it crosses at -37.6 dBFS (`doc/datasheet.rst`, SNDR against input level).
 
 ## Use
 
