@@ -4,7 +4,7 @@ Corner crossings
 The blocks are run at corners beyond the three of the specification, in which process, supply,
 temperature and passives move apart. These runs are not part of the sign-off. Every figure comes
 from the schematic cells, with the DAC array extracted from its drawn layout wherever a bench holds
-it, run on 2026-12-21 from commit 05fa5a63e57b with uncommitted changes by ``make crossings``, which runs the
+it, run on 2026-12-22 from commit 87ab820f0a1a with uncommitted changes by ``make crossings``, which runs the
 shortest bench of each block once at each crossing, without mismatch. This document is generated
 by ``scripts/crossings_report.py`` from those runs and is not edited by hand.
 
@@ -60,8 +60,6 @@ are judged here on the nominal run.
 ``ota``
 ~~~~~~~
 
-The run at sf_27c_1v62 failed: ``the command of bench ota exited with 1: ota: cm1: the measures ['cm_gbw_hz', 'cm_pm_rad'] found nothing; see build/crossings/spec/ota/sf_27c_1v62/command.log``.
-
 .. list-table::
    :header-rows: 1
 
@@ -83,27 +81,27 @@ The run at sf_27c_1v62 failed: ``the command of bench ota exited with 1: ota: cm
      - 178
    * - ``gain_db``
      - at least 60 dB
-     - 73.35, -10.42 (miss)
+     - 73.35, 74.86
      - 68.71, 70.33
      - 70.78, 72.22
      - 73.04, 74.43
-     - 74.02
+     - 74.02, 75.5
      - 70.8, 72.27
    * - ``gbw_mhz``
      - at least 10 MHz
-     - 42.06, 0.033 (miss)
+     - 42.06, 47.16
      - 34.73, 38.88
      - 38.64, 49.15
      - 34.09, 40.06
-     - 43.05
+     - 43.05, 51.04
      - 37.55, 43.25
    * - ``pm_deg``
      - at least 60 deg
-     - 64.89, -95.12 (miss)
+     - 64.89, 64.24
      - 67.09, 66.82
      - 81.99, 78.58
      - 80.66, 80.02
-     - 76.62
+     - 76.62, 75.46
      - 71.53, 70.67
    * - ``ota1_tail_v``
      -
@@ -143,7 +141,7 @@ The run at sf_27c_1v62 failed: ``the command of bench ota exited with 1: ota: cm
      - 52.09, 57.71
      - 53.69, 58.09
      - 53.22, 57.06
-     - none
+     - 51.53, 55.95
      - 53, 57.32
    * - ``cmfb_ugf_mhz``
      -
@@ -151,7 +149,7 @@ The run at sf_27c_1v62 failed: ``the command of bench ota exited with 1: ota: cm
      - 6.965, 7.401
      - 5.238, 5.481
      - 5.84, 6.123
-     - none
+     - 6.258, 6.553
      - 7.057, 7.459
    * - ``cmfb_pm_deg``
      - at least 45 deg
@@ -159,23 +157,23 @@ The run at sf_27c_1v62 failed: ``the command of bench ota exited with 1: ota: cm
      - 50.47, 48.16
      - 62.29, 61.35
      - 57.89, 56.56
-     - none
+     - 56.65, 55.42
      - 52.04, 49.94
    * - ``ota2_tail_v``
      -
-     - 0.0074
+     - 0.2983
      - 0.3765
      - 0.3778
      - 0.3467
-     - none
+     - 0.3543
      - 0.3155
    * - ``ota2_pair_vds_v``
      -
-     - 0.4843
+     - 0.2004
      - 0.2361
      - 0.3339
      - 0.2764
-     - none
+     - 0.2375
      - 0.2621
    * - ``ota2_swing_v``
      -
@@ -183,7 +181,7 @@ The run at sf_27c_1v62 failed: ``the command of bench ota exited with 1: ota: cm
      - 0.4847
      - 0.6782
      - 0.7144
-     - none
+     - 0.6003
      - 0.6003
    * - ``ota2_gain_at_swing_db``
      -
@@ -191,7 +189,7 @@ The run at sf_27c_1v62 failed: ``the command of bench ota exited with 1: ota: cm
      - 69.56
      - 71.25
      - 73.37
-     - none
+     - 74.82
      - 71.31
 
 ``comparator``
@@ -827,29 +825,9 @@ Misses
      - Limit
      - Crossing
      - Worst value
-   * - ``ota.gain_db``
-     - ota_gain
-     - at least 60 dB
-     - ss_0c_1v62_low
-     - -10.42
-   * - ``ota.gbw_mhz``
-     - ota_gbw
-     - at least 10 MHz
-     - ss_0c_1v62_low
-     - 0.033
-   * - ``ota.pm_deg``
-     - ota_phase_margin
-     - at least 60 deg
-     - ss_0c_1v62_low
-     - -95.12
    * - ``ota.cmfb_pm_deg``
      - cmfb_phase_margin
      - at least 45 deg
      - ss_0c_1v62_low
      - 42.06
-   * - ``ota``
-     - run failed
-     -
-     - sf_27c_1v62
-     - the command of bench ota exited with 1: ota: cm1: the measures ['cm_gbw_hz', 'cm_pm_rad'] found nothing; see build/crossings/spec/ota/sf_27c_1v62/command.log
 
