@@ -21,7 +21,7 @@ The trim switches were first scaled in width with their capacitors. The ``capban
 Resonator Q with the planned Rz
 -------------------------------
 
-Rz was first set to 1.5·f0/GBW of each integrator's resistor (354 Ω and 280 Ω). The ``resonator`` bench at tt_27c_1v80 gave Q = 193 after trim, below the project's floor of 200, because the rule ignores the phase lead that the rest of the loop already gives. Rz is 285 Ω and 210 Ω, and the same bench gave Q = 584 at tt_27c_1v80 in the run whose figures the README gives, with single resistors in R2 and Rfb.
+Rz was first set to 1.5·f0/GBW of each integrator's resistor (354 Ω and 280 Ω). The ``resonator`` bench at tt_27c_1v80 gave Q = 193 after trim, below the project's floor of 200, because the rule ignores the phase lead that the rest of the loop already gives. Rz was then 285 Ω and 210 Ω, and the same bench gave Q = 584 at tt_27c_1v80 with single resistors in R2 and Rfb. With the T-networks Rz is 320 Ω and 245 Ω (see below).
 
 Reset switches fighting the OTAs
 --------------------------------
@@ -79,7 +79,7 @@ The T-networks were first sized from the resistors alone, with arms of 9.1 kΩ a
 Trim bank short for the T-networks
 ----------------------------------
 
-The eight-bit bank spanned 0.71 to 1.39 of the nominal capacitance, and the single resistors needed codes 29 to 249 of it over the corners and crossings. The transresistance of a T-network moves about twice as hard as a lone poly resistor when the poly and diffusion sheets part, and the kit's process variation parts them by ±13% at 3 sigma. With poly low and diffusion high at the low-passive corners the resonator needs about 1.46 of nominal, past the end of the bank, and halving the step instead would have left half a step of 0.24% at the low end, past the 0.2% of the trim budget. The bank has a ninth bit and a 30 fF step (0.66 to 1.6 of nominal), and the trim-range cases of ``doc/crossings.rst`` land on codes 12 to 441 of 511, each within 0.09% of fs/4.
+The eight-bit bank spanned 0.71 to 1.39 of the nominal capacitance, and the single resistors needed codes 29 to 249 of it over the corners and crossings. The transresistance of a T-network moves about twice as hard as a lone poly resistor when the poly and diffusion sheets part, and the kit's process variation parts them by ±13% at 3 sigma. With poly low and diffusion high at the low-passive corners the resonator needs about 1.46 of nominal, past the end of the bank, and halving the step instead would have left half a step of 0.24% at the low end, past the 0.2% of the trim budget. The bank has a ninth bit and a 30 fF step (0.66 to 1.6 of nominal), and the trim-range cases of ``doc/crossings.rst`` land on codes 12 to 441 of 511, each within 0.09% of fs/4 (``make crossings`` on the T-network circuit).
 
 Resonance sweep below the bank's end
 ------------------------------------
