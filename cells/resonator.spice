@@ -10,8 +10,8 @@ XC1N VSS Z1N VGN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 capbank
 * second integrator
 * r2 as a t-network, 39.8 kohm differential transresistance, r2*c2 = 1/w0 with 16 pF
 * The bridge's +1422 ppm/K against the arms' +514 gives the cross term a negative
-* coefficient, which cancels the arms near k = ra/rs = 1.2, and
-* k sits higher to take out the otas' own drift as well.
+* coefficient. The resistors alone cancel near k = ra/rs = 1.2, and k sits at 1.37
+* to take out the otas' own drift in place as well.
 XR2AP X1P J2P VSS sky130_fd_pr__res_high_po w=0.69 l=16.35 ; 8.2 kohm arm
 XR2AN X1N J2N VSS sky130_fd_pr__res_high_po w=0.69 l=16.35
 XR2BP J2P VG2P VSS sky130_fd_pr__res_high_po w=0.69 l=16.35

@@ -25,8 +25,8 @@ TOP = "giabandpassfir_bench"
 RELEASE_CYCLES = 16
 SETTLE_CYCLES = 1024
 
-# One settled record takes about 3.6 s of vvp. Eight phases on four runs at once take
-# about 8.5 s, against 14.6 s on two, and the bench's ngspice runs take the rest of its minutes.
+# One settled record takes about 3.6 s of vvp. Sixteen phases on four runs at once take
+# about 17 s, and the bench's ngspice runs take the rest of its minutes.
 WORKERS = 4
 
 # vvp reports some run-time faults on its output and still exits with 0
