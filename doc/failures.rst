@@ -140,3 +140,18 @@ Fast-path taps against k0 with the T-networks
 ---------------------------------------------
 
 The T-networks hold the resonator's time constants over process and temperature, but the FIR units, Rin and Rx stay res_high_po. After the trim, C1 follows the network, so the main-path gain per DAC unit (k0) follows the network against poly, while the fast-path taps follow poly alone. The ``impulse`` bench in the sign-off run at 05fa5a6 gave tap errors from the design of at most 1.29% at tt_27c_1v80, 10.08% at ss_0c_1v62 and 9.75% at ff_70c_1v98, against the project's 10% (3.4% at worst with single resistors). Rx built as a T-network of the same K would make k0 and the taps track, and is not built, because it would lower OTA1's load from about 9 kΩ to about 5 kΩ. The row stands in ``signoff/pending``. The model takes the fitted taps of each corner, and its SNDR rows are met with them.
+
+Trim switches of the nine-bit bank
+----------------------------------
+
+The upper switches of the nine-bit bank were first scaled from the eight-bit ones by the ratio of their capacitors. The ``capbank`` bench at ss_0c_1v62 gave 0.584 ns for bit 5 and 0.57 ns for bits 6 to 8, with 0.016 ns left to the project's 0.6 ns. Bits 5 to 8 are 15% wider, and the same bench gives at most 0.51 ns.
+
+Offset deck run from another folder
+-----------------------------------
+
+The rewritten ``ota_offset`` deck includes the resonator by a path relative to the deck. The model's block runs copy a plain deck into the run folder, where that path points nowhere, so the first modulator run with them stopped on a missing include. ``decks.run_plain`` now resolves a relative include against the deck's own folder (``tests/test_decks.py``).
+
+CMFB margin at a crossing
+-------------------------
+
+The larger first-stage loads of the OTA lowered the phase margin of its common-mode loop. It is 47.96° and more at the sign-off corners, but the ``ota`` bench at the crossing ss_0c_1v62_low gave 42.06° against 45°. Raising the error amplifier's degeneration from 20 to 30 kΩ gave 45.58° there and 52.77° at ff_70c_1v98 in one run, and 40 kΩ left the operating point of the cut common-mode deck unsolved at that crossing. The cell is unchanged, and the case stands in ``signoff/pending`` with its figure.
