@@ -4,7 +4,7 @@ KIT_HD   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build layout layout_plot test signoff modulator bench gmid ci clean crossings long long_record datasheet_runs plots record_spread
+.PHONY: all build layout layout_plot test signoff modulator bench gmid ci clean crossings long long_record datasheet_runs plots record_spread level_sweep
 
 all: build
 
@@ -104,6 +104,13 @@ SPREAD_RUN ?= build/signoff/giabandpassfir/spec/model
 record_spread:
 	$(PYTHON) scripts/record_spread.py --lengths 512 1024 \
 	    $(foreach corner,tt_27c_1v80 ss_0c_1v62 ff_70c_1v98,$(corner)=$(SPREAD_RUN)/$(corner)/parameters.json)
+
+# held phases, tone error and SNDR against level at each corner's Q and at its opposite sign, from the
+# parameters of the last sign-off run's model bench, outside ci
+SWEEP_RUN ?= build/signoff/giabandpassfir/spec/model
+level_sweep:
+	$(PYTHON) scripts/level_sweep.py --out $(MODEL_OUT) \
+	    $(foreach corner,tt_27c_1v80 ss_0c_1v62 ff_70c_1v98,$(corner)=$(SWEEP_RUN)/$(corner)/parameters.json)
 
 # the datasheet's f0 against trim code, current by block and f0 against temperature, at the sign-off corners,
 # outside ci. run.txt names the run for the plots.

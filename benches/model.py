@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block runs at the corner set the real-number model's parameters, then its SNDR at -6 dBFS."""
+"""Model bench: block runs at the corner set the real-number model's parameters and fit the opened loop, then the model's SNDR and its low-level rows."""
 
 import dataclasses
 import json
@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from giabandpassfir import blocks, model  # noqa: E402
+from giabandpassfir import blocks, lowlevel, model  # noqa: E402
 from giabandpassfir.decks import F0, command_bench, resonance, search_trim  # noqa: E402
 
 # the code a part holds before it is trimmed, mid-scale
@@ -22,6 +22,16 @@ def worst(parameters, folder, name):
     print(f"{name} = {figure:.2f}")
     print(f"{name}_phases = " + " ".join(f"{value:.2f}" for value in phases))
     return figure
+
+
+def low_level(parameters, folder, level):
+    found = lowlevel.summary(lowlevel.phase_errors(parameters, level, folder=folder / "model"))
+    name = f"low_level_{-level}"
+    print(f"{name}_misses = {found.misses}")
+    print(f"{name}_held = {found.held}")
+    if found.lowest is not None:
+        print(f"{name}_error_low_db = {found.lowest:.2f}")
+        print(f"{name}_error_high_db = {found.highest:.2f}")
 
 
 def main():
@@ -45,6 +55,10 @@ def main():
     if sample:
         return
 
+    # the loop opened at the register: each fast-path tap against k0, from the design ratio
+    for k in range(4):
+        print(f"fc_error_pct = {figures[f'fast{k}_error_pct']:.2f}")
+
     jittered = worst(dataclasses.replace(parameters, jitter_rms=JITTER_RMS), folder, "sndr_jitter_db")
     print(f"jitter_loss_db = {sndr - jittered:.2f}")
 
@@ -56,6 +70,10 @@ def main():
     # f0 as trimmed, as if the resonator did not drift from the trim condition
     worst(dataclasses.replace(parameters, detuning=blocks.detuning_of(f0_trim), quality=quality_trim), folder,
           "sndr_held_f0_db")
+
+    # below the usable range each phase must hold its bitstream or carry the tone, never a locked oscillation
+    for level in lowlevel.LEVELS:
+        low_level(parameters, folder, level)
 
 
 if __name__ == "__main__":

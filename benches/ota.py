@@ -55,8 +55,12 @@ def common_mode(folder, supply, code, which):
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     cell = cuts.rename(cuts.subcircuit(netlist, "ota"), "ota_cut")
     cell = cuts.rewire(cell, "XMA", {1: "cmg"})
-    # the sense node loses the gate capacitance of XMA, a few tens of fF beside 0.2 pF
-    cell = cuts.insert(cell, ["lcut cms cmg 1g", "ccut cmg cmtest 1", "vcmtest cmtest 0 dc 0 ac 1"])
+    # The sense node would lose XMA's gate capacitance, and near a 10 MHz crossover that
+    # is worth a few degrees against the sense zero, so a copy of XMA with its drain on
+    # its source stands on cms as that load.
+    xma = next(line for line in cell if line.split() and line.split()[0].upper() == "XMA").split()
+    load = ["xcmload", xma[3], "cms", xma[3], *xma[4:]]
+    cell = cuts.insert(cell, ["lcut cms cmg 1g", "ccut cmg cmtest 1", "vcmtest cmtest 0 dc 0 ac 1", " ".join(load)])
     lines = cuts.subcircuit((ROOT / "cells/resonator.spice").read_text(), "resonator")
     words = [line.split() for line in lines]
     index = next(i for i, w in enumerate(words) if w and w[0].upper() == NODES[which]["instance"])

@@ -1,5 +1,6 @@
 ota input offsets in the resonator and the share that reaches node y
 .include ../cells/resonator.spice
+.include ../cells/giabandpassfir.spice
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.8
@@ -16,13 +17,8 @@ Vrun run 0 {vdd}
 * and at ss 0 c the operating point then failed to converge in 2 of 20 samples.
 xres vdd 0 run vgp vgn x1p x1n vcm ib1 ib2 run run run run run run run run run resonator
 
-* input resistors and fir units, their far ends at the input and reference mid levels
-xrinp mid vgp 0 sky130_fd_pr__res_high_po w=0.69 l=179.4
-xrinn mid vgn 0 sky130_fd_pr__res_high_po w=0.69 l=179.4
-
-* rx crossed as in the core, into the fast-path units
-xrxp x1n yp 0 sky130_fd_pr__res_high_po w=0.69 l=58.3
-xrxn x1p yn 0 sky130_fd_pr__res_high_po w=0.69 l=58.3
+* rin and rx of the core, and the dac units, their far ends at the input and reference mid levels
+xfront mid mid vgp vgn x1p x1n yp yn 0 front_resistors
 xdac mid mid mid mid mid mid mid mid vgp vgn yp yn 0 dac_array
 
 .control

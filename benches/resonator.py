@@ -22,7 +22,6 @@ def main():
     print(f"f0_code511_khz = {highest_code / 1e3:.4f}")
     print(f"f0_khz = {f0 / 1e3:.4f}")
     print(f"q = {quality:.1f}")
-    print(f"q_abs = {abs(quality):.1f}")
     print(f"detune_pct = {abs(100 * (f0 / F0 - 1)):.4f}")
 
 

@@ -7,15 +7,8 @@ XCORE VDD VSS VREFP VREFN IBIAS INP INN CLK RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 
 
 XBIAS VDD VSS IBIAS VREFP VREFN VCM IB1 IB2 bias
 
-* input resistors, rdac/sinc(1/4) so the nrz attenuation at fs/4 is matched
-XRINP INP VGP VSS sky130_fd_pr__res_high_po w=0.69 l=179.4 ; 85 kohm
-XRINN INN VGN VSS sky130_fd_pr__res_high_po w=0.69 l=179.4
-
 XRES VDD VSS RST_N VGP VGN X1P X1N VCM IB1 IB2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 resonator
-
-* resonator to comparator input, crossed for y = -k0*x1 with k0 < 0
-XRXP X1N YP VSS sky130_fd_pr__res_high_po w=0.69 l=58.3 ; 28 kohm, fc unit = rx/0.092
-XRXN X1P YN VSS sky130_fd_pr__res_high_po w=0.69 l=58.3
+XFRONT INP INN VGP VGN X1P X1N YP YN VSS front_resistors
 
 XCMP VDD VSS CLK YP YN Q QB comparator
 
@@ -60,4 +53,16 @@ CWB1 TAPB1 VSS 10f
 CWB2 TAPB2 VSS 10f
 CWB3 TAPB3 VSS 10f
 CWCM VCM VSS 50f
+.ends
+
+* rin and rx, apart so that the offset bench holds the same devices
+.subckt front_resistors INP INN VGP VGN X1P X1N YP YN VSS
+
+* input resistors, rdac/sinc(1/4) so the nrz attenuation at fs/4 is matched
+XRINP INP VGP VSS sky130_fd_pr__res_high_po w=0.69 l=179.4 ; 85 kohm
+XRINN INN VGN VSS sky130_fd_pr__res_high_po w=0.69 l=179.4
+
+* resonator to comparator input, crossed for y = -k0*x1 with k0 < 0
+XRXP X1N YP VSS sky130_fd_pr__res_high_po w=0.69 l=58.3 ; 28 kohm, fc unit = rx/0.092
+XRXN X1P YN VSS sky130_fd_pr__res_high_po w=0.69 l=58.3
 .ends

@@ -46,7 +46,7 @@ XMCB vcn vcn rb VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 XRCB rb s VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * first stage loads
-* 2.5x the cmfb diode, long for gain against the 9 to 12 kohm load of the t-network
+* 1.25x the cmfb diode, long for gain against the 9 to 12 kohm load of the t-network
 * The loads add about as much offset as the pair. Their area is held down by the
 * cmfb mirror pole, and 30/3 loads left the cm loop 35 degrees of margin at ff 70 c.
 XM3A xa vcmp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2.4 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -63,9 +63,9 @@ XM5B OUTN xb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.75 m=12 ad=2.175 as=2
 * 24 units, 120 ua, for output stage gm into the load of the t-network
 XM6A OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6B OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cmfb share of the output current, 1:1 with its diode
-XM5CA OUTP vcmh VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM5CB OUTN vcmh VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cmfb share of the output current, 1:1 with its diode, 10 ua
+XM5CA OUTP vcmh VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM5CB OUTN vcmh VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * miller compensation
 * 4.9 kohm, about 4/gm5, puts the zero near 80 mhz in the left half plane
@@ -88,16 +88,20 @@ XCSB OUTN cms sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * The amplifier drives the first stage loads for gain at low frequency and a
 * small share of the output current. Both paths lower the outputs when the
 * sensed common mode rises.
-* two units, 10 ua
-XMTC ct IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* gm/id 21, wide for headroom at the 0.8 v input
+* four units, 20 ua, to feed the wider load diode
+XMTC ct IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 10 ua each, wide for headroom at the 0.8 v input
 XMA vcmp cms sa VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB vcmh VCM sb VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 20 kohm degeneration, a third of the pair gm, keeps the cm loop near 8 mhz
-XRDA sa ct VSS sky130_fd_pr__res_high_po w=0.35 l=19.5
-XRDB sb ct VSS sky130_fd_pr__res_high_po w=0.35 l=19.5
-* gm/id 10 diodes
-XMPA vcmp vcmp VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=2.4 ad=2.78 as=2.78 pd=19.78 ps=19.78
-XMPB vcmh vcmh VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8 kohm, 80 mv at twice the current, leaves the tail at 0.1 v or more at ss 0 c
+* and the cm loop near 6 to 11 mhz
+XRDA sa ct VSS sky130_fd_pr__res_high_po w=0.35 l=7.8
+XRDB sb ct VSS sky130_fd_pr__res_high_po w=0.35 l=7.8
+* The load diode and its two mirrors set the second pole of the cm loop. At 9.6/2.4
+* and 5 ua it sat near 10 mhz and left 42 degrees at ss 0 c with low passives. Doubling
+* the diode and its current doubles its gm for a sixth more gate area on the node.
+XMPA vcmp vcmp VDD VDD sky130_fd_pr__pfet_01v8 w=19.2 l=2.4 ad=5.57 as=5.57 pd=38.98 ps=38.98
+* doubled with the tail, so vcmh stays near vcmp and the pair keeps its balance
+XMPB vcmh vcmh VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends ota

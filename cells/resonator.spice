@@ -1,9 +1,16 @@
 .subckt resonator VDD VSS RST_N VGP VGN X1P X1N VCM IB1 IB2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8
 
 * first integrator
+* Rz is a poly part in series with a metal part. The input pair's gm falls about as
+* 1/T, so the OTA lag rises with temperature, and the metal's +3200 ppm/K makes the
+* lead follow it. At 0.2 um the metal also moves more than the networks over the
+* passive corners, which follows the MIM Miller capacitors. Q stays positive (lossy)
+* everywhere, so a held bitstream below the usable range cannot grow into a tone.
 XOTA1 VDD VSS VGP VGN X1P X1N VCM IB1 ota
-XRZ1P X1N Z1P VSS sky130_fd_pr__res_high_po w=2.85 l=1.55 ; 320 ohm, cancels the ota1 excess phase less the lead of the rest of the loop
-XRZ1N X1P Z1N VSS sky130_fd_pr__res_high_po w=2.85 l=1.55
+XRZ1P X1N M1P VSS sky130_fd_pr__res_high_po w=5.73 l=1.19 ; 140 ohm
+XRZ1N X1P M1N VSS sky130_fd_pr__res_high_po w=5.73 l=1.19
+RZ1P M1P Z1P sky130_fd_pr__res_generic_m1 w=0.2 l=287 ; 221 ohm met1
+RZ1N M1N Z1N sky130_fd_pr__res_generic_m1 w=0.2 l=287
 XC1P VSS Z1P VGP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 capbank
 XC1N VSS Z1N VGN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 capbank
 
@@ -18,8 +25,11 @@ XR2BP J2P VG2P VSS sky130_fd_pr__res_high_po w=0.69 l=16.35
 XR2BN J2N VG2N VSS sky130_fd_pr__res_high_po w=0.69 l=16.35
 XR2S J2P J2N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24.95 ; 6.0 kohm bridge, k = 1.37 centred on the drift of f0 in place
 XOTA2 VDD VSS VG2P VG2N X2P X2N VCM IB2 ota
-XRZ2P X2N Z2P VSS sky130_fd_pr__res_high_po w=2.85 l=0.89 ; 245 ohm, likewise for ota2
-XRZ2N X2P Z2N VSS sky130_fd_pr__res_high_po w=2.85 l=0.89
+* rz likewise, poly and metal in the same ratio as ota1's
+XRZ2P X2N M2P VSS sky130_fd_pr__res_high_po w=5.73 l=0.63 ; 108 ohm
+XRZ2N X2P M2N VSS sky130_fd_pr__res_high_po w=5.73 l=0.63
+RZ2P M2P Z2P sky130_fd_pr__res_generic_m1 w=0.2 l=220 ; 169 ohm met1
+RZ2N M2N Z2N sky130_fd_pr__res_generic_m1 w=0.2 l=220
 XC2P VSS Z2P VG2P TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 capbank
 XC2N VSS Z2N VG2N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 capbank
 

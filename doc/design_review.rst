@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan was reviewed before any circuit work by reviewers who had no part in it. They worked concrete cases through the plan and recomputed its budgets with ideal loop models; no circuit was simulated in the review. A second reading of the plan and the specification added cases 9 and 10, a review of the first landing added cases 11 to 16, the model and the routed register added cases 17 and 18, and a review of the temperature compensation of R2 and Rfb by T-networks added cases 19 to 23. The table keeps each finding with its fix and the test or run of this project that covers it.
+The architecture plan was reviewed before any circuit work by reviewers who had no part in it. They worked concrete cases through the plan and recomputed its budgets with ideal loop models; no circuit was simulated in the review. A second reading of the plan and the specification added cases 9 and 10, a review of the first landing added cases 11 to 16, the model and the routed register added cases 17 and 18, a review of the temperature compensation of R2 and Rfb by T-networks added cases 19 to 23, and a review of the behaviour below the hold level added cases 24 to 28. The table keeps each finding with its fix and the test or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
      - The Q rule had the wrong sign and no GBW window. A fixed Rz set for one end of the GBW spread leaves Q near +90 at the other.
      - major
      - \|Q\| of 200 or more at every corner. Rz is 285 Ω and 210 Ω, below the plan's rule of 1.5·f0/GBW, which left Q at 193.
-     - The ``resonator`` bench prints f0 and Q at every corner, against a row of the project's own (\|Q\| of 200 or more).
+     - The ``resonator`` bench prints f0 and Q at every corner, against a row of the project's own, first \|Q\| of 200 or more and now a signed Q of 200 or more (case 24).
    * - 5
      - An 8-bit trim cannot reach a ±0.1% residual. One step is 0.27% of nominal C.
      - minor
@@ -127,3 +127,28 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
      - minor
      - The model's noise is .noise of the resonator in place alone, which also holds the network's own noise and the OTAs' higher noise gain.
      - The ``resistor_noise`` row at every corner (one res_high_po unit in .noise against 4kT/R of its resistance). The ``model`` bench prints the noise density at the source.
+   * - 24
+     - Below the hold level a part with negative Q reads the tone far too high. With Q = -3137 (tt_27c_1v80 after the trim) the model, with the design coefficients and no noise, read +21 to +23 dB at -80 dBFS, +16 to +18 dB at -60 dBFS and +8 to +9 dB at -50 dBFS, because the open resonator grows out of the held bitstream and the loop runs as an oscillation locked to the input. Q was negative at tt_27c_1v80, ss_0c_1v62 and two crossings, and the datasheet's dynamic range of 79 dB was this oscillation.
+     - critical
+     - The dynamic-range entry is withdrawn and replaced by the usable range. Q is held at +200 or more at every corner and crossing, so that a carrier below the usable range gives a held bitstream. Rz is a poly part in series with a met1 part, whose lead follows the OTAs' lag over temperature and over the passive corners (``doc/failures.rst``).
+     - ``resonator_q`` (signed Q, 200 or more) at every corner, and the ``resonator`` bench at the six crossings (``doc/crossings.rst``). The model bench's rows ``low_level_50`` and ``low_level_60`` at every corner: at -50 and -60 dBFS every one of the sixteen phases is held or has its tone within 1 dB. A test holds the model with the parameters of the earlier tt_27c_1v80 run (Q = -3137) to a miss on both rows. ``make level_sweep`` runs each corner's parameters at its own Q and at the opposite sign, for the datasheet.
+   * - 25
+     - A dither at Y that keeps the loop out of the hold costs 2.6 to 8.7 dB at -6 dBFS at the corners' Q and detuning, and 10 to 15 dB at -20 dBFS, while the level down to which the tone is within 1 dB moves only from about -40 to about -46 dBFS.
+     - serious
+     - The dither mode is not built.
+     - none
+   * - 26
+     - A dynamic-range row of 60 dB cannot be reached with the planned dither, and an SNDR that crosses 0 dB counts a locked oscillation as signal. With Q = -3137 the SNDR stayed positive down to -70 dBFS while the tone was 20 dB wrong.
+     - serious
+     - Low levels are judged on the fitted tone against the input at every phase, never on the SNDR alone.
+     - As case 24.
+   * - 27
+     - A transistor run at a held level can neither pass nor fit in CI. Held or not depends on the record length at negative Q, and a tone within 1 dB at -50 dBFS needs about 16,384 cycles even in the noiseless loop, 11 to 16 hours of one core.
+     - serious
+     - There is no such row. The low-level behaviour is the model's, which takes Q from the transistors at each corner.
+     - none
+   * - 28
+     - Dither elements would load node Y in both modes. Six units of 306 kΩ add 19.6 µS to the 88.0 µS at Y, so every signal there falls to 0.818 of its value and the comparator's offset weighs 1.22 times more.
+     - serious
+     - Not built (case 25). An element added at Y later scales Rx and the fast-path units to keep the volts per loop unit.
+     - none

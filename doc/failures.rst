@@ -155,3 +155,21 @@ CMFB margin at a crossing
 -------------------------
 
 The larger first-stage loads of the OTA lowered the phase margin of its common-mode loop. It is 47.96° and more at the sign-off corners, but the ``ota`` bench at the crossing ss_0c_1v62_low gave 42.06° against 45°. Raising the error amplifier's degeneration from 20 to 30 kΩ gave 45.58° there and 52.77° at ff_70c_1v98 in one run, and 40 kΩ left the operating point of the cut common-mode deck unsolved at that crossing. The cell is unchanged, and the case stands in ``signoff/pending`` with its figure.
+
+Negative Q after the trim
+-------------------------
+
+The Q row first held \|Q\| of 200 or more, of either sign. With the T-networks and Rz of 320 Ω and 245 Ω in res_high_po, the trimmed Q was -3137 at tt_27c_1v80, -630 at ss_0c_1v62 and +562 at ff_70c_1v98, and -468 and -268 at the crossings ff_70c_1v98_high and ss_70c_1v62_high. A negative Q is an open resonator. Below the hold level of about -43 dBFS it grows out of the held bitstream, and the loop then runs as an oscillation locked to the input, so the model read the tone 16 to 23 dB high from -60 to -80 dBFS at Q = -3137. The row now holds the signed Q at 200 or more.
+
+1/Q spread from -3.7e-3 to +2.4e-3 over the corners and crossings, wider than the 5e-3 that Q of 200 or more leaves, so moving Rz alone could not serve. One AC run of the resonator in place at a fixed code per corner (fourteen corners, the three of the sign-off, the six crossings, and tt at 0 and 70 °C, at 1.62 V and with high and low passives) split the spread. The passive corner moved 1/Q by about ±2.2e-3, mostly through the MIM Miller capacitors, whose ±11% moves the OTAs' lag, and temperature by -2.8e-5/K, because the input pair's gm falls as the temperature rises. These attempts were recorded.
+
+- An ideal fixed Rz in place of the poly one, to see the share of the networks against Rz: the spread grew to -5.3e-3 to +4.8e-3.
+- Part of the lead taken from a MIM of about 60 fF across each network, whose lead moves with both the MIM and the resistor corner: the passive term turned over to +2.9e-3 at high passives, and 1/Q lay between 3.0e-3 and 9.0e-3 (Q down to 111).
+- Rz entirely in met1 (0.2 µm wide, +3200 ppm/K): the temperature term vanished, and the passive term fell to a few 1e-4 at tt, with the lead short of the lag (Q -365). With more metal to centre it, the temperature term turned over (+2.4e-5/K) and Q fell to 132 at ff_70c_1v98_high.
+
+Rz is now a res_high_po part in series with a met1 part in a fixed ratio (140 Ω and 221 Ω with C1, 108 Ω and 169 Ω with C2). The metal part carries the temperature term, and its narrow width moves it with the passive corner about as the Miller capacitors move the lag. Over the same fourteen corners Q spans 308 to 764, and the ``resonator`` bench gives 575, 764 and 313 at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98 after the trim.
+
+Common-mode loop margin at the slow corner with low passives
+-------------------------------------------------------------
+
+The CMFB loop phase margin was 42.06° at the crossing ss_0c_1v62_low, against the 45° of ``cmfb_phase_margin``, after the larger first-stage loads that the T-networks asked for. The second pole of the loop sat near 10 MHz at the node that the error amplifier's load diode shares with the gates of both first-stage loads, beside a crossover near 9 MHz. Levers that leave that pole in place gained 1 to 4° in copies of the cut deck (OTA2 at ss_0c_1v62_low): a larger share of the output current in the error amplifier's path (43.1 to 45.9°), degeneration of 30 kΩ (45.7°, with the tail node 50 mV lower), and both (46.5°). The load diode is now twice as wide and carries twice the current, with the error amplifier's tail, its second diode and the output-current share scaled with it and its degeneration at 8 kΩ. The ``ota`` bench then gave at least 51.8° at the three corners and six crossings. Its common-mode cut still moved the error amplifier's gate off the sense node, which took that gate's capacitance off a node whose zero sits near 6 MHz. A copy of the amplifier's input device now loads the sense node in the cut deck, and the worst corner reads 47.5° in place of 51.8° (OTA2 at ss_0c_1v62_low).

@@ -82,6 +82,41 @@ SNDR
 
 ``giabandpassfir/sndr.py`` measures the SNDR of the -6 dBFS tone at 251.302 kHz on a record of 2^16 samples with a Blackman-Harris window, in the band from 248.05 to 251.95 kHz. The eleven bins around the tone are the signal. A record of another length, one with NaN, or a bitstream with values other than ±1 is rejected. The figure of the model is the worst over sixteen input phases, k·π/8 for k = 0 to 15, because the loop is tonal. The loop's equations are odd in the input, but the start from the cleared register is not, and in the ideal loop a phase and its opposite differ by up to 3.9 dB (61.84 dB at 3π/8 against 57.93 dB at 11π/8), so the phases cover a whole period and not half of it.
 
+Low input levels
+----------------
+
+Below about -43 dBFS the loop holds its bitstream from the cleared register (see `Input level`_). A held record keeps one value, or alternates at fs/2, from its first bit to its last. What a part does there depends on the sign of the resonator's Q. With a positive Q (lossy) the states decay and the bitstream stays held, which a decimator can flag. With a negative Q the open resonator grows out of the hold with a time constant of 2\|Q\|/w0, and the loop then runs as an oscillation locked to the input, so that the fitted tone reads far too high. Rz in both integrators is sized for a positive Q at every corner (``cells/resonator.spice``), +575 at tt_27c_1v80, +764 at ss_0c_1v62 and +313 at ff_70c_1v98.
+
+``giabandpassfir/lowlevel.py`` classifies the settled records of the SNDR rows.
+
+============================================  ================================================================
+Function                                      Returns
+============================================  ================================================================
+``held(bits)``                                True for a record held over its whole length
+``tone_error_db(bits, amplitude)``            None for a held record, else the signed error (dB) of the tone
+                                              fitted at 251.302 kHz (``tonefit.fit_tone``) against the input
+``summary(errors)``                           Phases neither held nor within 1 dB, held phases, and the
+                                              lowest and highest error of the others
+``phase_errors(parameters, level, ...)``      ``tone_error_db`` of each input phase at a level (dBFS)
+============================================  ================================================================
+
+A record that is not one-dimensional, is shorter than 64 bits or holds values other than ±1 raises ``ValueError``, as do an input amplitude that is not positive and an empty or non-numeric list of errors. A record that is not held and carries no tone at all reads -inf.
+
+The ``model`` bench runs the sixteen phases at -50 and -60 dBFS with the corner's parameters, noise included, after the mismatch samples have returned. It prints these figures for each level (``50`` or ``60``).
+
+===================================  ==============================================================  ==================
+Figure                               Meaning                                                         Row
+===================================  ==============================================================  ==================
+``low_level_50_misses``              Phases neither held nor with the tone within 1 dB of its input  ``low_level_50``, 0
+``low_level_50_held``                Held phases
+``low_level_50_error_low_db``        Lowest tone error (dB) of the phases that are not held
+``low_level_50_error_high_db``       Highest tone error (dB) of the same phases
+===================================  ==============================================================  ==================
+
+The two error figures are printed only when at least one phase is not held. The two levels add 32 records to the bench, about 35 s of wall time.
+
+``tests/cases/model_parameters_tt_q_negative.json`` holds the parameters of tt_27c_1v80 on the circuit before Rz was split into poly and metal, with Q = -3137. ``tests/test_lowlevel.py`` checks that both rows miss on them.
+
 Figures
 -------
 
@@ -101,7 +136,7 @@ The tests in ``tests/test_model.py`` check the model against ``loop.simulate`` b
 Sweeps and plots
 ----------------
 
-These runs are outside CI. Each takes the design parameters by default, or a corner's file through ``MODEL_PARAMETERS``, and writes into ``MODEL_OUT`` (``doc/plots`` by default). The generated tables name the commit and date of their run, and every figure below comes from the real-number model.
+These runs are outside CI. Each takes the design parameters by default, or a corner's file through ``MODEL_PARAMETERS``, except ``level_sweep``, which takes the three sign-off corners' files from ``SWEEP_RUN`` (the last sign-off run's model bench by default). Each writes into ``MODEL_OUT`` (``doc/plots`` by default). The generated tables name the commit and date of their run, and every figure below comes from the real-number model.
 
 ===================  ==========================================  ==========================================
 Target               Script                                      Output
@@ -109,6 +144,7 @@ Target               Script                                      Output
 ``model_levels``     ``scripts/model_levels.py``                 ``model_levels.rst``, ``model_levels.png``
 ``model_jitter``     ``scripts/model_jitter.py``                 ``model_jitter.rst``
 ``model_plots``      ``scripts/plot_model_spectrum.py``          ``model_spectrum.png``
+``level_sweep``      ``scripts/level_sweep.py``                  ``level_sweep.rst``, ``level_sweep.png``
 ===================  ==========================================  ==========================================
 
 Input level
@@ -121,6 +157,17 @@ The level sweep runs from -80 to -10 dBFS in 5 dB steps and from -10 to 0 dBFS i
 .. image:: plots/model_levels.png
 
 The dynamic range of the noise-free model is set by a start-up threshold and not by its noise floor. The cleared register holds every tap low. A constant bitstream puts nothing on the four-tap DAC because its alternate taps cancel, and the fast path then holds Y at -1/3, so D stays low until the input alone swings k0 x1 past 1/3. Just above that threshold the worst phase falls back into the held state for part of the record, which keeps its SNDR near 0 dB. Circuit noise, an offset or a finite Q in a corner's parameters will move this threshold. Between -40 and -15 dBFS the SNDR does not rise monotonically and differs by up to 20 dB between phases, because the second-order loop is tonal.
+
+Usable range at each corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make level_sweep`` runs each corner's parameters at their own Q and again with the sign of Q reversed, from -80 to -50 dBFS in 5 dB steps, to -30 dBFS in 2 dB steps and to 0 dBFS in 3 dB steps, over the sixteen phases. A level is usable when every phase carries the tone within 1 dB, a held phase counting as outside, and the usable range starts at the lowest level from which every level upward is usable. The plot shows the tone error of the worst phase and the worst SNDR against level.
+
+.. include:: plots/level_sweep.rst
+
+.. image:: plots/level_sweep.png
+
+At its own, positive Q every corner holds all sixteen phases at -50 and -60 dBFS, and from -80 dBFS up to -46 dBFS at tt_27c_1v80, -44 dBFS at ss_0c_1v62 and -40 dBFS at ff_70c_1v98. Just above the hold, a record that holds for part of its length counts as a wrong tone, and the tone settles within 1 dB from -34, -27 and -27 dBFS. With the sign of Q reversed no phase is held at any level, and below about -45 dBFS the tone reads 5 to 20 dB high, which is the locked oscillation.
 
 Clock jitter
 ~~~~~~~~~~~~

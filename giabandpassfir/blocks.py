@@ -1,5 +1,6 @@
 """Block runs at one corner whose figures become the real-number model's parameters."""
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,9 @@ IMPULSE_CORE = ("XDUT vdd 0 vrefp vrefn ibias inp inn clk rst_n t0 t1 t2 t3 t4 t
 RELEASE_CYCLES = 4
 FLIP = 16
 SAMPLES = 12
+
+# ngspice runs at once in one corner's block runs, each on one thread
+BLOCK_WORKERS = 4
 
 # away from the peak, where the input gain is read against the fitted resonator
 GAIN_FREQUENCIES = (200e3, 300e3)
@@ -53,21 +57,26 @@ def sampled_y(folder, name, supply, code, bits):
     return np.array([values[f"y{index}"] for index in range(SAMPLES)]), errors
 
 
-def impulse(folder, supply, code, detuning, quality):
-    """k0 and the fast-path taps at node y (volts), from one decision flipped with the loop open."""
+def impulse_records(folder, supply, code):
+    """Node y with one decision flipped and without it, run side by side, and the flip's sign."""
     # an idle bitstream of the ideal loop keeps every state in range
     bits, _, _ = loop.simulate(FLIP + SAMPLES + 1, 0.0, 0.25, loop.FOUR_K0, loop.FOUR_FAST, loop.FOUR_DELAYS)
     flipped = bits.copy()
     flipped[FLIP] = -flipped[FLIP]
-    flipped_y, flipped_errors = sampled_y(folder, "flipped", supply, code, flipped)
-    base_y, base_errors = sampled_y(folder, "base", supply, code, bits)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(sampled_y, folder, name, supply, code, pattern_bits)
+                for name, pattern_bits in (("flipped", flipped), ("base", bits))]
+        (flipped_y, flipped_errors), (base_y, base_errors) = [run.result() for run in runs]
+    return flipped_y - base_y, 2.0 * flipped[FLIP], flipped_errors + base_errors
 
-    # the main-path basis takes the resonator as it is at this corner
+
+def impulse_fit(records, detuning, quality):
+    """k0 and the fast-path taps at node y (volts) from impulse_records, for the resonator at this corner."""
+    change, step, feedback_errors = records
     main_path = loop.main_response(SAMPLES + 2, detuning=detuning, quality=quality)
-    k0, fast, errors, residual = fast_path_errors(flipped_y - base_y, main_path, loop.FOUR_DELAYS,
-                                                  2.0 * flipped[FLIP], loop.FOUR_K0, loop.FOUR_FAST)
-    return {"k0": k0, "fast": fast, "errors": errors, "residual": residual,
-            "feedback_errors": flipped_errors + base_errors}
+    k0, fast, errors, residual = fast_path_errors(change, main_path, loop.FOUR_DELAYS, step,
+                                                  loop.FOUR_K0, loop.FOUR_FAST)
+    return {"k0": k0, "fast": fast, "errors": errors, "residual": residual, "feedback_errors": feedback_errors}
 
 
 def in_place(folder, supply, code, name="in_place"):
@@ -171,10 +180,9 @@ def ota_swing(folder, supply, code, which, threshold=0.005):
     return swing_limit(output, error, threshold)
 
 
-def noise_density(folder, supply, code, x1_per_source):
-    """Input-referred noise density at the source (V^2/Hz, differential) near the tone.
+def noise_output(folder, supply, code):
+    """.noise of the resonator in place at x1 near the tone, V/rtHz differential.
 
-    .noise of the resonator in place at x1, referred to the source through the AC gain to x1.
     The combined models give res_high_po and res_generic_nd their thermal noise, so the
     resistors, the T-networks and the OTAs' noise gain are all in it, and nothing is added.
     """
@@ -185,7 +193,12 @@ def noise_density(folder, supply, code, x1_per_source):
     values = run_deck(folder, "noise", stimulus(supply, code, 1), control, options=())
     if "onoise_density" not in values:
         raise SimulationError("noise: no output density printed")
-    return (values["onoise_density"] / x1_per_source) ** 2
+    return values["onoise_density"]
+
+
+def noise_density(folder, supply, code, x1_per_source):
+    """Input-referred noise density at the source (V^2/Hz, differential), through the AC gain to x1."""
+    return (noise_output(folder, supply, code) / x1_per_source) ** 2
 
 
 def detuning_of(f0):
@@ -198,21 +211,32 @@ def model_parameters(folder, supply, code, *, seed=1):
     y, the fast-path taps and the offset stay in volts at node Y, because the model only
     takes the sign of y. Returns the parameters and the figures they came from.
     """
-    resonator = in_place(folder, supply, code)
+    # every block run needs only the code, so they go side by side
+    with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+        runs = {"resonator": pool.submit(in_place, folder, supply, code),
+                "impulse": pool.submit(impulse_records, folder, supply, code),
+                "trip": pool.submit(comparator_offset, folder),
+                "y_offset": pool.submit(ota_offset_at_y, folder),
+                "array": pool.submit(array_weights, folder),
+                "swing1": pool.submit(ota_swing, folder, supply, code, 1),
+                "swing2": pool.submit(ota_swing, folder, supply, code, 2),
+                "noise": pool.submit(noise_output, folder, supply, code)}
+        done = {name: run.result() for name, run in runs.items()}
+
+    resonator = done["resonator"]
     detuning = detuning_of(resonator["f0"])
-    path = impulse(folder, supply, code, detuning, resonator["quality"])
+    path = impulse_fit(done["impulse"], detuning, resonator["quality"])
     gain, gain_imaginary = input_gain(resonator["y_per_source"], path["k0"], detuning, resonator["quality"])
-    trip = comparator_offset(folder)
-    y_offset = ota_offset_at_y(folder)
-    fir, _ = array_weights(folder)
+    trip, y_offset = done["trip"], done["y_offset"]
+    fir, _ = done["array"]
 
     # each OTA output limit in the units of its own state
     x1_volts = abs(path["k0"]) / resonator["y_per_x1"]
     x2_volts = x1_volts * resonator["x2_per_x1"]
-    swings = (ota_swing(folder, supply, code, 1), ota_swing(folder, supply, code, 2))
+    swings = (done["swing1"], done["swing2"])
     limit = min(swings[0] / x1_volts, swings[1] / x2_volts)
 
-    density = noise_density(folder, supply, code, resonator["x1_per_source"])
+    density = (done["noise"] / resonator["x1_per_source"]) ** 2
     # a level held for one cycle reaches fs/4 at sinc(1/4) of its rms
     noise_rms = np.sqrt(density / (2 * PERIOD)) / FULL_SCALE / np.sinc(0.25)
 
@@ -227,5 +251,6 @@ def model_parameters(folder, supply, code, *, seed=1):
                "limit_units": limit, "noise_density_nv": 1e9 * np.sqrt(density), "noise_rms": noise_rms,
                "impulse_feedback_errors": path["feedback_errors"], "fit_residual_pct": path["residual"]}
     figures |= {f"fast{k}_volts": tap for k, tap in enumerate(path["fast"])}
+    figures |= {f"fast{k}_error_pct": error for k, error in enumerate(path["errors"])}
     figures |= {f"fir{k}_weight": abs(weight) for k, weight in enumerate(fir)}
     return parameters, figures

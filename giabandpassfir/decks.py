@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .measure import SimulationError, feedback_errors, log_values, nearest_code, resonance_from
@@ -113,14 +114,19 @@ def resonance_values(folder, code, supply, temp=None, extra=(), name=None, paren
 
 def search_trim(folder, supply=TRIM_VDD, temp=TRIM_TEMP, parents=None):
     """The code whose centre frequency lies nearest fs/4, its f0 and Q, and the f0 at the lowest and highest code."""
-    found = {}
+    top = 2 ** TRIM_BITS - 1
+    # the two ends are independent runs, so they go side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ends = {end: pool.submit(resonance, folder, end, supply, temp, parents) for end in (0, top)}
+        found = {end: run.result() for end, run in ends.items()}
 
     def frequency_of(code):
-        found[code] = resonance(folder, code, supply, temp, parents)
+        if code not in found:
+            found[code] = resonance(folder, code, supply, temp, parents)
         return found[code][0]
 
     code, _ = nearest_code(frequency_of, F0, codes=2 ** TRIM_BITS)
-    return code, found[code], (found[0][0], found[2 ** TRIM_BITS - 1][0])
+    return code, found[code], (found[0][0], found[top][0])
 
 
 def register_nodes(core):
