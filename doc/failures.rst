@@ -173,3 +173,15 @@ Common-mode loop margin at the slow corner with low passives
 -------------------------------------------------------------
 
 The CMFB loop phase margin was 42.06° at the crossing ss_0c_1v62_low, against the 45° of ``cmfb_phase_margin``, after the larger first-stage loads that the T-networks asked for. The second pole of the loop sat near 10 MHz at the node that the error amplifier's load diode shares with the gates of both first-stage loads, beside a crossover near 9 MHz. Levers that leave that pole in place gained 1 to 4° in copies of the cut deck (OTA2 at ss_0c_1v62_low): a larger share of the output current in the error amplifier's path (43.1 to 45.9°), degeneration of 30 kΩ (45.7°, with the tail node 50 mV lower), and both (46.5°). The load diode is now twice as wide and carries twice the current, with the error amplifier's tail, its second diode and the output-current share scaled with it and its degeneration at 8 kΩ. The ``ota`` bench then gave at least 51.8° at the three corners and six crossings. Its common-mode cut still moved the error amplifier's gate off the sense node, which took that gate's capacitance off a node whose zero sits near 6 MHz. A copy of the amplifier's input device now loads the sense node in the cut deck, and the worst corner reads 47.5° in place of 51.8° (OTA2 at ss_0c_1v62_low).
+
+OTA2's offset at node Y with a new draw of samples
+--------------------------------------------------
+
+The ``ota_offset_at_y`` row was met at the earlier landing with 2.21, 2.40 and 1.99 mV at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98. ngspice hands the mismatch draws of a sample to the devices in their order, so a change of sizes keeps every sample's draws, while a device added or taken out draws them anew. The two metal parts of Rz added four devices, and the same 20 samples then gave 2.80, 3.03 and 2.55 mV against 2.5 mV. The sigma at node Y was 1.10 to 1.21 mV, so 2.5 mV lies near two sigma and the earlier draw had passed by chance. Node Y carries 1.55 to 1.71 times OTA2's own offset and nothing of OTA1's (a fit over 60 samples). Of OTA2's 0.7 mV sigma the first-stage loads gave about 0.57 mV and the input pair the rest. These attempts were recorded.
+
+- The input pair doubled (sixteen devices a side): the sigma at Y fell to 0.9 to 1.0 mV, but the OTA phase margin fell to 38 to 42° and the CMFB margin to 21 to 41° at ff_70c_1v98. Rejected.
+- The loads at the same area with half the W/L (17 µm by 3.4 µm, the CMFB diode with them) and the pair 1.5 times wider: no change, because the loads sit near moderate inversion, where gm/ID barely follows W/L.
+- Source degeneration of the loads (4 to 12.4 kΩ, the CMFB diode with it): the operating point of the offset deck, a ring of both OTAs with the capacitors open, fell back to a transient one at one corner or more in every variant, and at ss_0c_1v62 the error amplifier's drain had only about 80 mV left.
+- The input pair in standard-Vt devices (nfet_01v8, 3.4 mV·µm of threshold mismatch against 5.5 for nfet_01v8_lvt) with a 7% larger tail to keep gm and Q, and keepers of 6.5 µm by 8 µm. The CMFB diode and its current rose another quarter to hold the common-mode margin. The 20 samples of the row give 2.15, 2.36 and 1.93 mV, and the change is in the cell.
+
+The row is met on its 20 seeds, but not by a wide margin: over 60 samples the sigma at Y is 1.16, 1.26 and 1.05 mV, and 9 of the 180 values exceed 2.5 mV (11 with the earlier pair). The loads cannot grow without lowering the common-mode loop's second pole, which their gates share with the error amplifier's diode. A load split into a long part on a static bias and a small part on the CMFB is the next step, and its start-up with the keepers must be worked out first.
