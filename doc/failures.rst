@@ -185,3 +185,8 @@ The ``ota_offset_at_y`` row was met at the earlier landing with 2.21, 2.40 and 1
 - The input pair in standard-Vt devices (nfet_01v8, 3.4 mV·µm of threshold mismatch against 5.5 for nfet_01v8_lvt) with a 7% larger tail to keep gm and Q, and keepers of 6.5 µm by 8 µm. The CMFB diode and its current rose another quarter to hold the common-mode margin. The 20 samples of the row give 2.15, 2.36 and 1.93 mV, and the change is in the cell.
 
 The row is met on its 20 seeds, but not by a wide margin: over 60 samples the sigma at Y is 1.16, 1.26 and 1.05 mV, and 9 of the 180 values exceed 2.5 mV (11 with the earlier pair). The loads cannot grow without lowering the common-mode loop's second pole, which their gates share with the error amplifier's diode. A load split into a long part on a static bias and a small part on the CMFB is the next step, and its start-up with the keepers must be worked out first.
+
+OTA output limit read from a second DC solution
+-----------------------------------------------
+
+The ``sndr_mismatch`` row read -23.8 dB at ss_0c_1v62 sample 3 in the sign-off run at 7a5bd99, with one more of the 20 samples under 47 dB. The model bench of that sample took OTA2's output limit as 1.3 mV, and the model then clipped its second state on every cycle. The limit comes from a DC sweep of a current pushed out of the next virtual ground, with the OTA's inputs cut from their nets. That sweep ran from -27 µA to +27 µA in 3 µA steps, and one step past zero ngspice converged to a second, saturated solution (output +1.44 V with the input at -0.36 V) before it returned to the linear branch at +6 µA. The limit read the run of points around zero, which that one point cut to a single point. The same deck in 1 µA or 0.5 µA steps stays on the linear branch and reads 1.43 V. The sweep now starts at the operating point and goes outwards in 1 µA steps, once for each sign, so that each point starts from its neighbour on the same branch; sample 3 then reads 1.43 V for OTA2 and 1.42 V for OTA1 (a run of ``ota_swing`` in that sample's folder).

@@ -163,20 +163,31 @@ def array_weights(folder):
             np.array([values[f"weight_fast{k}"] for k in range(4)]))
 
 
-def ota_swing(folder, supply, code, which, threshold=0.005):
+def ota_swing(folder, supply, code, which, threshold=0.005, top=27e-6, step=1e-6):
     """Differential output that OTA which reaches before its virtual ground moves by threshold.
 
     A current pushed out of the next virtual ground drives the output off VCM in a DC sweep,
     with the OTA's inputs cut from their nets (the loop stays closed at DC through the cut).
+    Two sweeps start from the operating point and go outwards, one for each sign, in steps of
+    step, so that each point starts from its neighbour on the same branch: a single sweep in
+    3 uA steps from one end converged once to a second, saturated solution one step past
+    zero, and read a swing of 1.3 mV (doc/failures.rst).
     """
     node = NODES[which]
     name = f"swing{which}"
-    lines = cut(which, [f"ipush {node['push'][0]} {node['push'][1]} dc 0"])
-    (gp, gn), (op, on) = node["ground"], node["out"]
-    control = [f"dc i.{NODES[which]['ota'].rsplit('.', 1)[0]}.ipush -27u 27u 3u",
-               f"wrdata {name}.txt v({op})-v({on}) v({gp})-v({gn})"]
+    (push_from, push_to), (gp, gn), (op, on) = node["push"], node["ground"], node["out"]
+    lines = cut(which, [f"ipush {push_from} {push_to} dc 0", f"ipull {push_to} {push_from} dc 0"])
+    cell = NODES[which]["ota"].rsplit(".", 1)[0]
+    control = []
+    for source in ("ipush", "ipull"):
+        control += [f"dc i.{cell}.{source} 0 {top} {step}",
+                    f"wrdata {name}_{source}.txt v({op})-v({on}) v({gp})-v({gn})"]
     run_deck(folder, name, stimulus(supply, code, 1), control, parents=resonator_with(folder, name, lines))
-    _, (output, error) = read_columns(Path(folder) / f"{name}.txt", 2)
+    _, (output_up, error_up) = read_columns(Path(folder) / f"{name}_ipush.txt", 2)
+    _, (output_down, error_down) = read_columns(Path(folder) / f"{name}_ipull.txt", 2)
+    # the pull sweep reversed, without its own zero point, then the push sweep from zero
+    output = np.concatenate([output_down[:0:-1], output_up])
+    error = np.concatenate([error_down[:0:-1], error_up])
     return swing_limit(output, error, threshold)
 
 

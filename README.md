@@ -47,8 +47,8 @@ Every figure below comes from the sign-off run that `.ci/run` made at commit 266
 | f0 at the corner after the static trim | | 250.00 kHz | 249.16 kHz | 249.13 kHz | extracted array | resonator |
 | Resonator \|Q\| in place (sign either way) | 200 at least (own) | 3137 (negative) | 630 (negative) | 562 | extracted array | resonator |
 | Detuning left after the static trim | 0.5% at most (own) | 0.00% | 0.34% | 0.35% | extracted array | resonator |
-| Fast-path taps against k0, worst error from the design | 10% at most (own) | 1.3% | 10.1% (unmet) | 9.8% | extracted array | impulse |
-| Register errors with the loop opened | none (own) | 0 | 0 | 0 | extracted array | impulse |
+| Fast-path taps against k0, worst error from the design | 10% at most (own) | 1.3% | 10.1% (unmet) | 9.8% | extracted array | model |
+| Register errors with the loop opened | none (own) | 0 | 0 | 0 | extracted array | model |
 | Comparator offset, 20 mismatch samples, largest | 5.4 mV at most (own) | 3.59 mV | 3.66 mV | 3.59 mV | schematic | offset |
 | OTA2 offset at node Y through R2 and Rx, 20 mismatch samples, largest | 2.5 mV at most (own) | 2.21 mV | 2.40 mV | 1.99 mV | extracted array | ota_offset |
 | Trim bank branch time constant, worst of nine bits | 0.6 ns at most (own) | 0.10 ns | 0.51 ns | 0.06 ns | schematic | capbank |
@@ -69,7 +69,7 @@ The fast-path row is unmet at ss_0c_1v62. The trimmed resonator holds its time c
 
 ### Simulation settings and their cost
 
-The kit's logic cells are simulated from their own layout extracted by Magic (`parasitics = "c"`), so every junction and wire of the register carries its capacitance. The clocked benches (modulator, impulse, startup) add breakpoints 0.25, 0.5, 1, 1.5, 2.5, 4, 8 and 16 ns after every clock edge (`benches/fixtures/edge_steps.cir`), and ngspice shortens its step after each one, so that no step spans a comparator decision or a flip-flop transition. The truncation tolerance stays at its default. Three runs of the modulator bench at tt_27c_1v80, made side by side on a loaded machine with the kit cells and the array extracted and with the comparator and resistors of the first landing, all counted no register error. They took 24 min at default settings, 35 min with the breakpoints and 37 min with trtol = 1. At default settings one step of 1.45 ns still crossed the instant 0.7 ns after a rising edge, where the comparator decides. With the breakpoints no step longer than 0.17 ns crossed it, so the breakpoints are kept for 46% more time. The modulator bench shortened its settling from 128 to 48 cycles, and later its record from 1024 to 512 cycles, when 1024 cycles took it past its 60 minutes at ss_0c_1v62 in a sign-off run (`doc/failures.rst`). `make record_spread` gives the spread that one window of each length carries in the model: with the model bench's parameters of the sign-off run at f4529db, 0.048 dB rms at ff_70c_1v98 for 512 cycles, and -0.457 dB for the worst of 64 windows, against the 1 dB of the tone rows.
+The kit's logic cells are simulated from their own layout extracted by Magic (`parasitics = "c"`), so every junction and wire of the register carries its capacitance. The clocked benches (modulator, startup and the impulse runs of the model bench) add breakpoints 0.25, 0.5, 1, 1.5, 2.5, 4, 8 and 16 ns after every clock edge (`benches/fixtures/edge_steps.cir`), and ngspice shortens its step after each one, so that no step spans a comparator decision or a flip-flop transition. The truncation tolerance stays at its default. Three runs of the modulator bench at tt_27c_1v80, made side by side on a loaded machine with the kit cells and the array extracted and with the comparator and resistors of the first landing, all counted no register error. They took 24 min at default settings, 35 min with the breakpoints and 37 min with trtol = 1. At default settings one step of 1.45 ns still crossed the instant 0.7 ns after a rising edge, where the comparator decides. With the breakpoints no step longer than 0.17 ns crossed it, so the breakpoints are kept for 46% more time. The modulator bench shortened its settling from 128 to 48 cycles, and later its record from 1024 to 512 cycles, when 1024 cycles took it past its 60 minutes at ss_0c_1v62 in a sign-off run (`doc/failures.rst`). `make record_spread` gives the spread that one window of each length carries in the model: with the model bench's parameters of the sign-off run at f4529db, 0.048 dB rms at ff_70c_1v98 for 512 cycles, and -0.457 dB for the worst of 64 windows, against the 1 dB of the tone rows.
 
 In the sign-off run named under Results, `.ci/run` took 71 minutes on 8 cores and the whole `signoff run signoff/giabandpassfir.toml` 68 minutes: 50 for the rows and 18 for the planted faults. The modulator bench was the longest job, 33 to 36 minutes at each corner with its model block runs beside the transient. The model bench took 11 to 12 minutes at each corner and about 9 minutes for each of the 20 mismatch samples, and the startup bench 6 minutes. Datasheet and crossing runs shared the machine at the lowest priority during that run. CI aims at 30 minutes, and this run took more than twice that. The modulator bench took 18 to 29 minutes at each corner before the T-networks, and the OTA cell now holds eight input devices a side where it held one, but the share of each change in the longer run was not measured. `signoff run signoff/dac_array.toml` took 12 seconds. The impulse run inside the model and modulator benches flips its decision at cycle 16 to halve its time. The resonator is still ringing from the release then, but the fit takes the difference of two runs, so the ringing cancels.
 
@@ -178,7 +178,7 @@ The `model` bench makes the model's parameters from block runs at its own corner
 | Trim code | The resonator's f0 searched over the code at 27 °C and 1.8 V |
 | f0, Q | AC run of the resonator in place, at the corner with that code |
 | Input weight | The same AC run: node Y per volt of source at 200 and 300 kHz, against k0 times the fitted resonator |
-| k0, fast-path taps | The loop opened at the register, one decision flipped, node Y sampled and fitted (as the `impulse` bench) |
+| k0, fast-path taps | The loop opened at the register, one decision flipped, node Y sampled and fitted (the `model` bench holds the fit's rows) |
 | FIR tap weights | `benches/array.sp` on the extracted array |
 | Offset at node Y | OTA2's offset at Y (`benches/ota_offset.sp`) less the comparator's trip point (`benches/offset.sp`, successive approximation) |
 | OTA output limit | DC sweep of each OTA cut in place, the differential output at which its input moves by 5 mV (resolved to 0.24 V) |
@@ -200,7 +200,7 @@ Under `samples = 20` at ss_0c_1v62 each sample makes every parameter from its ow
 | k0 at node Y, input weight | | -62.62 mV, 0.8985 | -67.71 mV, 0.8983 | -57.05 mV, 0.8967 |
 | OTA output limit | | 1.43 V | 1.43 V | 1.35 V |
 
-These figures come from the `model` bench in the sign-off run named under Results. The SNDR after trim meets the specification at every corner, and the mismatch row is met by every one of the 20 samples at ss_0c_1v62 (lowest 54.29 dB, mean 55.9 dB, sigma 1.1 dB), each sample with its own comparator offset and OTA2 offset at Y. The noise floor sits about 74 dB under the -6 dBFS tone in the band at tt_27c_1v80. The stretch row at typical is met (56 dB), and the jitter row is not, at tt_27c_1v80 and ff_70c_1v98. In the model with the design parameters (`make model_jitter`, five seeds) the four-tap FIR loses 3.2 dB to 1% T rms jitter where a plain NRZ DAC in the same loop loses 11.0 dB, because an edge moves the FIR level by 0.5 or 1 loop unit, where it moves the NRZ level by the whole step of 2 (`doc/model.rst`). With the design parameters and no noise the loop holds a constant bitstream from the reset on below about -43 dBFS (`doc/design_review.rst`, case 17). With each corner's parameters of the sign-off run, whose noise estimate rose with the T-networks, the noise breaks that fixed point at tt_27c_1v80 and ss_0c_1v62, where the model's SNDR crosses 0 dB near -79 dBFS, but not at ff_70c_1v98, where it crosses at -37.6 dBFS (`doc/datasheet.rst`, SNDR against input level).
+These figures come from the `model` bench in the sign-off run named under Results. The SNDR after trim meets the specification at every corner, and the mismatch row is met by every one of the 20 samples at ss_0c_1v62 (lowest 54.29 dB, mean 55.9 dB, sigma 1.1 dB), each sample with its own comparator offset and OTA2 offset at Y. The noise floor sits about 74 dB under the -6 dBFS tone in the band at tt_27c_1v80. The stretch row at typical is met (56 dB), and the jitter row is not, at tt_27c_1v80 and ff_70c_1v98. In the model with the design parameters (`make model_jitter`, five seeds) the four-tap FIR loses 3.2 dB to 1% T rms jitter where a plain NRZ DAC in the same loop loses 11.0 dB, because an edge moves the FIR level by 0.5 or 1 loop unit, where it moves the NRZ level by the whole step of 2 (`doc/model.rst`). Below about -43 dBFS the loop holds a constant or fs/2-alternating bitstream, because L(1) = 1/3. With the resonator lossy (Q positive) it stays held, which a decimator can flag as under-range. With Q negative the open resonator would grow out of the hold and lock an oscillation to the input, and the fitted tone would read up to 20 dB high with nothing in the bitstream to show it. The rows `low_level_50` and `low_level_60` of the `model` bench hold every one of the sixteen phases, at -50 and -60 dBFS with each corner's parameters and noise, either held or within 1 dB of its input. Both rows miss on every phase with the parameters of tt_27c_1v80 from the circuit before Rz was split (Q = -3137, tone +10.1 dB at -50 dBFS and +20.0 dB at -60 dBFS, `tests/test_lowlevel.py`). `make level_sweep` gives the usable range at each corner, the lowest level from which every phase's tone is within 1 dB, at each corner's Q and at its opposite sign (`doc/datasheet.rst`, Usable input range). The dynamic range of 79 dB stated earlier was the locked oscillation of a negative Q and is withdrawn.
 
 ## Use
 
@@ -217,6 +217,7 @@ make long             # the whole modulator over 4096 cycles at tt and ss beside
 make long_record      # doc/long_runs.rst and its plot again from the runs that make long left in build/
 make record_spread    # the spread of the fitted tone over windows of 512 and 1024 cycles, in the model
 make model_levels     # the model's SNDR against input level (MODEL_PARAMETERS=parameters.json of a corner)
+make level_sweep      # held phases, tone error and SNDR against level at each corner's Q and its opposite (SWEEP_RUN=model runs)
 make model_jitter     # the model with 1% T rms jitter on the DAC edges, four-tap FIR against plain NRZ
 make model_plots      # the model's spectrum
 ```
@@ -227,9 +228,10 @@ make model_plots      # the model's spectrum
 
 - The bias block has no ICMP output, because the StrongARM comparator draws no static current.
 - The capacitor bank has no VDD pin. Its switches need only VSS for their bodies.
-- Rz is 320 Ω with C1 and 245 Ω with C2, not 1.5·f0/GBW of R. The rule ignores the lead that the rest of the loop already gives. With single resistors it left Q at 193, and the T-networks needed Rz raised from 285 and 210 Ω.
+- Rz is a res_high_po part in series with a met1 part (140 Ω and 221 Ω with C1, 108 Ω and 169 Ω with C2 at 27 °C), not 1.5·f0/GBW of R in poly. The rule ignores the lead that the rest of the loop already gives, and a poly Rz sized to cancel the lag at one corner left Q negative at others (-3137 at tt_27c_1v80), because the OTAs' lag moves with the input pair's gm over temperature and with the MIM Miller capacitors over the passive corners. The metal part's +3200 ppm/K and its corner follow both, so Q stays positive, 332 to 928 over fourteen corners in runs at fixed codes (`doc/failures.rst`). A positive Q keeps the bitstream held below the usable range (see Real-number model).
 - The integrators are reset by shorting their capacitors, so the OTAs settle in unity gain and their CMFB brings everything to VCM. Switches from the outputs or the virtual grounds to VCM made the OTAs fight the switches or pulled VCM off by up to 120 mV.
 - Each OTA draws about 280 µA (the plan allotted 200 and 160 µA), so both share one cell. The T-networks load each OTA about three times harder than single resistors, and the output stage and first-stage loads grew to keep the gain in place.
+- The OTA's input pair is nfet_01v8, not nfet_01v8_lvt. Its threshold mismatch is 3.4 mV·µm against 5.5, which lowers OTA2's offset at node Y. The tail node then sits about 0.1 V lower, near 0.21 V at ss_0c_1v62, and the start-up row holds at every corner. The CMFB error amplifier's load diode is 24 µm by 2.4 µm at 12.5 µA, so that the common-mode loop's second pole sits above its crossover.
 - The benches drive the references through 100 Ω. Through 1 kΩ the fast-path current drops 10 mV on each reference, which moves the DAC full scale by 0.6 dB.
 - The benches clock the circuit with 200 ps edges. With 1 ns edges the kit's flip-flops, simulated at ngspice's default tolerances, passed data through on the rising clock edge in some runs.
 - The trim search runs at 27 °C and 1.8 V, and the code found there is kept at every corner (a static trim on pins).
