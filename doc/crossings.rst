@@ -4,7 +4,7 @@ Corner crossings
 The blocks are run at corners beyond the three of the specification, in which process, supply,
 temperature and passives move apart. These runs are not part of the sign-off. Every figure comes
 from the schematic cells, with the DAC array extracted from its drawn layout wherever a bench holds
-it, run on 2026-12-22 from commit 87ab820f0a1a with uncommitted changes by ``make crossings``, which runs the
+it, run on 2026-12-22 from commit ab5a7981b1ed by ``make crossings``, which runs the
 shortest bench of each block once at each crossing, without mismatch. This document is generated
 by ``scripts/crossings_report.py`` from those runs and is not edited by hand.
 
@@ -75,50 +75,50 @@ are judged here on the nominal run.
      -
      - 352
      - 389
-     - 69
+     - 68
      - 46
      - 178
      - 178
    * - ``gain_db``
      - at least 60 dB
-     - 73.35, 74.86
-     - 68.71, 70.33
-     - 70.78, 72.22
-     - 73.04, 74.43
-     - 74.02, 75.5
-     - 70.8, 72.27
+     - 74.49, 75.97
+     - 68.84, 70.47
+     - 70.8, 72.25
+     - 73.82, 75.19
+     - 75.35, 76.76
+     - 71.14, 72.61
    * - ``gbw_mhz``
      - at least 10 MHz
-     - 42.06, 47.16
-     - 34.73, 38.88
-     - 38.64, 49.15
-     - 34.09, 40.06
-     - 43.05, 51.04
-     - 37.55, 43.25
+     - 42.29, 47.36
+     - 34.07, 38.12
+     - 36.71, 46.04
+     - 33.03, 38.96
+     - 42.21, 49.94
+     - 37.12, 42.72
    * - ``pm_deg``
      - at least 60 deg
-     - 64.89, 64.24
-     - 67.09, 66.82
-     - 81.99, 78.58
-     - 80.66, 80.02
-     - 76.62, 75.46
-     - 71.53, 70.67
+     - 63.56, 62.79
+     - 66.45, 66.16
+     - 81.27, 78.84
+     - 79.41, 78.89
+     - 75.69, 74.6
+     - 70.23, 69.36
    * - ``ota1_tail_v``
      -
-     - 0.3181
-     - 0.3985
-     - 0.3996
-     - 0.3667
-     - 0.3763
-     - 0.3338
+     - 0.2264
+     - 0.2922
+     - 0.2941
+     - 0.2778
+     - 0.274
+     - 0.2395
    * - ``ota1_pair_vds_v``
      -
-     - 0.1996
-     - 0.2352
+     - 0.2
+     - 0.2358
      - 0.3332
-     - 0.2753
-     - 0.2365
-     - 0.2612
+     - 0.2759
+     - 0.2378
+     - 0.262
    * - ``ota1_swing_v``
      -
      - 0.5105
@@ -129,68 +129,68 @@ are judged here on the nominal run.
      - 0.6003
    * - ``ota1_gain_at_swing_db``
      -
-     - 72.48
-     - 67.62
-     - 69.43
-     - 71.71
-     - 73.1
-     - 69.5
+     - 73.51
+     - 67.57
+     - 69.25
+     - 72.35
+     - 74.33
+     - 69.66
    * - ``cmfb_gain_db``
      -
-     - 51.05, 55.83
-     - 52.09, 57.71
-     - 53.69, 58.09
-     - 53.22, 57.06
-     - 51.53, 55.95
-     - 53, 57.32
+     - 49.07, 52.26
+     - 50.69, 54.98
+     - 51.77, 54.88
+     - 51.77, 54.52
+     - 49.84, 53.13
+     - 50.79, 53.51
    * - ``cmfb_ugf_mhz``
      -
-     - 8.61, 9.101
-     - 6.965, 7.401
-     - 5.238, 5.481
-     - 5.84, 6.123
-     - 6.258, 6.553
-     - 7.057, 7.459
+     - 10.63, 11.26
+     - 8.361, 8.918
+     - 6.238, 6.564
+     - 7.111, 7.502
+     - 7.415, 7.804
+     - 8.749, 9.287
    * - ``cmfb_pm_deg``
      - at least 45 deg
-     - 44.85, 42.06 (miss)
-     - 50.47, 48.16
-     - 62.29, 61.35
-     - 57.89, 56.56
-     - 56.65, 55.42
-     - 52.04, 49.94
+     - 50.9, 48.17
+     - 57.46, 55.33
+     - 69, 68.24
+     - 64.98, 63.79
+     - 64.3, 63.21
+     - 57.63, 55.56
    * - ``ota2_tail_v``
      -
-     - 0.2983
-     - 0.3765
-     - 0.3778
-     - 0.3467
-     - 0.3543
-     - 0.3155
+     - 0.2103
+     - 0.2728
+     - 0.2753
+     - 0.2625
+     - 0.2551
+     - 0.2248
    * - ``ota2_pair_vds_v``
      -
-     - 0.2004
-     - 0.2361
+     - 0.2006
+     - 0.2366
      - 0.3339
-     - 0.2764
-     - 0.2375
-     - 0.2621
+     - 0.2766
+     - 0.2386
+     - 0.2626
    * - ``ota2_swing_v``
      -
      - 0.5105
-     - 0.4847
+     - 0.4846
      - 0.6782
      - 0.7144
      - 0.6003
      - 0.6003
    * - ``ota2_gain_at_swing_db``
      -
-     - 74.25
-     - 69.56
-     - 71.25
-     - 73.37
-     - 74.82
-     - 71.31
+     - 75.29
+     - 69.58
+     - 71.14
+     - 74.03
+     - 76.01
+     - 71.53
 
 ``comparator``
 ~~~~~~~~~~~~~~
@@ -555,36 +555,36 @@ are judged here on the nominal run.
      - fs_27c_1v62
    * - ``error``
      -
-     - -0.003933, -0.003994, -0.003935, -0.00396, -0.003939, -0.003953
-     - -0.01237, -0.01249, -0.0124, -0.01253, -0.01244, -0.0125
-     - -0.01227, -0.01239, -0.01226, -0.0124
-     - -0.005307, -0.005368, -0.005318, -0.00536, -0.005313, -0.005363
-     - -0.01274, -0.01288, -0.01273, -0.01289, -0.01268, -0.01291
-     - 0.001949, 0.001946, 0.001929, 0.001917, 0.00197, 0.001906
+     - 0.006803, 0.006906, 0.006776, 0.006883, 0.006771, 0.006889
+     - -0.006772, -0.006858, -0.006756, -0.006845, -0.006796, -0.006811
+     - -0.00454, -0.004597, -0.004541, -0.00459, -0.004532, -0.004598
+     - 0.01084, 0.01098, 0.01083, 0.01099
+     - -0.004828, -0.004895, -0.004815, -0.004902, -0.004768, -0.004924
+     - 0.01308, 0.01324, 0.0131, 0.01326, 0.01313, 0.01325
    * - ``cm_error_v``
      - at most 0.05 V
-     - 0.003933, 0.003994, 0.003935, 0.00396, 0.003939, 0.003953
-     - 0.01237, 0.01249, 0.0124, 0.01253, 0.01244, 0.0125
-     - 0.01227, 0.01239, 0.01226, 0.0124
-     - 0.005307, 0.005368, 0.005318, 0.00536, 0.005313, 0.005363
-     - 0.01274, 0.01288, 0.01273, 0.01289, 0.01268, 0.01291
-     - 0.001949, 0.001946, 0.001929, 0.001917, 0.00197, 0.001906
+     - 0.006803, 0.006906, 0.006776, 0.006883, 0.006771, 0.006889
+     - 0.006772, 0.006858, 0.006756, 0.006845, 0.006796, 0.006811
+     - 0.00454, 0.004597, 0.004541, 0.00459, 0.004532, 0.004598
+     - 0.01084, 0.01098, 0.01083, 0.01099
+     - 0.004828, 0.004895, 0.004815, 0.004902, 0.004768, 0.004924
+     - 0.01308, 0.01324, 0.0131, 0.01326, 0.01313, 0.01325
    * - ``diff``
      -
-     - 0.1029, 0.02018, 0.02016, 0.1685, -0.0533, -0.05329, -0.1437, 0.003719, 0.003748
-     - 0.03105, 0.01007, 0.1829, -0.02599, -0.2159, -0.1314
-     - 0.01946, 0.004811, -0.0864, -0.1453, -0.001746, 0.05393
-     - 0.01863, -0.0259, -0.132, -0.1166, 0.07837, 0.1636
-     - 0.02476, 0.004501, 0.02923, -0.2174, -0.1398, 0.3153
-     - 0.08824, -0.06457, 0.0883, -0.0646, 0.02381, -0.3111, 0.02383, -0.1287, 0.3015, 0.3016
+     - 0.1123, 0.03317, 0.1124, 0.03312, 0.163, -0.03774, 0.1631, -0.03764, -0.1568, -0.007025, -0.157, -0.006928
+     - 0.03146, 0.009585, 0.1831, -0.02592, -0.2141, -0.1308
+     - 0.01953, 0.004896, -0.08503, -0.1447, -0.000957, 0.05758
+     - 0.01832, -0.03702, -0.1392, -0.1101, 0.07782, 0.1738
+     - 0.02491, 0.003587, 0.02889, -0.2175, -0.1385, 0.312
+     - 0.1045, -0.0788, 0.1047, -0.07889, 0.02541, -0.3315, 0.02543, -0.3316, -0.1289, 0.3174, -0.129, 0.3175
    * - ``diff_out_v``
      -
-     - 0.1029, 0.02018, 0.02016, 0.1685, -0.0533, -0.05329, -0.1437, 0.003719, 0.003748
-     - 0.03105, 0.01007, 0.1829, -0.02599, -0.2159, -0.1314
-     - 0.01946, 0.004811, -0.0864, -0.1453, -0.001746, 0.05393
-     - 0.01863, -0.0259, -0.132, -0.1166, 0.07837, 0.1636
-     - 0.02476, 0.004501, 0.02923, -0.2174, -0.1399, 0.3153
-     - 0.08824, -0.06457, 0.0883, -0.0646, 0.02381, -0.3111, 0.02383, -0.1287, 0.3015, 0.3016
+     - 0.1123, 0.03317, 0.1124, 0.03312, 0.163, -0.03774, 0.1631, -0.03764, -0.1568, -0.007025, -0.157, -0.006928
+     - 0.03146, 0.009585, 0.1831, -0.02592, -0.2141, -0.1308
+     - 0.01953, 0.004896, -0.08503, -0.1447, -0.000957, 0.05758
+     - 0.01832, -0.03702, -0.1392, -0.1101, 0.07782, 0.1738
+     - 0.02491, 0.003587, 0.02889, -0.2175, -0.1385, 0.312
+     - 0.1045, -0.07881, 0.1047, -0.07889, 0.02541, -0.3315, 0.02543, -0.3316, -0.1289, 0.3174, -0.129, 0.3175
 
 ``resonator``
 ~~~~~~~~~~~~~
@@ -604,24 +604,24 @@ are judged here on the nominal run.
      -
      - 352
      - 389
-     - 69
+     - 68
      - 46
      - 178
      - 178
    * - ``f0_at_trim_khz``
      -
-     - 249.8
+     - 249.9
      - 250
-     - 249.7
-     - 249.8
+     - 250.3
+     - 249.9
      - 250.1
      - 249.8
    * - ``f0_code0_khz``
      -
-     - 495.7
-     - 522.9
+     - 495.8
+     - 522.8
      - 298.7
-     - 282.6
+     - 282.7
      - 375.7
      - 375.1
    * - ``f0_code511_khz``
@@ -631,39 +631,31 @@ are judged here on the nominal run.
      - 121.9
      - 115.5
      - 153.9
-     - 153.7
+     - 153.8
    * - ``f0_khz``
      -
-     - 249.2
-     - 249.1
-     - 248.9
-     - 249.2
+     - 249.3
+     - 249
+     - 249.5
+     - 249.3
      - 250
      - 249.8
    * - ``q``
-     -
-     - 412.3
-     - 539.4
-     - -467.8
-     - -267.8
-     - 1473
-     - 1348
-   * - ``q_abs``
      - at least 200
-     - 412.3
-     - 539.4
-     - 467.8
-     - 267.8
-     - 1473
-     - 1348
+     - 464.5
+     - 334.7
+     - 352.8
+     - 927.7
+     - 617.4
+     - 453.3
    * - ``detune_pct``
      - at most 0.5 %
-     - 0.3052
-     - 0.3787
-     - 0.4213
-     - 0.3032
-     - 0.0168
-     - 0.0957
+     - 0.2813
+     - 0.3959
+     - 0.1881
+     - 0.2939
+     - 0.0188
+     - 0.0875
 
 Trim range
 ----------
@@ -690,100 +682,100 @@ code must lie from 1 to 510, and the error of f0 at that code against 250 kHz fr
    * - tt_27c_1v80
      - 1.13
      - 217
-     - 249.933
-     - -0.027
-     - 402.9
+     - 249.941
+     - -0.024
+     - 403.0
      - 165.0
    * - tt_27c_1v80
      - 0.87
      - 135
-     - 249.836
-     - -0.066
-     - 344.8
+     - 249.845
+     - -0.062
+     - 344.9
      - 141.4
    * - ss_0c_1v62
      - 1.13
      - 76
-     - 250.172
-     - +0.069
-     - 304.2
+     - 250.223
+     - +0.089
+     - 304.3
      - 124.3
    * - ss_0c_1v62
      - 0.87
      - 12
-     - 250.135
-     - +0.054
-     - 258.7
+     - 250.198
+     - +0.079
+     - 258.8
      - 105.8
    * - ff_70c_1v98
      - 1.13
-     - 441
-     - 249.858
-     - -0.057
-     - 559.1
-     - 229.8
+     - 440
+     - 250.140
+     - +0.056
+     - 559.0
+     - 229.7
    * - ff_70c_1v98
      - 0.87
      - 332
-     - 249.862
-     - -0.055
+     - 249.839
+     - -0.064
      - 482.2
      - 198.4
    * - ss_0c_1v62_low
      - 1.13
      - 404
-     - 249.845
-     - -0.062
-     - 532.4
+     - 249.872
+     - -0.051
+     - 532.5
      - 219.2
    * - ss_0c_1v62_low
      - 0.87
      - 294
-     - 249.873
-     - -0.051
-     - 455.0
+     - 249.897
+     - -0.041
+     - 455.1
      - 187.6
    * - ff_70c_1v62_low
      - 1.13
-     - 441
-     - 249.858
-     - -0.057
-     - 559.1
-     - 229.8
+     - 440
+     - 250.140
+     - +0.056
+     - 559.0
+     - 229.7
    * - ff_70c_1v62_low
      - 0.87
      - 332
-     - 249.862
-     - -0.055
+     - 249.839
+     - -0.064
      - 482.2
      - 198.4
    * - ff_70c_1v98_high
      - 1.13
      - 99
-     - 249.785
-     - -0.086
-     - 320.2
+     - 249.755
+     - -0.098
+     - 320.1
      - 130.6
    * - ff_70c_1v98_high
      - 0.87
      - 35
-     - 249.845
-     - -0.062
+     - 249.831
+     - -0.068
      - 274.8
      - 112.2
    * - ss_70c_1v62_high
      - 1.13
      - 76
-     - 250.172
-     - +0.069
-     - 304.2
+     - 250.223
+     - +0.089
+     - 304.3
      - 124.3
    * - ss_70c_1v62_high
      - 0.87
      - 12
-     - 250.135
-     - +0.054
-     - 258.7
+     - 250.198
+     - +0.079
+     - 258.8
      - 105.8
    * - sf_27c_1v62
      - 1.13
@@ -795,39 +787,27 @@ code must lie from 1 to 510, and the error of f0 at that code against 250 kHz fr
    * - sf_27c_1v62
      - 0.87
      - 135
-     - 249.977
-     - -0.009
+     - 249.992
+     - -0.003
      - 345.1
      - 141.4
    * - fs_27c_1v62
      - 1.13
-     - 216
-     - 250.209
-     - +0.084
+     - 217
+     - 249.793
+     - -0.083
      - 402.6
      - 164.9
    * - fs_27c_1v62
      - 0.87
      - 134
-     - 250.153
-     - +0.061
+     - 250.178
+     - +0.071
      - 344.5
      - 141.3
 
 Misses
 ------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Row
-     - Limit
-     - Crossing
-     - Worst value
-   * - ``ota.cmfb_pm_deg``
-     - cmfb_phase_margin
-     - at least 45 deg
-     - ss_0c_1v62_low
-     - 42.06
+Every figure meets its rows at every crossing, and every run completed.
 

@@ -85,7 +85,7 @@ SNDR
 Low input levels
 ----------------
 
-Below about -43 dBFS the loop holds its bitstream from the cleared register (see `Input level`_). A held record keeps one value, or alternates at fs/2, from its first bit to its last. What a part does there depends on the sign of the resonator's Q. With a positive Q (lossy) the states decay and the bitstream stays held, which a decimator can flag. With a negative Q the open resonator grows out of the hold with a time constant of 2\|Q\|/w0, and the loop then runs as an oscillation locked to the input, so that the fitted tone reads far too high. Rz in both integrators is sized for a positive Q at every corner (``cells/resonator.spice``), +575 at tt_27c_1v80, +764 at ss_0c_1v62 and +313 at ff_70c_1v98.
+Below about -43 dBFS the loop holds its bitstream from the cleared register (see `Input level`_). A held record keeps one value, or alternates at fs/2, from its first bit to its last. What a part does there depends on the sign of the resonator's Q. With a positive Q (lossy) the states decay and the bitstream stays held, which a decimator can flag. With a negative Q the open resonator grows out of the hold with a time constant of 2\|Q\|/w0, and the loop then runs as an oscillation locked to the input, so that the fitted tone reads far too high. Rz in both integrators is sized for a positive Q at every corner (``cells/resonator.spice``). The ``model`` bench at ab5a798 read +649 at tt_27c_1v80, +780 at ss_0c_1v62 and +332 at ff_70c_1v98 after the trim (schematic OTAs, extracted array).
 
 ``giabandpassfir/lowlevel.py`` classifies the settled records of the SNDR rows.
 
