@@ -169,9 +169,9 @@ def ota_swing(folder, supply, code, which, threshold=0.005, top=27e-6, step=1e-6
     A current pushed out of the next virtual ground drives the output off VCM in a DC sweep,
     with the OTA's inputs cut from their nets (the loop stays closed at DC through the cut).
     Two sweeps start from the operating point and go outwards, one for each sign, in steps of
-    step, so that each point starts from its neighbour on the same branch: a single sweep in
-    3 uA steps from one end converged once to a second, saturated solution one step past
-    zero, and read a swing of 1.3 mV (doc/failures.rst).
+    step. ngspice can still step onto another branch of the DC solution on the way (the output
+    falls back towards zero with the input hundreds of mV off, doc/failures.rst), and
+    swing_limit passes over such points.
     """
     node = NODES[which]
     name = f"swing{which}"
@@ -188,7 +188,7 @@ def ota_swing(folder, supply, code, which, threshold=0.005, top=27e-6, step=1e-6
     # the pull sweep reversed, without its own zero point, then the push sweep from zero
     output = np.concatenate([output_down[:0:-1], output_up])
     error = np.concatenate([error_down[:0:-1], error_up])
-    return swing_limit(output, error, threshold)
+    return swing_limit(output, error, threshold, centre=output_down.size - 1)
 
 
 def noise_output(folder, supply, code):

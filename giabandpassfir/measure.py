@@ -168,28 +168,33 @@ def phase_margin(phase_rad):
     return float(margin - 360.0 if margin > 180.0 else margin)
 
 
-def swing_limit(output, error, threshold):
-    """Least output level, either sign, at which the input error of an amplifier moves by threshold.
+def swing_limit(output, error, threshold, centre=None):
+    """Least output level, either side, at which the input error of an amplifier moves by threshold.
 
-    output and error come from one sweep that passes through zero output. The error is taken
-    from its value at the least output magnitude, so an offset does not count, and the region
-    kept is the run of points around that one whose error stays within threshold of it.
+    output and error come from one sweep in the order of the pushed current, through zero output
+    at index centre (by default the point of least output magnitude). The error is taken from its
+    value at the centre, so an offset does not count. Each side of the centre reaches the largest
+    output magnitude among its points whose error stays within threshold, and the figure is the
+    smaller of the two. A point whose error moved further counts for nothing, so a point where
+    the solver took another branch of the DC solution (the output falls back towards zero with
+    the input hundreds of mV off) neither ends the range early nor extends it. Each side must end
+    on such a point, or the sweep did not reach the limit.
     """
     output, error = np.asarray(output, float), np.asarray(error, float)
     if output.shape != error.shape or output.size < 3 or not np.all(np.isfinite(output) & np.isfinite(error)):
         raise ValueError("need one finite error for each output, at least three points")
-    centre = int(np.argmin(np.abs(output)))
+    if centre is None:
+        centre = int(np.argmin(np.abs(output)))
+    if not 0 < centre < output.size - 1:
+        raise ValueError("the centre must have points on both sides")
     inside = np.abs(error - error[centre]) <= threshold
-    low = centre
-    while low > 0 and inside[low - 1]:
-        low -= 1
-    high = centre
-    while high < output.size - 1 and inside[high + 1]:
-        high += 1
-    if low == 0 or high == output.size - 1:
+    if inside[0] or inside[-1]:
         raise ValueError("the sweep ends before the error reaches the threshold")
-    reached = output[low:high + 1]
-    return float(min(reached.max(), -reached.min()))
+    reached = []
+    for side in (slice(0, centre + 1), slice(centre, None)):
+        kept = np.abs(output[side])[inside[side]]
+        reached.append(kept.max())
+    return float(min(reached))
 
 
 def block_currents(values, blocks, supply, partition, tolerance=0.01):

@@ -131,6 +131,27 @@ def test_swing_limit_reads_the_nearer_end():
     assert swing_limit(-output[::-1], error[::-1], 0.01) == pytest.approx(0.9, abs=0.02)
 
 
+@pytest.mark.parametrize("island", [(-0.45, -0.35), (0.15, 0.25)])
+def test_swing_limit_passes_over_another_branch(island):
+    # a few points on another DC branch: output near zero, input 0.36 V off
+    push = np.linspace(-1, 1, 201)
+    output = np.clip(2 * push, -1.2, 0.9)
+    error = np.where(np.abs(2 * push) > np.where(push > 0, 0.9, 1.2), 0.05, 1e-4)
+    stray = (push >= island[0]) & (push <= island[1])
+    output, error = np.where(stray, 0.03, output), np.where(stray, -0.36, error)
+    assert swing_limit(output, error, 0.01, centre=100) == pytest.approx(0.9, abs=0.02)
+    assert swing_limit(-output[::-1], error[::-1], 0.01, centre=100) == pytest.approx(0.9, abs=0.02)
+
+
+def test_swing_limit_refuses_a_centre_at_an_end():
+    push = np.linspace(-1, 1, 21)
+    error = np.where(np.abs(push) > 0.5, 0.05, 1e-4)
+    with pytest.raises(ValueError):
+        swing_limit(push, error, 0.01, centre=0)
+    with pytest.raises(ValueError):
+        swing_limit(push, error, 0.01, centre=20)
+
+
 def test_swing_limit_scales_with_the_output():
     push = np.linspace(-1, 1, 201)
     error = np.where(np.abs(push) > 0.5, 0.05, 1e-4)
