@@ -46,7 +46,9 @@ def copies(folder):
     core = sensed(cuts.subcircuit(top, "giabandpassfir_core"), CORE_BLOCKS)
     resonator = sensed(cuts.subcircuit((ROOT / "cells/resonator.spice").read_text(), "resonator"), RESONATOR_BLOCKS)
     paths = []
-    for name, lines in [("resonator_sensed", resonator), ("top_sensed", cuts.subcircuit(top, "giabandpassfir") + core)]:
+    # the front resistors draw nothing from VDD and go in unchanged
+    whole = cuts.subcircuit(top, "giabandpassfir") + core + cuts.subcircuit(top, "front_resistors")
+    for name, lines in [("resonator_sensed", resonator), ("top_sensed", whole)]:
         path = Path(folder) / f"{name}.spice"
         path.write_text("\n".join(lines) + "\n")
         paths.append(str(path))

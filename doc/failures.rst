@@ -190,3 +190,8 @@ OTA output limit read from a second DC solution
 -----------------------------------------------
 
 The ``sndr_mismatch`` row read -23.8 dB at ss_0c_1v62 sample 3 in the sign-off run at 7a5bd99, with one more of the 20 samples under 47 dB. The model bench of that sample took OTA2's output limit as 1.3 mV, and the model then clipped its second state on every cycle. The limit comes from a DC sweep of a current pushed out of the next virtual ground, with the OTA's inputs cut from their nets. That sweep ran from -27 µA to +27 µA in 3 µA steps, and one step past zero ngspice converged to a second, saturated solution (output +1.44 V with the input at -0.36 V) before it returned to the linear branch at +6 µA. The limit read the run of points around zero, which that one point cut to a single point. The same deck in 1 µA or 0.5 µA steps stays on the linear branch and reads 1.43 V. The sweep now starts at the operating point and goes outwards in 1 µA steps, once for each sign, so that each point starts from its neighbour on the same branch; sample 3 then read 1.43 V for OTA2 and 1.42 V for OTA1 (a run of ``ota_swing`` in that sample's folder). That was not enough: in a run of the 20 samples at ab5a798 the outward sweep of sample 6 stepped onto the other branch from 9 to 12 µA and back, and OTA2's limit read 0.76 V (0.95 V in sample 20) where the others read 1.41 to 1.53 V. The limit now takes, on each side of the operating point, the largest output among the points whose input stays within the 5 mV, so that a point on the other branch neither ends the range nor extends it, and each side must still end past the threshold. Samples 3, 6 and 20 of that run then read 1.50, 1.44 and 1.42 V for OTA2 from their stored sweeps. The SNDR of those samples was 60.29, 60.43 and 60.22 dB with the lower limits, because the states stay well inside 0.76 V at -6 dBFS.
+
+Supply-current bench after the front resistors moved into a subcircuit
+----------------------------------------------------------------------
+
+The ``block_current`` bench of the datasheet runs copies the top cell with each block's supply led through a sense resistor. When Rin and Rx moved into the ``front_resistors`` subcircuit (so that the offset deck takes them from the top cell), the copy kept the core and not that subcircuit, and ngspice stopped on an unknown subckt at every corner of ``make datasheet_runs`` at ab5a798. No row of the sign-off reads this bench, so CI did not show it. The copy now carries the front resistors, and ``tests/test_block_current.py`` checks that it defines every subcircuit of the top file.

@@ -1,0 +1,25 @@
+import importlib.util
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("block_current", ROOT / "benches/block_current.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def defined(text):
+    return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def test_sensed_top_defines_every_subcircuit_of_the_top_file(tmp_path):
+    # the top file's own subcircuits must all come along, or ngspice stops on an unknown subckt
+    _, top = bench().copies(tmp_path)
+    text = Path(top).read_text()
+    assert defined((ROOT / "cells/giabandpassfir.spice").read_text()) <= defined(text)
+    assert "rsense_" in text
+
