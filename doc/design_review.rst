@@ -95,8 +95,8 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
    * - 17
      - With no input, or an input below about -43 dBFS, the loop rests on a constant bitstream. With every bit equal the FIR DAC gives nothing (F(1) = 0), and the fast path's DC weight of -1/3 keeps the comparator on the same side. The target NTF has L(1) = -1/3, so the ideal loop has the same fixed point.
      - major
-     - None yet. The specification's rows are at -6 dBFS, where the loop converts from the release on. The model's level sweep puts the 0 dB crossing of the SNDR at -43 dBFS with the design parameters, so the dynamic range is set by this fixed point and not by noise. A dither or a start-up kick that breaks the fixed point is not designed. With the corner parameters of the sign-off run at 266a50c, whose noise estimate rose with the T-networks, the model's noise breaks the fixed point at tt_27c_1v80 and ss_0c_1v62 (0 dB crossing near -79 dBFS) but not at ff_70c_1v98 (-37.6 dBFS). The circuit's own noise is not simulated in transient.
-     - ``make model_levels`` (the model's SNDR against input level, ``doc/model.rst``). The datasheet states the range.
+     - No dither or start-up kick is designed (cases 25 and 28). The hold is kept as the part's answer below its usable range: with the resonator's Q held positive (case 24) the bitstream stays held, which a decimator can flag as under-range. In the level sweep of the model bench's parameters at ab5a798 every phase holds from -46, -44 and -40 dBFS downward at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98, and the tone is within 1 dB at every phase from -34, -27 and -27 dBFS upward. The dynamic range of 79 dB stated from the sign-off run at 266a50c was the locked oscillation of a negative Q (case 24) and is withdrawn. The circuit's own noise is not simulated in transient.
+     - ``make level_sweep`` (``doc/plots/level_sweep.rst``, the datasheet's usable input range) and the ``low_level_50`` and ``low_level_60`` rows of the ``model`` bench.
    * - 18
      - The start-up bench passed with RST_N tied to DOUT in a netlist whose register pins were swapped, because the output common modes do not depend on the register.
      - minor

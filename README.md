@@ -230,7 +230,7 @@ make model_plots      # the model's spectrum
 - The capacitor bank has no VDD pin. Its switches need only VSS for their bodies.
 - Rz is a res_high_po part in series with a met1 part (140 Ω and 221 Ω with C1, 108 Ω and 169 Ω with C2 at 27 °C), not 1.5·f0/GBW of R in poly. The rule ignores the lead that the rest of the loop already gives, and a poly Rz sized to cancel the lag at one corner left Q negative at others (-3137 at tt_27c_1v80), because the OTAs' lag moves with the input pair's gm over temperature and with the MIM Miller capacitors over the passive corners. The metal part's +3200 ppm/K and its corner follow both, so Q stays positive, 332 to 928 over fourteen corners in runs at fixed codes (`doc/failures.rst`). A positive Q keeps the bitstream held below the usable range (see Real-number model).
 - The integrators are reset by shorting their capacitors, so the OTAs settle in unity gain and their CMFB brings everything to VCM. Switches from the outputs or the virtual grounds to VCM made the OTAs fight the switches or pulled VCM off by up to 120 mV.
-- Each OTA draws about 280 µA (the plan allotted 200 and 160 µA), so both share one cell. The T-networks load each OTA about three times harder than single resistors, and the output stage and first-stage loads grew to keep the gain in place.
+- Each OTA draws about 296 µA (the plan allotted 200 and 160 µA), so both share one cell. The T-networks load each OTA about three times harder than single resistors, and the output stage and first-stage loads grew to keep the gain in place.
 - The OTA's input pair is nfet_01v8, not nfet_01v8_lvt. Its threshold mismatch is 3.4 mV·µm against 5.5, which lowers OTA2's offset at node Y. The tail node then sits about 0.1 V lower, near 0.21 V at ss_0c_1v62, and the start-up row holds at every corner. The CMFB error amplifier's load diode is 24 µm by 2.4 µm at 12.5 µA, so that the common-mode loop's second pole sits above its crossover.
 - The benches drive the references through 100 Ω. Through 1 kΩ the fast-path current drops 10 mV on each reference, which moves the DAC full scale by 0.6 dB.
 - The benches clock the circuit with 200 ps edges. With 1 ns edges the kit's flip-flops, simulated at ngspice's default tolerances, passed data through on the rising clock edge in some runs.
@@ -244,7 +244,7 @@ make model_plots      # the model's spectrum
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part of the specification that is not built yet, with its reason. `.ci/run` prints it. It holds the fast-path row at ss_0c_1v62 (10.08% against 10%), the planted fault with Rx a decade low (a listed miss), the CMFB phase margin at the crossing ss_0c_1v62_low (42.06° against 45°), and the jitter stretch row under a key of the project's own (`jitter_stretch`), because the sign-off prints a stretch row as a note and fails nothing under it.
+`signoff/pending` lists every row that is not met and every part of the specification that is not built yet, with its reason. `.ci/run` prints it. It holds the fast-path row at ss_0c_1v62 (10.08% against 10%), the planted fault with Rx a decade low (a listed miss), the jitter stretch row under a key of the project's own (`jitter_stretch`), because the sign-off prints a stretch row as a note and fails nothing under it, and the OTAs' gain margin of 1.2 to 6.0 dB in place (`ota_gain_margin`), a finding that no row holds yet. The CMFB phase margin at the crossing ss_0c_1v62_low, 42.06° before the load diode was doubled, reads 48.17° in `doc/crossings.rst` and has left the list.
 
 ## Documents
 
