@@ -189,7 +189,7 @@ The row is met on its 20 seeds, but not by a wide margin: over 60 samples the si
 OTA output limit read from a second DC solution
 -----------------------------------------------
 
-The ``sndr_mismatch`` row read -23.8 dB at ss_0c_1v62 sample 3 in the sign-off run at 7a5bd99, with one more of the 20 samples under 47 dB. The model bench of that sample took OTA2's output limit as 1.3 mV, and the model then clipped its second state on every cycle. The limit comes from a DC sweep of a current pushed out of the next virtual ground, with the OTA's inputs cut from their nets. That sweep ran from -27 µA to +27 µA in 3 µA steps, and one step past zero ngspice converged to a second, saturated solution (output +1.44 V with the input at -0.36 V) before it returned to the linear branch at +6 µA. The limit read the run of points around zero, which that one point cut to a single point. The same deck in 1 µA or 0.5 µA steps stays on the linear branch and reads 1.43 V. The sweep now starts at the operating point and goes outwards in 1 µA steps, once for each sign, so that each point starts from its neighbour on the same branch; sample 3 then read 1.43 V for OTA2 and 1.42 V for OTA1 (a run of ``ota_swing`` in that sample's folder). That was not enough: in a run of the 20 samples at ab5a798 the outward sweep of sample 6 stepped onto the other branch from 9 to 12 µA and back, and OTA2's limit read 0.76 V (0.95 V in sample 20) where the others read 1.41 to 1.53 V. The limit now takes, on each side of the operating point, the largest output among the points whose input stays within the 5 mV, so that a point on the other branch neither ends the range nor extends it, and each side must still end past the threshold. Samples 3, 6 and 20 of that run then read 1.50, 1.44 and 1.42 V for OTA2 from their stored sweeps. The SNDR of those samples was 60.29, 60.43 and 60.22 dB with the lower limits, because the states stay well inside 0.76 V at -6 dBFS.
+The ``sndr_mismatch`` row read -23.8 dB at ss_0c_1v62 sample 3 in the sign-off run at 7a5bd99, with one more of the 20 samples under 47 dB. The model bench of that sample took OTA2's output limit as 1.3 mV, and the model then clipped its second state on every cycle. The limit comes from a DC sweep of a current pushed out of the next virtual ground, with the OTA's inputs cut from their nets. That sweep ran from -27 µA to +27 µA in 3 µA steps, and one step past zero ngspice converged to a second, saturated solution (output +1.44 V with the input at -0.36 V) before it returned to the linear branch at +6 µA. The limit read the run of points around zero, which that one point cut to a single point. The same deck in 1 µA or 0.5 µA steps stayed on the linear branch and read 1.43 V in a plain ngspice run, but not in every sample, and not under the sign-off: a run of the 20 samples at ab5a798 with two sweeps outwards from zero in 1 µA steps stepped onto the other branch in sample 6 (OTA2 read 0.76 V), and in sample 10 the deck ran past the bench's 30 minutes, in that run and again in a sign-off run at d19f0fd, which was stopped. The sign-off's ngspice settings (``ngbehavior=hsa``) make the direct Newton iteration fail at most points of this deck, so ngspice solves them by gmin stepping and some by a transient operating point, which the cut's 1 GH inductors and 1 F capacitors make slow; the same deck with the plain settings took 13 s. With 55 points some samples needed many minutes, and starting from zero in sample 10 never ended. The sweep is back to 3 µA steps from -27 µA, which every sample had run within its time, and the limit now takes, on each side of zero push, the largest output among the points whose input stays within the 5 mV, so that a point on the other branch neither ends the range nor extends it; each side must still end past the threshold. Under the sign-off's settings, the 23 model-bench folders of the stopped run (three corners and 20 samples) then read 1.35 to 1.45 V for both OTAs, each deck in 12 to 28 s, sample 3 1.41 V for OTA2 and sample 10 1.44 and 1.43 V.
 
 Supply-current bench after the front resistors moved into a subcircuit
 ----------------------------------------------------------------------

@@ -163,32 +163,28 @@ def array_weights(folder):
             np.array([values[f"weight_fast{k}"] for k in range(4)]))
 
 
-def ota_swing(folder, supply, code, which, threshold=0.005, top=27e-6, step=1e-6):
+def ota_swing(folder, supply, code, which, threshold=0.005, top=27e-6, step=3e-6):
     """Differential output that OTA which reaches before its virtual ground moves by threshold.
 
     A current pushed out of the next virtual ground drives the output off VCM in a DC sweep,
     with the OTA's inputs cut from their nets (the loop stays closed at DC through the cut).
-    Two sweeps start from the operating point and go outwards, one for each sign, in steps of
-    step. ngspice can still step onto another branch of the DC solution on the way (the output
-    falls back towards zero with the input hundreds of mV off, doc/failures.rst), and
-    swing_limit passes over such points.
+    The sweep starts at -top, where the OTA is driven into its limit, and steps through zero to
+    +top. ngspice can step onto another branch of the DC solution on the way (the output falls
+    back towards zero with the input hundreds of mV off), and swing_limit passes over such
+    points. Under the sign-off's settings ngspice solves most points of this deck by gmin
+    stepping and some by a transient operating point, so each point costs seconds, and steps
+    of 1 uA took a mismatch sample past the bench's time-out (doc/failures.rst).
     """
     node = NODES[which]
     name = f"swing{which}"
     (push_from, push_to), (gp, gn), (op, on) = node["push"], node["ground"], node["out"]
-    lines = cut(which, [f"ipush {push_from} {push_to} dc 0", f"ipull {push_to} {push_from} dc 0"])
+    lines = cut(which, [f"ipush {push_from} {push_to} dc 0"])
     cell = NODES[which]["ota"].rsplit(".", 1)[0]
-    control = []
-    for source in ("ipush", "ipull"):
-        control += [f"dc i.{cell}.{source} 0 {top} {step}",
-                    f"wrdata {name}_{source}.txt v({op})-v({on}) v({gp})-v({gn})"]
+    control = [f"dc i.{cell}.ipush {-top} {top} {step}",
+               f"wrdata {name}.txt v({op})-v({on}) v({gp})-v({gn})"]
     run_deck(folder, name, stimulus(supply, code, 1), control, parents=resonator_with(folder, name, lines))
-    _, (output_up, error_up) = read_columns(Path(folder) / f"{name}_ipush.txt", 2)
-    _, (output_down, error_down) = read_columns(Path(folder) / f"{name}_ipull.txt", 2)
-    # the pull sweep reversed, without its own zero point, then the push sweep from zero
-    output = np.concatenate([output_down[:0:-1], output_up])
-    error = np.concatenate([error_down[:0:-1], error_up])
-    return swing_limit(output, error, threshold, centre=output_down.size - 1)
+    push, (output, error) = read_columns(Path(folder) / f"{name}.txt", 2)
+    return swing_limit(output, error, threshold, centre=int(np.argmin(np.abs(push))))
 
 
 def noise_output(folder, supply, code):
