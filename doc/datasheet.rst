@@ -129,7 +129,7 @@ Every figure states what was simulated. Schematic means the hand-written cells, 
      - Command
      - Figures
    * - Sign-off
-     - 2026-12-22, commit 266a50c, in a clean clone with an empty HOME
+     - 2026-12-22, commit f350fce, in a clean clone with an empty HOME
      - ``.ci/run``, which runs ``signoff run signoff/giabandpassfir.toml``
      - `Performance`_, `Model figures`_, the SNDR before and after trim, the register, the model's parameter files
    * - Datasheet
@@ -170,58 +170,58 @@ The figures come from the sign-off run at each corner's own supply and temperatu
      - Bench
    * - Fitted -6 dBFS tone against its input
      - 1 dB at most
+     - 0.11 dB
      - 0.02 dB
-     - 0.01 dB
-     - 0.12 dB
+     - 0.20 dB
      - extracted array
      - modulator
    * - Least OTA output distance from either rail
      - 0.15 V at least
-     - 0.58 V
-     - 0.58 V
+     - 0.59 V
      - 0.57 V
+     - 0.58 V
      - extracted array
      - modulator
    * - Supply current
      - 750 µA at most (tt)
-     - 595 µA
-     - 585 µA
-     - 605 µA
+     - 624 µA
+     - 613 µA
+     - 636 µA
      - extracted array
      - modulator
    * - OTA DC gain, OTA1 / OTA2
      - 60 dB at least
-     - 73.4 / 74.8 dB
-     - 75.2 / 76.5 dB
-     - 68.9 / 70.5 dB
+     - 74.0 / 75.4 dB
+     - 76.4 / 77.7 dB
+     - 68.8 / 70.5 dB
      - extracted array
      - ota
    * - OTA GBW in its integrator
      - 10 MHz at least
-     - 40.9 / 47.7 MHz
-     - 48.7 / 69.1 MHz
-     - 35.3 / 39.5 MHz
+     - 40.3 / 46.9 MHz
+     - 48.1 / 67.1 MHz
+     - 34.6 / 38.8 MHz
      - extracted array
      - ota
    * - OTA phase margin, next stage as load
      - 60° at least
-     - 74.1 / 73.0°
-     - 77.5 / 66.3°
-     - 67.1 / 66.8°
+     - 72.9 / 71.8°
+     - 75.8 / 65.5°
+     - 66.4 / 66.1°
      - extracted array
      - ota
    * - CMFB loop phase margin, cut at the error amplifier
      - 45° at least
-     - 54.5 / 52.9°
-     - 58.2 / 57.0°
-     - 50.3 / 48.0°
+     - 61.2 / 59.7°
+     - 65.1 / 63.9°
+     - 57.2 / 55.0°
      - extracted array
      - ota
    * - Output common mode from VCM after reset is released
      - 50 mV at most
-     - 8.0 mV
-     - 2.8 mV
-     - 14.2 mV
+     - 1.0 mV
+     - 16.9 mV
+     - 8.5 mV
      - extracted array
      - startup
 
@@ -253,39 +253,39 @@ The project's own rows hold the blocks to what the loop needs.
      - startup
    * - Open-loop gain with the outputs 0.3 V off VCM
      -
-     - 70.5 / 77.0 dB
-     - 72.8 / 78.4 dB
-     - 65.7 / 73.3 dB
+     - 73.0 / 74.7 dB
+     - 75.1 / 76.7 dB
+     - 67.6 / 69.7 dB
      - extracted array
      - ota
-   * - Resonator Q in place, sign either way
-     - 200 at least
-     - -3137
-     - -630
-     - 562
+   * - Resonator Q in place after trim, signed (positive is lossy)
+     - +200 at least
+     - +649
+     - +780
+     - +332
      - extracted array
      - resonator
    * - Detuning left after the static trim
      - 0.5% at most
      - 0.00%
-     - 0.34%
-     - 0.35%
+     - 0.30%
+     - 0.36%
      - extracted array
      - resonator
    * - Fast-path taps against k0, worst error from the design
      - 10% at most
-     - 1.3%
-     - 10.1% (unmet)
+     - 1.8%
+     - 10.4% (unmet)
      - 9.8%
      - extracted array
-     - impulse
+     - model
    * - Register errors with the loop opened
      - none
      - 0
      - 0
      - 0
      - extracted array
-     - impulse
+     - model
    * - Comparator offset, 20 mismatch samples, largest
      - 5.4 mV at most
      - 3.59 mV
@@ -295,15 +295,15 @@ The project's own rows hold the blocks to what the loop needs.
      - offset
    * - OTA2 offset at node Y through R2 and Rx, 20 mismatch samples, largest
      - 2.5 mV at most
-     - 2.21 mV
-     - 2.40 mV
-     - 1.99 mV
+     - 2.15 mV
+     - 2.36 mV
+     - 1.93 mV
      - extracted array
      - ota_offset
    * - Trim bank branch time constant, worst of nine bits
      - 0.6 ns at most
      - 0.10 ns
-     - 0.51 ns
+     - 0.50 ns
      - 0.06 ns
      - schematic
      - capbank
@@ -348,34 +348,34 @@ The notch of the noise transfer function sits at the resonator's centre frequenc
 
    * - Corner
      - f0 at code 256
-     - Q at code 256
+     - Q at code 256, at 27 °C and 1.8 V
      - Trim code
      - f0 after trim
      - Q after trim
      - Distance from fs/4 after trim
    * - tt_27c_1v80
-     - 218.05 kHz
-     - 480
+     - 218.06 kHz
+     - +275
      - 178
-     - 250.00 kHz
-     - -3137
-     - 0.00%
+     - 249.99 kHz
+     - +649
+     - -0.00%
    * - ss_0c_1v62
-     - 163.49 kHz
-     - 225
+     - 163.53 kHz
+     - +143
      - 46
-     - 249.16 kHz
-     - -630
-     - -0.34%
+     - 249.25 kHz
+     - +780
+     - -0.30%
    * - ff_70c_1v98
-     - 303.05 kHz
-     - -557
+     - 302.99 kHz
+     - -1457
      - 389
-     - 249.13 kHz
-     - 562
-     - -0.35%
+     - 249.09 kHz
+     - +332
+     - -0.36%
 
-These figures come from the ``trim_sweep`` bench on the extracted array in the datasheet run, and agree with the ``resonator`` bench of the sign-off run.
+f0 at code 256 is the untrimmed notch of the ``model`` bench, and f0 and Q after trim come from the ``resonator`` bench, both in the sign-off run at the corner's own supply and temperature. Q at code 256 comes from the ``trim_sweep`` bench of the datasheet run at 27 °C and 1.8 V, where the bench sweeps the code. At ff_70c_1v98 Q is negative at mid-scale, where f0 lies at 303 kHz and the lead of Rz·C falls short of the OTAs' lag (`f0 against trim code`_), and positive at the trimmed code.
 
 The T-networks hold f0 within 0.35% of fs/4 after the static trim at every corner (`Temperature`_).
 
@@ -390,22 +390,22 @@ The SNDR at -6 dBFS before and after trim comes from the real-number model, with
      - SNDR with f0 held at its trim-condition value
      - Limit after trim
    * - tt_27c_1v80
-     - 27.16 dB
-     - 57.18 dB
-     - 57.18 dB
+     - 27.64 dB
+     - 57.81 dB
+     - 57.81 dB
      - 50 dB at least, 56 dB stretch
    * - ss_0c_1v62
-     - 23.77 dB
-     - 54.07 dB
-     - 56.86 dB
+     - 23.76 dB
+     - 59.42 dB
+     - 57.70 dB
      - 50 dB at least
    * - ff_70c_1v98
-     - 10.44 dB
-     - 58.49 dB
-     - 62.75 dB
+     - 11.09 dB
+     - 61.94 dB
+     - 62.31 dB
      - 50 dB at least
 
-The last column gives the model the f0 and Q that the trim search found at 27 °C and 1.8 V, and every other parameter at the corner. The difference between the two columns is what the drift of f0 that the T-networks leave costs, 2.8 dB at ss_0c_1v62 and 4.3 dB at ff_70c_1v98, with the loop's tonal spread between phases in both.
+The last column gives the model the f0 and Q that the trim search found at 27 °C and 1.8 V, and every other parameter at the corner. The difference between the two columns is what the drift of f0 that the T-networks leave moves, -1.7 dB at ss_0c_1v62 and +0.4 dB at ff_70c_1v98, inside the loop's tonal spread between phases.
 
 f0 against trim code
 ~~~~~~~~~~~~~~~~~~~~
@@ -548,7 +548,7 @@ The plot and the table give f0 and Q at every 32nd code and at code 511, at the 
 SNDR against input level
 ------------------------
 
-The SNDR and the tone error against the level of the test tone come from the real-number model with each corner's parameters, noise estimate included, from the ``model`` bench of ``signoff sim signoff/giabandpassfir.toml model --corner tt_27c_1v80,ss_0c_1v62,ff_70c_1v98`` at commit ab5a798 (schematic OTAs, extracted array, the circuits of the sign-off run). ``make level_sweep`` runs sixteen input phases at each level, each on 2^16 samples after 1024 cycles of settling from the cleared register, as the circuit starts after reset, and once more with the sign of each corner's Q reversed (``scripts/level_sweep.py``, which generates ``doc/plots/level_sweep.rst`` with every level and the plot). The SNDR is that of the worst phase. The tone error is the signed error of the tone fitted at 251.302 kHz against its input, over the phases that are not held, lowest to highest. Held means that a phase's bitstream kept one value, or alternated at fs/2, over the whole record. The table gives the corners at their own Q: +649, +780 and +332.
+The SNDR and the tone error against the level of the test tone come from the real-number model with each corner's parameters, noise estimate included, from the ``model`` bench of ``signoff sim signoff/giabandpassfir.toml model --corner tt_27c_1v80,ss_0c_1v62,ff_70c_1v98`` at commit ab5a798 (schematic OTAs, extracted array, the circuits of the sign-off run). ``make level_sweep`` runs sixteen input phases at each level, each on 2^16 samples after 1024 cycles of settling from the cleared register, as the circuit starts after reset, and once more with the sign of each corner's Q reversed (``scripts/level_sweep.py``, which generates ``doc/plots/level_sweep.rst`` with every level and the plot). The SNDR is that of the worst phase. The tone error is the signed error of the tone fitted at 251.302 kHz against its input, over the phases that are not held, lowest to highest. Held means that a phase's bitstream kept one value, or alternated at fs/2, over the whole record. The table gives the corners at their own Q: +649, +780 and +332. Those parameter files read each OTA's output limit with sweeps outwards from zero in 1 µA steps, which the bench has since left (``doc/failures.rst``), so OTA2's limit at ss_0c_1v62 is 1.52 V in them where the bench now reads 1.43 V. The sweep was not run again with the lower limit.
 
 .. list-table::
    :header-rows: 1
@@ -714,7 +714,7 @@ The usable range starts at the lowest level from which, at every level upward, e
 
 Below about -43 dBFS the loop holds its bitstream from the cleared register. With every bit equal the FIR DAC gives no current (F(1) = 0), and the fast path's DC weight keeps the comparator on its side, because the specified NTF has L(1) = 1/3. With the resonator lossy (Q positive at every corner and crossing, ``resonator_q`` row and ``doc/crossings.rst``) the states decay and the part stays held, at every phase from -46, -44 and -40 dBFS down to -80 dBFS, the lowest level swept. A decimator can flag a held bitstream as under-range. Between the hold and the usable range the loop converts but is tonal, and one phase can read its tone up to 4.3 dB high (tt_27c_1v80 at -44 dBFS). The rows ``low_level_50`` and ``low_level_60`` of the ``model`` bench hold this behaviour at -50 and -60 dBFS at every corner in the sign-off.
 
-With the sign of Q reversed and everything else the same, no phase holds at any level: the open resonator grows out of the hold and the loop runs as an oscillation locked to the input, and the tone reads up to +17.5, +20.0 and +15.3 dB high (tt_27c_1v80, ss_0c_1v62, ff_70c_1v98) while the SNDR of the worst phase stays positive down to -75 dBFS. That is why the Q row reads the signed Q. The 79.3 and 79.8 dB of dynamic range that this datasheet stated at tt_27c_1v80 and ss_0c_1v62 from the sign-off run at 266a50c came from such an oscillation at Q = -3137 and -630, and are withdrawn. No dynamic range is stated. The circuit's own noise is not simulated in transient, because ngspice's devices are silent there, so the hold is the model's answer with the noise estimate of the resonator in place.
+With the sign of Q reversed and everything else the same, no phase holds at any level: the open resonator grows out of the hold and the loop runs as an oscillation locked to the input, and the tone reads up to +17.5, +20.0 and +15.3 dB high (tt_27c_1v80, ss_0c_1v62, ff_70c_1v98) while the SNDR of the worst phase stays positive down to -75 dBFS. That is why the Q row reads the signed Q. The dynamic range that this datasheet stated earlier at tt_27c_1v80 and ss_0c_1v62, from the sign-off run at 266a50c, came from such an oscillation at Q = -3137 and -630, and is withdrawn. No dynamic range is stated; the usable range above takes its place. The circuit's own noise is not simulated in transient, because ngspice's devices are silent there, so the hold is the model's answer with the noise estimate of the resonator in place.
 
 Spectra
 -------
@@ -916,43 +916,43 @@ The real-number SystemVerilog model (``doc/model.rst``) takes every parameter fr
      - ff_70c_1v98
    * - SNDR at -6 dBFS after trim
      - 50 dB at least
-     - 57.18 dB
-     - 54.07 dB
-     - 58.49 dB
+     - 57.81 dB
+     - 59.42 dB
+     - 61.94 dB
    * - SNDR over 20 mismatch samples of taps, comparator offset and OTA2 offset at Y, lowest
      - 47 dB at least (ss)
      -
-     - 46.77 dB (unmet), mean 48.68 dB, sigma 0.89 dB
+     - 56.79 dB, mean 59.29 dB, sigma 0.99 dB
      -
    * - Fitted tone amplitude, model against transistors
      - 0.5 dB at most
-     - 0.06 dB
-     - 0.09 dB
-     - 0.00 dB
+     - 0.01 dB
+     - 0.04 dB
+     - 0.05 dB
    * - SNDR at -6 dBFS after trim (stretch)
      - 56 dB at least (tt)
-     - 57.18 dB
+     - 57.81 dB
      -
      -
    * - SNDR loss with 1% T rms jitter on the DAC edges (stretch)
      - 3 dB at most
-     - 4.40 dB (unmet)
-     - 1.89 dB
-     - 5.82 dB (unmet)
+     - 4.68 dB (unmet)
+     - 6.21 dB (unmet)
+     - 9.70 dB (unmet)
    * - SNDR with f0 held at its value at the trim condition (own)
      - 50 dB at least
-     - 57.18 dB
-     - 56.86 dB
-     - 62.75 dB
+     - 57.81 dB
+     - 57.70 dB
+     - 62.31 dB
    * - Noise density at the source, from .noise of the resonator in place
      -
-     - 193, 134 nV/√Hz
-     - 186, 128 nV/√Hz
-     - 167, 143 nV/√Hz
+     - 373 nV/√Hz
+     - 358 nV/√Hz
+     - 257 nV/√Hz
 
-The noise is an estimate, because ngspice has no periodic noise analysis. The ``model`` bench takes it from .noise of the resonator in place alone, since res_high_po and res_generic_nd make their thermal noise in the combined models that the sign-off loads (``resistor_noise`` row). It holds the T-networks' own noise and the OTAs' higher noise gain, and at tt_27c_1v80 it sits about 74 dB below the tone in the band, so the SNDR figures are still set by quantization and the loop's tones.
+The noise is an estimate, because ngspice has no periodic noise analysis. The ``model`` bench takes it from .noise of the resonator in place alone, since res_high_po and res_generic_nd make their thermal noise in the combined models that the sign-off loads (``resistor_noise`` row). It holds the T-networks' own noise and the OTAs' higher noise gain, and at tt_27c_1v80 it sits about 73 dB below the tone in the band, so the SNDR figures are still set by quantization and the loop's tones.
 
-The jitter row moves each falling clock edge, where the FIR DAC changes, by a seeded Gaussian of 1% of T rms (seed 1), and compares with the same run without it. The four-tap FIR does help against jitter in this loop. With the design parameters and five seeds (``make model_jitter``) it loses 3.2 dB where a plain NRZ DAC in the same loop loses 11.0 dB, because an edge moves the FIR level by 0.5 or 1 loop unit and the NRZ level by the whole step of 2. With the parameters of tt_27c_1v80 and ff_70c_1v98 the loss of 4.40 and 5.82 dB still misses the 3 dB of the stretch row.
+The jitter row moves each falling clock edge, where the FIR DAC changes, by a seeded Gaussian of 1% of T rms (seed 1), and compares with the same run without it. The four-tap FIR does help against jitter in this loop. With the design parameters and five seeds (``make model_jitter``) it loses 3.2 dB where a plain NRZ DAC in the same loop loses 11.0 dB, because an edge moves the FIR level by 0.5 or 1 loop unit and the NRZ level by the whole step of 2. With the parameters of the three corners the loss of 4.68, 6.21 and 9.70 dB misses the 3 dB of the stretch row (4.40, 1.89 and 5.82 dB before the standard-Vt input pair and the split Rz; which change moved it was not run apart).
 
 Open items
 ----------
@@ -967,13 +967,13 @@ Open items
      - Best figure
    * - Fast-path taps against k0 (own row)
      - Unmet at ss_0c_1v62. The trimmed resonator holds its time constants over process and temperature, while the DAC units, Rin and Rx follow poly, so k0 moves against the fast-path taps. Rx built as a T-network of the same K would make the ratio track and is not built. The model takes the fitted taps, and its SNDR rows are met.
-     - 10.08% at ss_0c_1v62 against 10%, 9.75% at ff_70c_1v98
+     - 10.37% at ss_0c_1v62 against 10%, 9.79% at ff_70c_1v98
    * - Clock jitter (stretch)
-     - Unmet at tt_27c_1v80 and ff_70c_1v98, gates nothing. The sign-off prints a stretch row as a note and fails nothing under it, so ``signoff/pending`` lists it under a key of the project's own (``jitter_stretch``).
-     - 4.40 and 5.82 dB against 3 dB
+     - Unmet at the three corners, gates nothing. The sign-off prints a stretch row as a note and fails nothing under it, so ``signoff/pending`` lists it under a key of the project's own (``jitter_stretch``).
+     - 4.68, 6.21 and 9.70 dB against 3 dB
    * - Planted fault with Rx a decade low
      - Not caught. The model keeps its SNDR above the 50 dB row with f0 held, so the case stays as a listed miss.
-     - 50.83 dB at ss_0c_1v62 with the fault
+     - 53.06 dB at ss_0c_1v62 with the fault
    * - OTA gain margin (a finding outside the rows)
      - The OTA loops in place, read from the ``ota`` bench's cut decks, keep 1.2 to 6.0 dB of gain margin, because the nulling resistor's zero holds the loop gain within 1 dB of 0 dB from about 45 to 120 MHz. The phase-margin rows are met at every corner and crossing. A compensation that lowers that shelf moves the OTAs' lag and so Q, and is not built yet. ``signoff/pending`` lists it under a key of the project's own (``ota_gain_margin``).
      - 1.18 dB, OTA2 at ss_0c_1v62

@@ -26,32 +26,32 @@ The comparator decides at the rising clock edge. Eight falling-edge flip-flops q
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made at commit 266a50c on 2026-12-22, in a clean clone with an empty HOME. Its circuits, benches and model are those of this tree. `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER` repeats any one of them. The source column says what was simulated: schematic means the hand-written cells, with the kit's logic cells from their own extracted layout, and extracted array means that the DAC unit array inside that circuit is the netlist that Magic extracted from its drawn layout. Rows marked own are the project's, beside the specification's. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
+Every figure below comes from the sign-off run that `.ci/run` made at commit f350fce on 2026-12-22, in a clean clone with an empty HOME. Its circuits, benches and model are those of this tree; the commits after it change only documents and `signoff/pending`. `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER` repeats any one of them. The source column says what was simulated: schematic means the hand-written cells, with the kit's logic cells from their own extracted layout, and extracted array means that the DAC unit array inside that circuit is the netlist that Magic extracted from its drawn layout. Rows marked own are the project's, beside the specification's. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
 
 | Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V | Source | Bench |
 |---|---|---|---|---|---|---|
-| Fitted -6 dBFS tone against its input | 1 dB at most | 0.02 dB | 0.01 dB | 0.12 dB | extracted array | modulator |
-| Fitted tone, model against transistors, same tone and window | 0.5 dB at most | 0.06 dB | 0.09 dB | 0.00 dB | model and extracted array | modulator |
-| Least OTA output distance from either rail | 0.15 V at least | 0.58 V | 0.58 V | 0.57 V | extracted array | modulator |
-| Supply current | 750 µA at most (tt) | 595 µA | 585 µA | 605 µA | extracted array | modulator |
+| Fitted -6 dBFS tone against its input | 1 dB at most | 0.11 dB | 0.02 dB | 0.20 dB | extracted array | modulator |
+| Fitted tone, model against transistors, same tone and window | 0.5 dB at most | 0.01 dB | 0.04 dB | 0.05 dB | model and extracted array | modulator |
+| Least OTA output distance from either rail | 0.15 V at least | 0.59 V | 0.57 V | 0.58 V | extracted array | modulator |
+| Supply current | 750 µA at most (tt) | 624 µA | 613 µA | 636 µA | extracted array | modulator |
 | Register bits against DOUT, moves off a falling edge | none (own) | 0 | 0 | 0 | extracted array | modulator |
 | The same at start-up, both copies, from the end of the supply ramp | none (own) | 0 | 0 | 0 | extracted array | startup |
-| OTA DC gain, OTA1 / OTA2 | 60 dB at least | 73.4 / 74.8 dB | 75.2 / 76.5 dB | 68.9 / 70.5 dB | extracted array | ota |
-| OTA GBW in its integrator | 10 MHz at least | 40.9 / 47.7 MHz | 48.7 / 69.1 MHz | 35.3 / 39.5 MHz | extracted array | ota |
-| OTA phase margin, next stage as load | 60° at least | 74.1 / 73.0° | 77.5 / 66.3° | 67.1 / 66.8° | extracted array | ota |
-| CMFB loop phase margin, cut at the error amplifier | 45° at least | 54.5 / 52.9° | 58.2 / 57.0° | 50.3 / 48.0° | extracted array | ota |
-| Open-loop gain with the outputs 0.3 V off VCM | | 72.4 / 74.1 dB | 74.0 / 75.6 dB | 67.8 / 69.8 dB | extracted array | ota |
-| Output common mode from VCM after reset is released | 50 mV at most | 8.0 mV | 2.8 mV | 14.2 mV | extracted array | startup |
-| Trim code, f0 at the trim condition | | 178, 250.00 kHz | 46, 249.82 kHz | 389, 249.99 kHz | extracted array | resonator |
-| f0 at codes 0 and 511 | | 375.4, 153.8 kHz | 282.6, 115.5 kHz | 522.9, 215.0 kHz | extracted array | resonator |
-| f0 at the corner after the static trim | | 250.00 kHz | 249.16 kHz | 249.13 kHz | extracted array | resonator |
-| Resonator \|Q\| in place (sign either way) | 200 at least (own) | 3137 (negative) | 630 (negative) | 562 | extracted array | resonator |
-| Detuning left after the static trim | 0.5% at most (own) | 0.00% | 0.34% | 0.35% | extracted array | resonator |
-| Fast-path taps against k0, worst error from the design | 10% at most (own) | 1.3% | 10.1% (unmet) | 9.8% | extracted array | model |
+| OTA DC gain, OTA1 / OTA2 | 60 dB at least | 74.0 / 75.4 dB | 76.4 / 77.7 dB | 68.8 / 70.5 dB | extracted array | ota |
+| OTA GBW in its integrator | 10 MHz at least | 40.3 / 46.9 MHz | 48.1 / 67.1 MHz | 34.6 / 38.8 MHz | extracted array | ota |
+| OTA phase margin, next stage as load | 60° at least | 72.9 / 71.8° | 75.8 / 65.5° | 66.4 / 66.1° | extracted array | ota |
+| CMFB loop phase margin, cut at the error amplifier | 45° at least | 61.2 / 59.7° | 65.1 / 63.9° | 57.2 / 55.0° | extracted array | ota |
+| Open-loop gain with the outputs 0.3 V off VCM | | 73.0 / 74.7 dB | 75.1 / 76.7 dB | 67.6 / 69.7 dB | extracted array | ota |
+| Output common mode from VCM after reset is released | 50 mV at most | 1.0 mV | 16.9 mV | 8.5 mV | extracted array | startup |
+| Trim code, f0 at the trim condition | | 178, 249.99 kHz | 46, 249.87 kHz | 389, 249.97 kHz | extracted array | resonator |
+| f0 at codes 0 and 511 | | 375.5, 153.8 kHz | 282.7, 115.5 kHz | 522.8, 215.0 kHz | extracted array | resonator |
+| f0 at the corner after the static trim | | 249.99 kHz | 249.25 kHz | 249.09 kHz | extracted array | resonator |
+| Resonator Q in place after trim, signed (positive is lossy) | +200 at least (own) | +649 | +780 | +332 | extracted array | resonator |
+| Detuning left after the static trim | 0.5% at most (own) | 0.00% | 0.30% | 0.36% | extracted array | resonator |
+| Fast-path taps against k0, worst error from the design | 10% at most (own) | 1.8% | 10.4% (unmet) | 9.8% | extracted array | model |
 | Register errors with the loop opened | none (own) | 0 | 0 | 0 | extracted array | model |
 | Comparator offset, 20 mismatch samples, largest | 5.4 mV at most (own) | 3.59 mV | 3.66 mV | 3.59 mV | schematic | offset |
-| OTA2 offset at node Y through R2 and Rx, 20 mismatch samples, largest | 2.5 mV at most (own) | 2.21 mV | 2.40 mV | 1.99 mV | extracted array | ota_offset |
-| Trim bank branch time constant, worst of nine bits | 0.6 ns at most (own) | 0.10 ns | 0.51 ns | 0.06 ns | schematic | capbank |
+| OTA2 offset at node Y through R2 and Rx, 20 mismatch samples, largest | 2.5 mV at most (own) | 2.15 mV | 2.36 mV | 1.93 mV | extracted array | ota_offset |
+| Trim bank branch time constant, worst of nine bits | 0.6 ns at most (own) | 0.10 ns | 0.50 ns | 0.06 ns | schematic | capbank |
 | Tap driver error against VREFP, VREFN | 1 mV at most (own) | 0.31, 0.22 mV | 0.34, 0.37 mV | 0.31, 0.20 mV | schematic | tap_driver |
 | Comparator delay, wrong decisions at ±1 mV | 50 ns, none (own) | 1.73 ns, 0 | 2.33 ns, 0 | 1.37 ns, 0 | schematic | comparator |
 | IB1 and IB2 | 9.5 to 10.5 µA (own) | 10.05 µA | 9.90 µA | 10.18 µA | schematic | bias |
@@ -63,15 +63,15 @@ The drawn array has its own configuration, `signoff/dac_array.toml`, judged on i
 
 The spectrum is drawn by `scripts/plot_spectrum.py` from the DOUT waveform of the modulator bench at tt_27c_1v80 in the sign-off run named above (512 samples after 48 cycles of settling, Blackman-Harris window), so its bins are 1.95 kHz wide and the band holds only two of them.
 
-The comparator offset over the 20 samples reaches at most 3.59, 3.66 and 3.59 mV at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98. OTA2's offset at node Y has a mean of 0.26 mV and a sigma of 1.19 mV at tt_27c_1v80 (0.28 and 1.31 mV at ss_0c_1v62, 0.23 and 1.07 mV at ff_70c_1v98). The `ota_offset` deck holds the whole resonator with both capacitors open, so OTA2's offset sits on the R2 network's junction and X1 carries 3.8 times it at tt_27c_1v80 (4.2 at ss_0c_1v62, 3.4 at ff_70c_1v98). The 7.98 mV that the two rows share is the offset at node Y that costs 1 dB of SNDR in the loop model, with the impulse bench's k0 of -62.7 mV at tt_27c_1v80. Each mismatch sample of the model bench takes both offsets from its own runs.
+The comparator offset over the 20 samples reaches at most 3.59, 3.66 and 3.59 mV at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98. OTA2's offset at node Y reaches at most 2.15, 2.36 and 1.93 mV (largest magnitude of the 20 samples, 0.82, 0.90 and 0.74 mV on average), met but with little margin: over 60 samples 9 of the 180 values exceed 2.5 mV (`doc/failures.rst`). The `ota_offset` deck holds the whole resonator with both capacitors open, so OTA2's offset sits on the R2 network's junction and X1 carries 3.8 times it at tt_27c_1v80 (4.2 at ss_0c_1v62, 3.4 at ff_70c_1v98). The 7.98 mV that the two rows share is the offset at node Y that costs 1 dB of SNDR in the loop model, with the impulse bench's k0 of -62.7 mV at tt_27c_1v80. Each mismatch sample of the model bench takes both offsets from its own runs.
 
-The fast-path row is unmet at ss_0c_1v62. The trimmed resonator holds its time constants, while the DAC units, Rin and Rx stay res_high_po, so k0 against the fast-path taps follows the network against poly over process and temperature (about +8% at ss_0c_1v62 and -9% at ff_70c_1v98, against 1% at tt_27c_1v80). Rx built as a T-network of the same K would make the ratio track and is not built. The model takes the fitted taps of each corner, and its SNDR rows are met with them.
+The fast-path row is unmet at ss_0c_1v62. The trimmed resonator holds its time constants, while the DAC units, Rin and Rx stay res_high_po, so k0 against the fast-path taps follows the network against poly over process and temperature (7.9 to 10.4% at ss_0c_1v62 and 8.2 to 9.8% at ff_70c_1v98, against 1.8% at tt_27c_1v80). Rx built as a T-network of the same K would make the ratio track and is not built. The model takes the fitted taps of each corner, and its SNDR rows are met with them.
 
 ### Simulation settings and their cost
 
 The kit's logic cells are simulated from their own layout extracted by Magic (`parasitics = "c"`), so every junction and wire of the register carries its capacitance. The clocked benches (modulator, startup and the impulse runs of the model bench) add breakpoints 0.25, 0.5, 1, 1.5, 2.5, 4, 8 and 16 ns after every clock edge (`benches/fixtures/edge_steps.cir`), and ngspice shortens its step after each one, so that no step spans a comparator decision or a flip-flop transition. The truncation tolerance stays at its default. Three runs of the modulator bench at tt_27c_1v80, made side by side on a loaded machine with the kit cells and the array extracted and with the comparator and resistors of the first landing, all counted no register error. They took 24 min at default settings, 35 min with the breakpoints and 37 min with trtol = 1. At default settings one step of 1.45 ns still crossed the instant 0.7 ns after a rising edge, where the comparator decides. With the breakpoints no step longer than 0.17 ns crossed it, so the breakpoints are kept for 46% more time. The modulator bench shortened its settling from 128 to 48 cycles, and later its record from 1024 to 512 cycles, when 1024 cycles took it past its 60 minutes at ss_0c_1v62 in a sign-off run (`doc/failures.rst`). `make record_spread` gives the spread that one window of each length carries in the model: with the model bench's parameters of the sign-off run at f4529db, 0.048 dB rms at ff_70c_1v98 for 512 cycles, and -0.457 dB for the worst of 64 windows, against the 1 dB of the tone rows.
 
-In the sign-off run named under Results, `.ci/run` took 71 minutes on 8 cores and the whole `signoff run signoff/giabandpassfir.toml` 68 minutes: 50 for the rows and 18 for the planted faults. The modulator bench was the longest job, 33 to 36 minutes at each corner with its model block runs beside the transient. The model bench took 11 to 12 minutes at each corner and about 9 minutes for each of the 20 mismatch samples, and the startup bench 6 minutes. Datasheet and crossing runs shared the machine at the lowest priority during that run. CI aims at 30 minutes, and this run took more than twice that. The modulator bench took 18 to 29 minutes at each corner before the T-networks, and the OTA cell now holds eight input devices a side where it held one, but the share of each change in the longer run was not measured. `signoff run signoff/dac_array.toml` took 12 seconds. The impulse run inside the model and modulator benches flips its decision at cycle 16 to halve its time. The resonator is still ringing from the release then, but the fit takes the difference of two runs, so the ringing cancels.
+In the sign-off run named under Results, `.ci/run` took 29.7 minutes (1779 s) on the 8 cores of this machine, with nothing else running, and the whole `signoff run signoff/giabandpassfir.toml` 28 minutes: 21.7 for the rows and 6.3 for the planted faults. The modulator bench was the longest job, 21.4 to 21.7 minutes at each corner with its model block runs beside the transient. The model bench took 4 to 5 minutes at each corner and about 3.5 minutes for each of the 20 mismatch samples, and the startup bench 4 minutes. The landing's CI machine took 69 to 75 minutes for the earlier commits (4473 s at 7a5bd99, with the modulator bench 33 to 36 minutes at each corner there), and the share of the machine against the share of the circuit and bench changes in that difference was not measured, so the time there may again exceed the 60 minutes that CI aims at. `signoff run signoff/dac_array.toml` took 6 seconds. The impulse run inside the model and modulator benches flips its decision at cycle 16 to halve its time. The resonator is still ringing from the release then, but the fit takes the difference of two runs, so the ringing cancels.
 
 ### Planted faults
 
@@ -83,7 +83,7 @@ In the sign-off run named under Results, `.ci/run` took 71 minutes on 8 cores an
 | `tests/faults/rx_uncrossed.patch` | Rx wired straight instead of crossed | `sndr_held_f0` (model) | caught, the bitstream held one value at every corner |
 | `tests/faults/unit_jumper_overrun.patch` | a jumper of the array one segment too far | LVS of `signoff/dac_array.toml` | caught |
 
-With Rx a decade low the impulse run finds k0 about doubled (-131.6 mV at tt_27c_1v80) and the fast-path taps a quarter of their design, and the model still gives 51.69, 50.83 and 54.95 dB with f0 held at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98, above the row's 50 dB. The loop keeps its notch at f0 with a wrong fast path and loses only part of its margin, so a slip of this kind moves the model's figure without failing a row at the specification's 50 dB. A tighter row of the project's own would sit within the loop's tonal spread at typical, so it is not added. The case stays in `signoff/pending` as a listed miss. The uncrossed Rx turns the sign of k0, which the model shows at once.
+With Rx a decade low the impulse run finds k0 about doubled (-131.6 mV at tt_27c_1v80) and the fast-path taps a quarter of their design, and the model still gives 54.39, 53.06 and 54.89 dB with f0 held at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98, above the row's 50 dB (its SNDR after trim reads 49.98 dB at ss_0c_1v62, a row that the fault does not name). The loop keeps its notch at f0 with a wrong fast path and loses only part of its margin, so a slip of this kind moves the model's figure without failing a row at the specification's 50 dB. A tighter row of the project's own would sit within the loop's tonal spread at typical, so it is not added. The case stays in `signoff/pending` as a listed miss. The uncrossed Rx turns the sign of k0, which the model shows at once.
 
 ## Temperature
 
@@ -99,11 +99,11 @@ which is 39.8 kΩ at tt. The cross term drifts by twice the arms' coefficient le
 
 | Corner (process, passives, supply) | Trim code | f0 at 0 °C | f0 at 27 °C | f0 at 70 °C |
 |---|---|---|---|---|
-| tt_27c_1v80 | 178 | 249.48 kHz, -0.21% | 250.00 kHz, 0.00% | 249.31 kHz, -0.28% |
-| ss_0c_1v62 | 46 | 249.16 kHz, -0.34% | 249.76 kHz, -0.10% | 249.24 kHz, -0.30% |
-| ff_70c_1v98 | 389 | 249.68 kHz, -0.13% | 250.03 kHz, +0.01% | 249.13 kHz, -0.35% |
+| tt_27c_1v80 | 178 | 249.52 kHz, -0.19% | 249.99 kHz, -0.00% | 249.30 kHz, -0.28% |
+| ss_0c_1v62 | 46 | 249.25 kHz, -0.30% | 249.81 kHz, -0.07% | 249.27 kHz, -0.29% |
+| ff_70c_1v98 | 389 | 249.69 kHz, -0.12% | 250.01 kHz, +0.00% | 249.09 kHz, -0.36% |
 
-The table gives f0 and its distance from fs/4 at each corner's process, passives and supply, at three temperatures, with the code found at 27 °C and 1.8 V (`f0_temperature` bench of `datasheet/datasheet.toml`, `make datasheet_runs`, run at commit 266a50c on the extracted array). The sign-off corners read the entry at their own temperature (the `resonator_detuning` row), and the six crossings of `doc/crossings.rst` read 0.42% at worst.
+The table gives f0 and its distance from fs/4 at each corner's process, passives and supply, at three temperatures, with the code found at 27 °C and 1.8 V (`f0_temperature` bench of `datasheet/datasheet.toml`, `make datasheet_runs`, run at commit dc18559 on the extracted array). The sign-off corners read the entry at their own temperature (the `resonator_detuning` row), and the six crossings of `doc/crossings.rst` read 0.42% at worst.
 
 The network has its costs, each with its row or run.
 
@@ -121,7 +121,7 @@ The kit gives one temperature coefficient for each device at every process corne
 | Pin | Direction | Level | Use |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | Analog and logic supply |
-| VREFP, VREFN | input | 0.95 V, 0.65 V | DAC references. Each sources or sinks about 11 µA (11.4 µA into VREFP and 10.9 µA out of VREFN in the `block_current` bench at tt_27c_1v80 of the datasheet run). |
+| VREFP, VREFN | input | 0.95 V, 0.65 V | DAC references. Each sources or sinks about 11 µA (11.1 µA into VREFP and 11.2 µA out of VREFN in the `block_current` bench at tt_27c_1v80 of the datasheet run). |
 | IBIAS | input | 10 µA into the pin | Bias current for the mirror |
 | INP, INN | input | 0.8 V common mode, 0.3 V differential peak full scale | Signal, through the input resistors |
 | CLK | input | 1 MHz, 50% | Clock, comparator on the rising edge, register on the falling edge |
@@ -181,7 +181,7 @@ The `model` bench makes the model's parameters from block runs at its own corner
 | k0, fast-path taps | The loop opened at the register, one decision flipped, node Y sampled and fitted (the `model` bench holds the fit's rows) |
 | FIR tap weights | `benches/array.sp` on the extracted array |
 | Offset at node Y | OTA2's offset at Y (`benches/ota_offset.sp`) less the comparator's trip point (`benches/offset.sp`, successive approximation) |
-| OTA output limit | DC sweep of each OTA cut in place, the differential output at which its input moves by 5 mV (resolved to 0.24 V) |
+| OTA output limit | DC sweep of each OTA cut in place, the differential output at which its input moves by 5 mV (resolved to 0.29 V), points on another branch of the DC solution passed over |
 | Noise | .noise of the resonator in place at x1, referred to the source |
 
 The noise is an estimate, because ngspice has no periodic noise analysis. In the combined models that the sign-off loads, res_high_po and res_generic_nd make their thermal noise in .noise (the `resistor_noise` row checks one unit against 4kT/R at each corner), so nothing is added by hand. The model adds the noise as a seeded Gaussian level at the input, held for each cycle.
@@ -190,17 +190,17 @@ Under `samples = 20` at ss_0c_1v62 each sample makes every parameter from its ow
 
 | Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V |
 |---|---|---|---|---|
-| SNDR at -6 dBFS after trim | 50 dB at least | 57.18 dB | 54.07 dB | 58.49 dB |
-| SNDR over 20 mismatch samples, lowest | 47 dB at least (ss) | | 54.29 dB | |
-| SNDR before trim (code 256), notch there | | 27.16 dB, 218.05 kHz | 23.77 dB, 163.49 kHz | 10.44 dB, 303.05 kHz |
-| Notch after trim | | 250.00 kHz | 249.16 kHz | 249.13 kHz |
-| SNDR with f0 held at its trim-condition value (own) | 50 dB at least | 57.18 dB | 56.86 dB | 62.75 dB |
-| SNDR loss with 1% T rms jitter on the DAC edges | 3 dB at most (stretch) | 4.40 dB | 1.89 dB | 5.82 dB |
-| Noise density at the source, from .noise of the resonator in place | | 348 nV/√Hz | 334 nV/√Hz | 283 nV/√Hz |
-| k0 at node Y, input weight | | -62.62 mV, 0.8985 | -67.71 mV, 0.8983 | -57.05 mV, 0.8967 |
+| SNDR at -6 dBFS after trim | 50 dB at least | 57.81 dB | 59.42 dB | 61.94 dB |
+| SNDR over 20 mismatch samples, lowest | 47 dB at least (ss) | | 56.79 dB | |
+| SNDR before trim (code 256), notch there | | 27.64 dB, 218.06 kHz | 23.76 dB, 163.53 kHz | 11.09 dB, 302.99 kHz |
+| Notch after trim | | 249.99 kHz | 249.25 kHz | 249.09 kHz |
+| SNDR with f0 held at its trim-condition value (own) | 50 dB at least | 57.81 dB | 57.70 dB | 62.31 dB |
+| SNDR loss with 1% T rms jitter on the DAC edges | 3 dB at most (stretch) | 4.68 dB | 6.21 dB | 9.70 dB |
+| Noise density at the source, from .noise of the resonator in place | | 373 nV/√Hz | 358 nV/√Hz | 257 nV/√Hz |
+| k0 at node Y, input weight | | -62.71 mV, 0.8973 | -67.81 mV, 0.8971 | -57.04 mV, 0.8969 |
 | OTA output limit | | 1.43 V | 1.43 V | 1.35 V |
 
-These figures come from the `model` bench in the sign-off run named under Results. The SNDR after trim meets the specification at every corner, and the mismatch row is met by every one of the 20 samples at ss_0c_1v62 (lowest 54.29 dB, mean 55.9 dB, sigma 1.1 dB), each sample with its own comparator offset and OTA2 offset at Y. The noise floor sits about 74 dB under the -6 dBFS tone in the band at tt_27c_1v80. The stretch row at typical is met (56 dB), and the jitter row is not, at tt_27c_1v80 and ff_70c_1v98. In the model with the design parameters (`make model_jitter`, five seeds) the four-tap FIR loses 3.2 dB to 1% T rms jitter where a plain NRZ DAC in the same loop loses 11.0 dB, because an edge moves the FIR level by 0.5 or 1 loop unit, where it moves the NRZ level by the whole step of 2 (`doc/model.rst`). Below about -43 dBFS the loop holds a constant or fs/2-alternating bitstream, because L(1) = 1/3. With the resonator lossy (Q positive) it stays held, which a decimator can flag as under-range. With Q negative the open resonator would grow out of the hold and lock an oscillation to the input, and the fitted tone would read up to 20 dB high with nothing in the bitstream to show it. The rows `low_level_50` and `low_level_60` of the `model` bench hold every one of the sixteen phases, at -50 and -60 dBFS with each corner's parameters and noise, either held or within 1 dB of its input. Both rows miss on every phase with the parameters of tt_27c_1v80 from the circuit before Rz was split (Q = -3137, tone +10.1 dB at -50 dBFS and +20.0 dB at -60 dBFS, `tests/test_lowlevel.py`). `make level_sweep` gives the usable range at each corner, the lowest level from which every phase's tone is within 1 dB, at each corner's Q and at its opposite sign (`doc/datasheet.rst`, Usable input range). The dynamic range of 79 dB stated earlier was the locked oscillation of a negative Q and is withdrawn.
+These figures come from the `model` bench in the sign-off run named under Results. The SNDR after trim meets the specification at every corner, and the mismatch row is met by every one of the 20 samples at ss_0c_1v62 (lowest 56.79 dB, mean 59.3 dB, sigma 1.0 dB), each sample with its own comparator offset and OTA2 offset at Y. The noise floor sits about 73 dB under the -6 dBFS tone in the band at tt_27c_1v80. The stretch row at typical is met (56 dB), and the jitter row is not, at any of the three corners (4.68, 6.21 and 9.70 dB against 3 dB; 4.40, 1.89 and 5.82 dB before the input pair and Rz changed). In the model with the design parameters (`make model_jitter`, five seeds) the four-tap FIR loses 3.2 dB to 1% T rms jitter where a plain NRZ DAC in the same loop loses 11.0 dB, because an edge moves the FIR level by 0.5 or 1 loop unit, where it moves the NRZ level by the whole step of 2 (`doc/model.rst`). Below about -43 dBFS the loop holds a constant or fs/2-alternating bitstream, because L(1) = 1/3. With the resonator lossy (Q positive) it stays held, which a decimator can flag as under-range. With Q negative the open resonator would grow out of the hold and lock an oscillation to the input, and the fitted tone would read up to 20 dB high with nothing in the bitstream to show it. The rows `low_level_50` and `low_level_60` of the `model` bench hold every one of the sixteen phases, at -50 and -60 dBFS with each corner's parameters and noise, either held or within 1 dB of its input. Both rows miss on every phase with the parameters of tt_27c_1v80 from the circuit before Rz was split (Q = -3137, tone +10.1 dB at -50 dBFS and +20.0 dB at -60 dBFS, `tests/test_lowlevel.py`). `make level_sweep` gives the usable range at each corner, the lowest level from which every phase's tone is within 1 dB, at each corner's Q and at its opposite sign (`doc/datasheet.rst`, Usable input range). The dynamic range stated earlier was the locked oscillation of a negative Q and is withdrawn; the usable range from the level sweep takes its place: from -34, -27 and -27 dBFS at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98, with every phase held from -46, -44 and -40 dBFS down.
 
 ## Use
 
@@ -237,14 +237,14 @@ make model_plots      # the model's spectrum
 - The trim search runs at 27 °C and 1.8 V, and the code found there is kept at every corner (a static trim on pins).
 - K of the T-networks is 1.37, not the 1.2 at which the resistors alone cancel, because the OTAs add a drift of their own that grows with the network's noise gain (`doc/failures.rst`).
 - The trim bank has nine bits (TRIM[8:0]) and a 30 fF step, not eight. The T-networks move about twice as hard as a lone poly resistor when the poly and diffusion sheets part, and the eight-bit bank could not cover that spread.
-- Rin, Rx and the DAC units stay res_high_po. Rin against the DAC units sets the signal gain, and both drift alike. The trimmed resonator no longer follows them, so k0 against the fast-path taps moves with temperature and with the poly to diffusion ratio (the `fast_path_taps` row reads up to 10.08% at ss_0c_1v62 against 10%, and stands in `signoff/pending`). A main-path weight moved by +1.5% and -2.1% (the drift of poly from 27 °C to 0 °C and 70 °C) gives 59.9 and 59.0 dB against 59.5 dB tuned in the loop model (`scripts/drift_sndr.py`), so Rx need not follow.
+- Rin, Rx and the DAC units stay res_high_po. Rin against the DAC units sets the signal gain, and both drift alike. The trimmed resonator no longer follows them, so k0 against the fast-path taps moves with temperature and with the poly to diffusion ratio (the `fast_path_taps` row reads up to 10.37% at ss_0c_1v62 against 10%, and stands in `signoff/pending`). A main-path weight moved by +1.5% and -2.1% (the drift of poly from 27 °C to 0 °C and 70 °C) gives 59.9 and 59.0 dB against 59.5 dB tuned in the loop model (`scripts/drift_sndr.py`), so Rx need not follow.
 - The comparator's input pair is 16 µm by 2 µm, not 8 µm by 0.5 µm, to bring its offset under mismatch inside what the loop tolerates (see below). Its decision takes up to 2.3 ns and its kickback at node Y is larger.
 - Each DAC unit is four res_high_po segments of 161.3 µm in series, 305.98 kΩ at 27 °C, as drawn.
 - The wire loads on the DAC nets are only the routes outside the drawn array. The array's own tracks (31 to 78 fF a port) come with its extraction.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part of the specification that is not built yet, with its reason. `.ci/run` prints it. It holds the fast-path row at ss_0c_1v62 (10.08% against 10%), the planted fault with Rx a decade low (a listed miss), the jitter stretch row under a key of the project's own (`jitter_stretch`), because the sign-off prints a stretch row as a note and fails nothing under it, and the OTAs' gain margin of 1.2 to 6.0 dB in place (`ota_gain_margin`), a finding that no row holds yet. The CMFB phase margin at the crossing ss_0c_1v62_low, 42.06° before the load diode was doubled, reads 48.17° in `doc/crossings.rst` and has left the list.
+`signoff/pending` lists every row that is not met and every part of the specification that is not built yet, with its reason. `.ci/run` prints it. It holds the fast-path row at ss_0c_1v62 (10.37% against 10%), the planted fault with Rx a decade low (a listed miss), the jitter stretch row under a key of the project's own (`jitter_stretch`), because the sign-off prints a stretch row as a note and fails nothing under it, and the OTAs' gain margin of 1.2 to 6.0 dB in place (`ota_gain_margin`), a finding that no row holds yet. The CMFB phase margin at the crossing ss_0c_1v62_low, 42.06° before the load diode was doubled, reads 48.17° in `doc/crossings.rst` and has left the list.
 
 ## Documents
 
