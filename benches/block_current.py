@@ -46,8 +46,11 @@ def copies(folder):
     core = sensed(cuts.subcircuit(top, "giabandpassfir_core"), CORE_BLOCKS)
     resonator = sensed(cuts.subcircuit((ROOT / "cells/resonator.spice").read_text(), "resonator"), RESONATOR_BLOCKS)
     paths = []
-    # the front resistors draw nothing from VDD and go in unchanged
-    whole = cuts.subcircuit(top, "giabandpassfir") + core + cuts.subcircuit(top, "front_resistors")
+    # the core is the one sensed; every other subcircuit of the top file goes in unchanged
+    whole = list(core)
+    for name in cuts.subcircuit_names(top):
+        if name.lower() != "giabandpassfir_core":
+            whole += cuts.subcircuit(top, name)
     for name, lines in [("resonator_sensed", resonator), ("top_sensed", whole)]:
         path = Path(folder) / f"{name}.spice"
         path.write_text("\n".join(lines) + "\n")

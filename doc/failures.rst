@@ -189,9 +189,9 @@ The row is met on its 20 seeds, but not by a wide margin: over 60 samples the si
 OTA output limit read from a second DC solution
 -----------------------------------------------
 
-The ``sndr_mismatch`` row read -23.8 dB at ss_0c_1v62 sample 3 in the sign-off run at 7a5bd99, with one more of the 20 samples under 47 dB. The model bench of that sample took OTA2's output limit as 1.3 mV, and the model then clipped its second state on every cycle. The limit comes from a DC sweep of a current pushed out of the next virtual ground, with the OTA's inputs cut from their nets. That sweep ran from -27 µA to +27 µA in 3 µA steps, and one step past zero ngspice converged to a second, saturated solution (output +1.44 V with the input at -0.36 V) before it returned to the linear branch at +6 µA. The limit read the run of points around zero, which that one point cut to a single point. The same deck in 1 µA or 0.5 µA steps stayed on the linear branch and read 1.43 V in a plain ngspice run, but not in every sample, and not under the sign-off: a run of the 20 samples at ab5a798 with two sweeps outwards from zero in 1 µA steps stepped onto the other branch in sample 6 (OTA2 read 0.76 V), and in sample 10 the deck ran past the bench's 30 minutes, in that run and again in a sign-off run at d19f0fd, which was stopped. The sign-off's ngspice settings (``ngbehavior=hsa``) make the direct Newton iteration fail at most points of this deck, so ngspice solves them by gmin stepping and some by a transient operating point, which the cut's 1 GH inductors and 1 F capacitors make slow; the same deck with the plain settings took 13 s. With 55 points some samples needed many minutes, and starting from zero in sample 10 never ended. The sweep is back to 3 µA steps from -27 µA, which every sample had run within its time, and the limit now takes, on each side of zero push, the largest output among the points whose input stays within the 5 mV, so that a point on the other branch neither ends the range nor extends it; each side must still end past the threshold. Under the sign-off's settings, the 23 model-bench folders of the stopped run (three corners and 20 samples) then read 1.35 to 1.45 V for both OTAs, each deck in 12 to 28 s, sample 3 1.41 V for OTA2 and sample 10 1.44 and 1.43 V.
+The ``sndr_mismatch`` row read -23.8 dB at ss_0c_1v62 sample 3 in the sign-off run at 7a5bd99, with one more of the 20 samples under 47 dB. The model bench of that sample took OTA2's output limit as 1.3 mV, and the model then clipped its second state on every cycle. The limit comes from a DC sweep of a current pushed out of the next virtual ground, with the OTA's inputs cut from their nets. That sweep ran from -27 µA to +27 µA in 3 µA steps, and one step past zero ngspice converged to a second, saturated solution (output +1.44 V with the input at -0.36 V) before it returned to the linear branch at +6 µA. The limit read the run of points around zero, which that one point cut to a single point. The same deck in 1 µA or 0.5 µA steps stayed on the linear branch and read 1.43 V in a plain ngspice run, but not in every sample, and not under the sign-off: a run of the 20 samples at ab5a798 with two sweeps outwards from zero in 1 µA steps stepped onto the other branch in sample 6 (OTA2 read 0.76 V), and in sample 10 the deck ran past the bench's 30 minutes in that run; in a sign-off run at d19f0fd the same deck was still running after 10 minutes when that run was stopped. The sign-off's ngspice settings (``ngbehavior=hsa``) make the direct Newton iteration fail at most points of this deck, so ngspice solves them by gmin stepping and some by a transient operating point, which the cut's 1 GH inductors and 1 F capacitors make slow; the same deck with the plain settings took 13 s. With 55 points some samples needed many minutes, and starting from zero in sample 10 never ended. The sweep is back to 3 µA steps from -27 µA, which every sample had run within its time, and the limit now takes, on each side of zero push, the largest output among the points whose input stays within the 5 mV, so that a point on the other branch neither ends the range nor extends it; each side must still end past the threshold. Under the sign-off's settings, the 23 model-bench folders of the stopped run (three corners and 20 samples) then read 1.35 to 1.45 V for both OTAs, each deck in 12 to 28 s, sample 3 1.41 V for OTA2 and sample 10 1.44 and 1.43 V.
 
 Supply-current bench after the front resistors moved into a subcircuit
 ----------------------------------------------------------------------
 
-The ``block_current`` bench of the datasheet runs copies the top cell with each block's supply led through a sense resistor. When Rin and Rx moved into the ``front_resistors`` subcircuit (so that the offset deck takes them from the top cell), the copy kept the core and not that subcircuit, and ngspice stopped on an unknown subckt at every corner of ``make datasheet_runs`` at ab5a798. No row of the sign-off reads this bench, so CI did not show it. The copy now carries the front resistors, and ``tests/test_block_current.py`` checks that it defines every subcircuit of the top file.
+The ``block_current`` bench of the datasheet runs copies the top cell with each block's supply led through a sense resistor. When Rin and Rx moved into the ``front_resistors`` subcircuit (so that the offset deck takes them from the top cell), the copy kept the core and not that subcircuit, and ngspice stopped on an unknown subckt at every corner of ``make datasheet_runs`` at ab5a798. No row of the sign-off reads this bench, so CI did not show it. The copy now carries every subcircuit of the top file besides the sensed core, and ``tests/test_block_current.py`` checks that it defines each of them.

@@ -168,12 +168,9 @@ def ota_swing(folder, supply, code, which, threshold=0.005, top=27e-6, step=3e-6
 
     A current pushed out of the next virtual ground drives the output off VCM in a DC sweep,
     with the OTA's inputs cut from their nets (the loop stays closed at DC through the cut).
-    The sweep starts at -top, where the OTA is driven into its limit, and steps through zero to
-    +top. ngspice can step onto another branch of the DC solution on the way (the output falls
-    back towards zero with the input hundreds of mV off), and swing_limit passes over such
-    points. Under the sign-off's settings ngspice solves most points of this deck by gmin
-    stepping and some by a transient operating point, so each point costs seconds, and steps
-    of 1 uA took a mismatch sample past the bench's time-out (doc/failures.rst).
+    The sweep runs from -top through zero to +top. ngspice can step onto another branch of the
+    DC solution on the way, and swing_limit passes over such points. Each point of this deck
+    costs seconds under the sign-off's settings, so the step stays coarse (doc/failures.rst).
     """
     node = NODES[which]
     name = f"swing{which}"

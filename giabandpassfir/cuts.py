@@ -3,6 +3,11 @@
 import re
 
 
+def subcircuit_names(text):
+    """Names of the subcircuits that a netlist defines, in their order."""
+    return re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)
+
+
 def subcircuit(text, name):
     """The lines of one .subckt ... .ends block of a netlist."""
     lines = text.splitlines()

@@ -1,6 +1,7 @@
 import importlib.util
-import re
 from pathlib import Path
+
+from giabandpassfir.cuts import subcircuit_names
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -13,7 +14,7 @@ def bench():
 
 
 def defined(text):
-    return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+    return {name.lower() for name in subcircuit_names(text)}
 
 
 def test_sensed_top_defines_every_subcircuit_of_the_top_file(tmp_path):
@@ -22,4 +23,3 @@ def test_sensed_top_defines_every_subcircuit_of_the_top_file(tmp_path):
     text = Path(top).read_text()
     assert defined((ROOT / "cells/giabandpassfir.spice").read_text()) <= defined(text)
     assert "rsense_" in text
-

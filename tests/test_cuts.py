@@ -1,6 +1,6 @@
 import pytest
 
-from giabandpassfir.cuts import differential_break, rename, rewire, subcircuit
+from giabandpassfir.cuts import differential_break, rename, rewire, subcircuit, subcircuit_names
 
 NETLIST = """* two cells
 .subckt amp VDD VSS INP INN OUT
@@ -50,3 +50,7 @@ def test_rewire_missing_instance_or_node_fails():
         rewire(lines, "XM9", {1: "g"})
     with pytest.raises(ValueError):
         rewire(lines, "XM1", {9: "g"})
+
+
+def test_subcircuit_names_in_order():
+    assert subcircuit_names(NETLIST) == ["amp", "other"]

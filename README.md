@@ -63,7 +63,7 @@ The drawn array has its own configuration, `signoff/dac_array.toml`, judged on i
 
 The spectrum is drawn by `scripts/plot_spectrum.py` from the DOUT waveform of the modulator bench at tt_27c_1v80 in the sign-off run named above (512 samples after 48 cycles of settling, Blackman-Harris window), so its bins are 1.95 kHz wide and the band holds only two of them.
 
-The comparator offset over the 20 samples reaches at most 3.59, 3.66 and 3.59 mV at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98. OTA2's offset at node Y reaches at most 2.15, 2.36 and 1.93 mV (largest magnitude of the 20 samples, 0.82, 0.90 and 0.74 mV on average), met but with little margin: over 60 samples 9 of the 180 values exceed 2.5 mV (`doc/failures.rst`). The `ota_offset` deck holds the whole resonator with both capacitors open, so OTA2's offset sits on the R2 network's junction and X1 carries 3.8 times it at tt_27c_1v80 (4.2 at ss_0c_1v62, 3.4 at ff_70c_1v98). The 7.98 mV that the two rows share is the offset at node Y that costs 1 dB of SNDR in the loop model, with the impulse bench's k0 of -62.7 mV at tt_27c_1v80. Each mismatch sample of the model bench takes both offsets from its own runs.
+The comparator offset over the 20 samples reaches at most 3.59, 3.66 and 3.59 mV at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98. OTA2's offset at node Y reaches at most 2.15, 2.36 and 1.93 mV (largest magnitude of the 20 samples; mean magnitude 0.82, 0.90 and 0.74 mV), met but with little margin: over 60 samples 9 of the 180 values exceed 2.5 mV (`doc/failures.rst`). The `ota_offset` deck holds the whole resonator with both capacitors open, so OTA2's offset sits on the R2 network's junction and X1 carries 3.8 times it at tt_27c_1v80 (4.2 at ss_0c_1v62, 3.4 at ff_70c_1v98). The 7.98 mV that the two rows share is the offset at node Y that costs 1 dB of SNDR in the loop model, with the impulse bench's k0 of -62.7 mV at tt_27c_1v80. Each mismatch sample of the model bench takes both offsets from its own runs.
 
 The fast-path row is unmet at ss_0c_1v62. The trimmed resonator holds its time constants, while the DAC units, Rin and Rx stay res_high_po, so k0 against the fast-path taps follows the network against poly over process and temperature (7.9 to 10.4% at ss_0c_1v62 and 8.2 to 9.8% at ff_70c_1v98, against 1.8% at tt_27c_1v80). Rx built as a T-network of the same K would make the ratio track and is not built. The model takes the fitted taps of each corner, and its SNDR rows are met with them.
 
