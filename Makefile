@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 all: build
 
-build: build/taps/taps.spice build/taps/taps.v build/layout/dac_array.gds
+build: build/taps/taps.spice build/taps/taps.v build/layout/dac_array.gds build/layout/resonator_core.gds
 
 # the register as the stock flow routes it, so that the logic bench and the
 # transistor benches simulate the cells that are placed
@@ -33,13 +33,17 @@ build/taps/taps.spice: build/taps/taps.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@ --top taps \
 	    --ports CLK D RST_N DOUT TAP TAPB
 
-layout: build/layout/dac_array.gds
+layout: build/layout/dac_array.gds build/layout/resonator_core.gds
 
 build/layout/dac_array.gds: scripts/draw_dac_array.py
 	$(KLAYOUT_PYTHON) scripts/draw_dac_array.py $@
 
+build/layout/resonator_core.gds: scripts/draw_resonator_core.py
+	$(KLAYOUT_PYTHON) scripts/draw_resonator_core.py $@
+
 layout_plot:
 	$(KLAYOUT_PYTHON) scripts/draw_dac_array.py build/layout/dac_array.gds --png doc/plots/dac_array.png
+	$(KLAYOUT_PYTHON) scripts/draw_resonator_core.py build/layout/resonator_core.gds --png doc/plots/resonator_core.png
 
 gmid:
 	$(PYTHON) scripts/gmid.py build/gmid
@@ -58,6 +62,7 @@ bench: build
 signoff: build
 	signoff run $(CONFIG)
 	signoff run signoff/dac_array.toml
+	signoff run signoff/resonator_core.toml
 
 ci: build test signoff
 
@@ -68,7 +73,6 @@ crossings: build
 	-signoff sim crossings/crossings.toml ota comparator offset tap_driver bias capbank startup resonator \
 	    --corner ss_0c_1v62_low,ff_70c_1v62_low,ff_70c_1v98_high,ss_70c_1v62_high,sf_27c_1v62,fs_27c_1v62 \
 	    --samples 0 -j 4 --out build/crossings | tee build/crossings.log
-	$(PYTHON) benches/trim_range.py --write
 	-signoff sim crossings/crossings.toml trim_range \
 	    --corner tt_27c_1v80,ss_0c_1v62,ff_70c_1v98,ss_0c_1v62_low,ff_70c_1v62_low,ff_70c_1v98_high,ss_70c_1v62_high,sf_27c_1v62,fs_27c_1v62 \
 	    --samples 0 -j 4 --out build/crossings_trim | tee build/crossings_trim.log
@@ -76,10 +80,9 @@ crossings: build
 	    build/crossings_trim build/crossings_trim.log > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst
 
-# the whole modulator over 4096 recorded cycles at typical and at the corner
-# where the model's SNDR is lowest, outside ci (about two hours of one core each,
-# so long/long.toml lengthens the time-out)
-LONG_CORNERS ?= tt_27c_1v80,ss_0c_1v62
+# the whole modulator over 4096 recorded cycles at typical and at the fast corner,
+# outside ci (two to three hours of one core each, so long/long.toml lengthens the time-out)
+LONG_CORNERS ?= tt_27c_1v80,ff_70c_1v98
 comma := ,
 # the two runs side by side; a missed row still leaves its record for long_record
 long: build

@@ -37,8 +37,8 @@ echo "x2_offset_mv = $&x2_offset_mv"
 * A failed operating point falls back to a transient one that leaves current in the
 * arm next to the second virtual ground (4 mV across it where a converged one has
 * below 1 uV), so the figures at node y are printed only when that arm is idle.
-let arm_p_uv = abs(v(xres.j2p) - v(xres.vg2p))*1e6
-let arm_n_uv = abs(v(xres.j2n) - v(xres.vg2n))*1e6
+let arm_p_uv = abs(v(xres.xpassive.j2p) - v(xres.vg2p))*1e6
+let arm_n_uv = abs(v(xres.xpassive.j2n) - v(xres.vg2n))*1e6
 echo "arm_p_uv = $&arm_p_uv"
 echo "arm_n_uv = $&arm_n_uv"
 if arm_p_uv < 10

@@ -1,28 +1,33 @@
 .subckt capbank VSS A B TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8
 
+* each mim lists its top plate first (b or the switch node), as the kit's extraction
+* gives it: the bottom plate (met3) is on a, which the ota drives through rz, so the
+* virtual ground sees the top plate and the switches alone
+
 * fixed part, 4 x 2.55 pF
 * 10.2 pF with the switches' parasitics sets the lowest c at 0.66 of nominal, so the
 * bank reaches poly high against diffusion low at the high-passive corners
-XCF0 A B sky130_fd_pr__cap_mim_m3_1 w=35.56 l=35.56
-XCF1 A B sky130_fd_pr__cap_mim_m3_1 w=35.56 l=35.56
-XCF2 A B sky130_fd_pr__cap_mim_m3_1 w=35.56 l=35.56
-XCF3 A B sky130_fd_pr__cap_mim_m3_1 w=35.56 l=35.56
+XCF0 B A sky130_fd_pr__cap_mim_m3_1 w=35.56 l=35.56
+XCF1 B A sky130_fd_pr__cap_mim_m3_1 w=35.56 l=35.56
+XCF2 B A sky130_fd_pr__cap_mim_m3_1 w=35.56 l=35.56
+XCF3 B A sky130_fd_pr__cap_mim_m3_1 w=35.56 l=35.56
 
 * binary bank, lsb 30 fF (0.19% of 16 pF), nine bits up to 1.6 of nominal
 * The t-networks move about twice as hard as a lone poly resistor when poly and
 * diffusion part, so the bank spans 2.4:1 where the lone resistors needed 1.9:1.
-XC0 A N0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-XC1 A N1 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
-XC2 A N2 sky130_fd_pr__cap_mim_m3_1 w=7.60 l=7.60
-XC3 A N3 sky130_fd_pr__cap_mim_m3_1 w=10.80 l=10.80
-XC4 A N4 sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34
-XC5 A N5 sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
-XC6 A N6 sky130_fd_pr__cap_mim_m3_1 w=30.83 l=30.83
-XC7 A N7 sky130_fd_pr__cap_mim_m3_1 w=43.67 l=43.67
-XC8 A N8 sky130_fd_pr__cap_mim_m3_1 w=61.82 l=61.82
+XC0 N0 A sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+XC1 N1 A sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+XC2 N2 A sky130_fd_pr__cap_mim_m3_1 w=7.60 l=7.60
+XC3 N3 A sky130_fd_pr__cap_mim_m3_1 w=10.80 l=10.80
+XC4 N4 A sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34
+XC5 N5 A sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
+XC6 N6 A sky130_fd_pr__cap_mim_m3_1 w=30.83 l=30.83
+XC7 N7 A sky130_fd_pr__cap_mim_m3_1 w=43.67 l=43.67
+XC8 N8 A sky130_fd_pr__cap_mim_m3_1 w=61.82 l=61.82
 
 * switches on the virtual-ground side, w scaled with c for ron*c near 0.5 ns at ss 0 c 1.62 v
 * the five small bits are wider than the scaling gives because narrow switches lose more than their width
+* drawn in fingers of 38.4 um at most (s7 two, s8 four), so the extracted core adds few devices
 XS0 N0 TRIM0 B VSS sky130_fd_pr__nfet_01v8_lvt w=2.40 l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
 XS1 N1 TRIM1 B VSS sky130_fd_pr__nfet_01v8_lvt w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XS2 N2 TRIM2 B VSS sky130_fd_pr__nfet_01v8_lvt w=4.50 l=0.15 ad=1.30 as=1.30 pd=9.58 ps=9.58

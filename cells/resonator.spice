@@ -11,35 +11,18 @@ XRZ1P X1N M1P VSS sky130_fd_pr__res_high_po w=5.73 l=1.19 ; 140 ohm
 XRZ1N X1P M1N VSS sky130_fd_pr__res_high_po w=5.73 l=1.19
 RZ1P M1P Z1P sky130_fd_pr__res_generic_m1 w=0.2 l=287 ; 221 ohm met1
 RZ1N M1N Z1N sky130_fd_pr__res_generic_m1 w=0.2 l=287
-XC1P VSS Z1P VGP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 capbank
-XC1N VSS Z1N VGN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 capbank
 
 * second integrator
-* r2 as a t-network, 39.8 kohm differential transresistance, r2*c2 = 1/w0 with 16 pF
-* The bridge's +1422 ppm/K against the arms' +514 gives the cross term a negative
-* coefficient. The resistors alone cancel near k = ra/rs = 1.2, and k sits at 1.37
-* to take out the otas' own drift in place as well.
-XR2AP X1P J2P VSS sky130_fd_pr__res_high_po w=0.69 l=16.35 ; 8.2 kohm arm
-XR2AN X1N J2N VSS sky130_fd_pr__res_high_po w=0.69 l=16.35
-XR2BP J2P VG2P VSS sky130_fd_pr__res_high_po w=0.69 l=16.35
-XR2BN J2N VG2N VSS sky130_fd_pr__res_high_po w=0.69 l=16.35
-XR2S J2P J2N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24.95 ; 6.0 kohm bridge, k = 1.37 centred on the drift of f0 in place
 XOTA2 VDD VSS VG2P VG2N X2P X2N VCM IB2 ota
 * rz likewise, poly and metal in the same ratio as ota1's
 XRZ2P X2N M2P VSS sky130_fd_pr__res_high_po w=5.73 l=0.63 ; 108 ohm
 XRZ2N X2P M2N VSS sky130_fd_pr__res_high_po w=5.73 l=0.63
 RZ2P M2P Z2P sky130_fd_pr__res_generic_m1 w=0.2 l=220 ; 169 ohm met1
 RZ2N M2N Z2N sky130_fd_pr__res_generic_m1 w=0.2 l=220
-XC2P VSS Z2P VG2P TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 capbank
-XC2N VSS Z2N VG2N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 capbank
-
-* feedback, crossed so the two integrators ring
-* rfb, the same t-network, rfb*c1 = 1/w0
-XRFBAP X2P JFP VSS sky130_fd_pr__res_high_po w=0.69 l=16.35
-XRFBAN X2N JFN VSS sky130_fd_pr__res_high_po w=0.69 l=16.35
-XRFBBP JFP VGN VSS sky130_fd_pr__res_high_po w=0.69 l=16.35
-XRFBBN JFN VGP VSS sky130_fd_pr__res_high_po w=0.69 l=16.35
-XRFBS JFP JFN VSS sky130_fd_pr__res_generic_nd w=0.5 l=24.95
+* the passive core: the four trim banks, r2 and rfb as t-networks and the rfb
+* crossing, drawn as one leaf and simulated from its extracted layout
+XPASSIVE VSS VGP VGN Z1P Z1N X1P X1N VG2P VG2N Z2P Z2N X2P X2N
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 resonator_core
 
 * reset
 * without it both integrators can start with their outputs at vss and hold each other's
@@ -53,9 +36,18 @@ XS2 X1N RST VGP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XS3 X2P RST VG2N VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS4 X2N RST VG2P VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-CWG2P VG2P VSS 30f
-CWG2N VG2N VSS 30f
-CWX2P X2P VSS 40f
-CWX2N X2N VSS 40f
+* wire loads of the routes from the core's left edge to the otas, rz and the reset
+* switches, which are not drawn: about 100 um of met2 each at 0.2 fF/um with fringe
+CWGP VGP VSS 20f
+CWGN VGN VSS 20f
+CWG2P VG2P VSS 20f
+CWG2N VG2N VSS 20f
+CWX1P X1P VSS 20f
+CWX1N X1N VSS 20f
+CWX2P X2P VSS 20f
+CWX2N X2N VSS 20f
+CWZ1P Z1P VSS 20f
+CWZ1N Z1N VSS 20f
+CWZ2P Z2P VSS 20f
+CWZ2N Z2N VSS 20f
 .ends

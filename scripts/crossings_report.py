@@ -116,9 +116,9 @@ def trim_section(corners, runs, rows):
         "The resistor corners of the kit move poly and diffusion together, while the process variation",
         "draws them apart (sigma 3.5% for res_high_po and 2.5% for res_generic_nd, about ±13% on their",
         "ratio at 3 sigma), and the transresistance of the T-networks follows that ratio. A ``.param``",
-        "after the kit's library does not reach its sheet parameters, so ``make crossings`` writes copies",
-        "of the resonator into ``build/trim_range`` with the length of both bridges (XR2S and XRFBS) times",
-        "1.13 (diffusion high) and times 0.87 (diffusion low). The ``trim_range`` bench runs the trim search",
+        "after the kit's library does not reach its sheet parameters, so the ``trim_range`` bench copies",
+        "the passive core that it simulates (extracted, with the layout key) with the length of both",
+        "diffusion bridges times 1.13 (diffusion high) and times 0.87 (diffusion low), and runs the trim search",
         "at 27 °C and 1.8 V on each copy, at the corners of the specification and at every crossing. The",
         "code must lie from " + " and ".join(limit_text(row) for row in limits["trim_code"])
         + ", and the error of f0 at that code against 250 kHz from "
