@@ -901,6 +901,14 @@ DAC unit array
 
 The FIR and fast-path units are one row of 40 units of four res_high_po segments each, with dummies and a tap ring, 194.8 µm by 194.2 µm. The run of ``signoff/dac_array.toml`` on 2026-12-21 gave no DRC violation in the kit's KLayout deck or in Magic's full rules, an LVS match of 162 devices and 13 ports, and a worst tap weight error of 0.166% over 20 mismatch samples at tt_27c_1v80, against 0.5%. The placement, ports and matching bench are described in ``doc/dac_array.rst``. The plot is drawn by ``scripts/draw_dac_array.py`` (``make layout_plot``).
 
+Resonator passive core
+----------------------
+
+.. image:: plots/resonator_core.png
+   :width: 500
+
+The four trim banks, R2 and Rfb as T-networks and the Rfb crossing are one drawn cell, 481.8 µm by 247.2 µm. Each bank's bottom plates are on its A side, which the OTA drives through Rz, and the nine trim switches lie beside the channel that carries the TRIM tracks. The networks stand in a column at the left edge, each arm one res_high_po segment, interleaved P, N, N, P between dummies, with the diffusion bridge centred on the row. The run of ``signoff/resonator_core.toml`` at commit ffdf3ef gave no DRC violation in the kit's KLayout deck or in Magic's full rules, an LVS match of 98 devices and 22 ports, and 2441 fF of extracted wiring capacitance. Its one row, the worst trim residual that a bank allows over every code from the extracted bit weights, reads 0.150%, 0.156% and 0.151% at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98 against 0.2%, with an extracted step of 30.77, 35.87 and 26.20 fF. The floorplan, ports and extraction are described in ``doc/resonator_core.rst``. The plot is drawn by ``scripts/draw_resonator_core.py`` (``make layout_plot``).
+
 Model figures
 -------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan was reviewed before any circuit work by reviewers who had no part in it. They worked concrete cases through the plan and recomputed its budgets with ideal loop models; no circuit was simulated in the review. A second reading of the plan and the specification added cases 9 and 10, a review of the first landing added cases 11 to 16, the model and the routed register added cases 17 and 18, a review of the temperature compensation of R2 and Rfb by T-networks added cases 19 to 23, and a review of the behaviour below the hold level added cases 24 to 28. The table keeps each finding with its fix and the test or run of this project that covers it.
+The architecture plan was reviewed before any circuit work by reviewers who had no part in it. They worked concrete cases through the plan and recomputed its budgets with ideal loop models; no circuit was simulated in the review. A second reading of the plan and the specification added cases 9 and 10, a review of the first landing added cases 11 to 16, the model and the routed register added cases 17 and 18, a review of the temperature compensation of R2 and Rfb by T-networks added cases 19 to 23, a review of the behaviour below the hold level added cases 24 to 28, and a review of the plan to draw the resonator's passive core added cases 29 to 33. The table keeps each finding with its fix and the test or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,28 @@ The architecture plan was reviewed before any circuit work by reviewers who had 
      - serious
      - Not built (case 25). An element added at Y later scales Rx and the fast-path units to keep the volts per loop unit.
      - none
+   * - 29
+     - The plan's plate orientation contradicted the capacitor bank's schematic, so LVS of a drawn bank would fail on every MIM. Magic's extraction gives cap_mim_m3_1's top plate first and netgen does not permute its pins, while the schematic listed the A side first on all 13 MIMs of a bank and the plan puts the bottom plate (met3) on A.
+     - serious
+     - ``cells/capbank.spice`` lists each MIM with its top plate (B or the switch node) first, and the drawing keeps the bottom plate on A.
+     - LVS of ``signoff/resonator_core.toml`` (98 devices and 22 ports match), and the planted fault ``tests/faults/mim_plates_swapped.patch``, which swaps the plates of bit 0's MIM in every bank and fails that LVS.
+   * - 30
+     - A drift row on the drawn network could neither be moved by the layout nor pass. A capacitance-only extraction keeps the schematic's resistances, and the network alone drifts 0.33 to 0.38% from 0 to 70 °C by design, because K = 1.37 also cancels the OTAs' drift in place.
+     - serious
+     - Drift stays judged in place by ``resonator_detuning``. The core's own row is the trim residual of its banks. Each arm is drawn as one segment, as in the schematic, so the heads are unchanged and K stays at 1.37.
+     - ``resonator_detuning`` at every corner in the sign-off on the extracted core, and the ``resonator`` bench at the six crossings (``doc/crossings.rst``).
+   * - 31
+     - Narrow switch fingers would slow every clocked bench by up to 40%. The nine switches of a bank sum to 318.9 µm, and fingers of 4.8 µm would add 236 devices to about 590 in the modulator deck.
+     - serious
+     - Fingers of 38.4 µm at most (S7 two, S8 four, the others one), 52 switch fingers in the core for 36 switches in the schematic.
+     - A timed ``modulator`` bench at ss_0c_1v62 with the schematic core and with the extracted core (README, Simulation settings and their cost), and the CI time.
+   * - 32
+     - A step bound of 0.5 to 1.5 LSB could not fail at its low end and allowed 0.21% at the bank's low end. At code 12 (trim range, ss_0c_1v62, bridge ×0.87) one 30 fF step is 0.28% of C, so 1.5 LSB leaves 0.21% against 0.2%.
+     - moderate
+     - The row is the worst residual each bank allows over every code, at most 0.2%, from the extracted weights: the 512 capacitances are sorted and half of each gap is taken against the lower one.
+     - The ``trim_residual`` row of ``signoff/resonator_core.toml`` at every corner (``core_trim`` bench), with ``tests/test_core_trim.py`` for its computation.
+   * - 33
+     - Routes between separately drawn cells would be in no checked view. The parent is never listed, so a drawn Rfb crossing would not be checked, and its wire loads would go with nothing in their place.
+     - moderate
+     - One leaf for the whole passive core with its own routes and the Rfb crossing. The parent keeps a wire load on each of the core's ports for the routes to the OTAs.
+     - LVS of ``signoff/resonator_core.toml``.

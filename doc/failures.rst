@@ -195,3 +195,18 @@ Supply-current bench after the front resistors moved into a subcircuit
 ----------------------------------------------------------------------
 
 The ``block_current`` bench of the datasheet runs copies the top cell with each block's supply led through a sense resistor. When Rin and Rx moved into the ``front_resistors`` subcircuit (so that the offset deck takes them from the top cell), the copy kept the core and not that subcircuit, and ngspice stopped on an unknown subckt at every corner of ``make datasheet_runs`` at ab5a798. No row of the sign-off reads this bench, so CI did not show it. The copy now carries every subcircuit of the top file besides the sensed core, and ``tests/test_block_current.py`` checks that it defines each of them.
+
+Passive core extracted 4.4% high
+--------------------------------
+
+The first drawing of ``resonator_core`` covered each MIM's top plate with met4 over a full grid of via3. Its extraction gave every MIM a parallel capacitance of about 4.4% of its own (334 fF beside the 7.6 pF bit 8, 460 fF beside the fixed part of each bank), and the ``core_trim`` bench read 10.707 pF at code 0 against 10.200 pF on the schematic at tt_27c_1v80. Magic's extraction rules for this kit put the capm plane after every metal plane, so capm does not shield met4 from the met3 bottom plate, and the met4-to-met3 overlap of 84 aF/µm² counts under the whole plate. In the part the top plate lies between the two metals at its own potential, and no such capacitance exists. The trim would absorb most of it, but the bank's low end would rise by 5% and the tightest trim-range case kept only 12 codes (3.4% of C) before the core was drawn. Each top plate is now contacted by one row of via3 under a met4 strip along its edge. The same bench then reads 10.276 pF, and the wiring capacitance of the core falls from 6777 to 2441 fF.
+
+Offset deck probing a junction that moved into the core
+-------------------------------------------------------
+
+The ``ota_offset`` deck prints the offset at node Y only when the R2 arm next to OTA2's virtual ground carries no current, which it reads across the arm from the network's junction. With R2 inside ``resonator_core`` the junction became an inner node of that instance, and ngspice stopped on the missing vector, so the modulator bench failed at ss_0c_1v62 in the first run of the new hierarchy. The deck now probes the junction inside the core (``xres.xpassive.j2p``). The extracted netlist keeps the schematic's net names, so the same probe serves the drawn core.
+
+OTA phase margin at two crossings with the core extracted
+---------------------------------------------------------
+
+With the passive core simulated from its layout, the ``ota`` bench read 56.55° and 59.79° (OTA2) at the crossings ss_0c_1v62_low and ff_70c_1v62_low against the 60° of ``ota_phase_margin``, about 6° under the same bench with the schematic core (62.81° at ss_0c_1v62_low). At the specification's corners the row holds, 64.69° at worst at ss_0c_1v62. Three runs of the ``ota`` bench at ss_0c_1v62_low located the loss, the last two on copies of the extracted netlist given to a scratch configuration. The new wire loads of 20 fF on the core's ports, with the schematic core, left the margin at 62.81°. The virtual grounds' 44 to 55 fF to the substrate, taken out, gave back 0.5°. The bottom plates' 296 to 323 fF to the substrate, cut to 30%, gave back 2.9° (59.43°). Each bottom plate is one met3 sheet over the whole bank, about twice the area of its plates, because the row of fixed plates is shorter than the row of bits. A bottom plate cut to the plates' outline would hold about 160 fF a bank, which by the same runs leaves the crossing near 58.5°, so it does not close the gap alone. Neither change is built yet, and the two crossings stand in ``signoff/pending`` (``ota_phase_margin_crossings``).

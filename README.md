@@ -2,7 +2,7 @@
 
 giabandpassfir is a second-order, single-bit, continuous-time bandpass delta-sigma modulator for the SKY130 process. It digitizes a 250 kHz bioimpedance carrier at fs/4 with a 1 MHz clock and an oversampling ratio of 128 (a band of 3.906 kHz), so that the bitstream yields I and Q without an analog demodulator. The single-bit feedback passes through a semi-digital bandpass FIR DAC of four equal taps, F(z) = (1 - z^-2 + z^-4 - z^-6)/4, which keeps the error at the resonator input small. A second resistive DAC, the fast path Fc, restores the target noise transfer function NTF(z) = (1 + z^-2)/(1 + z^-2/3). Its taps were found by closed-loop fitting of sampled impulse responses ("On the Use of FIR Feedback in Bandpass Delta-Sigma Modulators", Section III-B).
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices. The tap register is SystemVerilog, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow, and its routed netlist is simulated as the kit's cells, each from its own layout extracted by Magic. The FIR and fast-path unit array is drawn (`doc/dac_array.rst`), and every bench of the modulator simulates it extracted. The part is trimmed once, at 27 °C and 1.8 V, and then runs from 0 to 70 °C and 1.62 to 1.98 V, because R2 and Rfb are temperature-compensated T-networks (see Temperature). A real-number SystemVerilog model of the whole loop, around the register's own RTL, takes its parameters from block runs at each corner and carries the SNDR rows (`doc/model.rst`). `doc/datasheet.rst` is the reference manual of the part.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices. The tap register is SystemVerilog, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow, and its routed netlist is simulated as the kit's cells, each from its own layout extracted by Magic. The FIR and fast-path unit array (`doc/dac_array.rst`) and the resonator's passive core, its four trim banks and both T-networks (`doc/resonator_core.rst`), are drawn, and every bench of the modulator simulates both extracted. The part is trimmed once, at 27 °C and 1.8 V, and then runs from 0 to 70 °C and 1.62 to 1.98 V, because R2 and Rfb are temperature-compensated T-networks (see Temperature). A real-number SystemVerilog model of the whole loop, around the register's own RTL, takes its parameters from block runs at each corner and carries the SNDR rows (`doc/model.rst`). `doc/datasheet.rst` is the reference manual of the part.
 
 ## Block diagram
 
@@ -208,12 +208,12 @@ The project needs the machine's ngspice, Yosys, Magic, Netgen, KLayout with its 
 
 ```
 python3 -m pip install -r requirements.txt
-make modulator        # build the register netlist and the array's GDS, then the whole modulator at tt_27c_1v80
+make modulator        # build the register netlist and both GDS, then the whole modulator at tt_27c_1v80
 make test             # unit tests of the loop model, the fitter, the tone fit and the bench measurements
 make crossings        # the shortest bench of each block at six corner crossings, into doc/crossings.rst
 make datasheet_runs   # f0 against trim code, current by block and f0 at 0, 27 and 70 °C at the three corners, into build/datasheet
 make plots            # the datasheet's plots from those runs, with their tables on stdout
-make long             # the whole modulator over 4096 cycles at tt and ss beside the model, into doc/long_runs.rst
+make long             # the whole modulator over 4096 cycles at tt and ff beside the model, into doc/long_runs.rst
 make long_record      # doc/long_runs.rst and its plot again from the runs that make long left in build/
 make record_spread    # the spread of the fitted tone over windows of 512 and 1024 cycles, in the model
 make model_levels     # the model's SNDR against input level (MODEL_PARAMETERS=parameters.json of a corner)
@@ -222,7 +222,7 @@ make model_jitter     # the model with 1% T rms jitter on the DAC edges, four-ta
 make model_plots      # the model's spectrum
 ```
 
-`make bench BENCH=ota CORNER=ss_0c_1v62` runs any one bench at one corner, and `make signoff` runs every check of both configurations (`signoff/giabandpassfir.toml` and `signoff/dac_array.toml`) at every corner, as `.ci/run` does. The array's GDS is drawn by `make layout` into `build/layout` and is never committed.
+`make bench BENCH=ota CORNER=ss_0c_1v62` runs any one bench at one corner, and `make signoff` runs every check of the three configurations (`signoff/giabandpassfir.toml`, `signoff/dac_array.toml` and `signoff/resonator_core.toml`) at every corner, as `.ci/run` does. The GDS of the array and of the passive core are drawn by `make layout` into `build/layout` and are never committed.
 
 ## Changes from the plan
 
@@ -241,6 +241,9 @@ make model_plots      # the model's spectrum
 - The comparator's input pair is 16 µm by 2 µm, not 8 µm by 0.5 µm, to bring its offset under mismatch inside what the loop tolerates (see below). Its decision takes up to 2.3 ns and its kickback at node Y is larger.
 - Each DAC unit is four res_high_po segments of 161.3 µm in series, 305.98 kΩ at 27 °C, as drawn.
 - The wire loads on the DAC nets are only the routes outside the drawn array. The array's own tracks (31 to 78 fF a port) come with its extraction.
+- The four trim banks, R2, Rfb and the Rfb crossing are one drawn leaf (`resonator_core`), so its routes are in a checked view. The resonator parent keeps the OTAs, Rz and the reset switches, and a wire load of 20 fF on each of the core's twelve signal ports for the routes to them.
+- Each MIM's top plate is contacted by one row of via3 under a met4 strip along its edge, not by met4 over the whole plate. Magic's extraction for this kit does not let capm shield met4 from the bottom plate, and a full met4 cover came out as 4.4% of every MIM in parallel (`doc/failures.rst`).
+- The core is 481.8 µm by 247.2 µm, about twice the plan's estimate, because the fixed row of each bank is shorter than its bit row and the plates are not packed further.
 
 ## Open items
 
@@ -253,5 +256,6 @@ make model_plots      # the model's spectrum
 - `doc/failures.rst`: each design failure met so far, with its cause and fix.
 - `doc/crossings.rst`: the shortest bench of each block at six corner crossings beyond the specification's corners, and the trim-range cases with the poly to diffusion ratio moved by ±13% at every corner and crossing, outside CI. `make crossings` runs them and generates the document.
 - `doc/dac_array.rst`: the drawn FIR and fast-path unit array, its placement, ports and matching.
+- `doc/resonator_core.rst`: the drawn passive core of the resonator (trim banks, T-networks, Rfb crossing), its floorplan, ports, extraction and trim residual.
 - `doc/model.rst`: the real-number model, its equations, parameter file and driver, and its sweeps.
 - `doc/long_runs.rst`: the whole modulator on transistors over 4096 recorded cycles beside the model on the same tone and window, generated by `scripts/long_runs.py` (`make long`, outside CI, about three hours of two cores). Its runs come from the circuit of commit 26903dc, with single res_high_po resistors in R2 and Rfb and the eight-bit bank, at tt_27c_1v80 and ff_70c_1v98: the transistors gave 62.1 and 46.1 dB on that window and the model 61.8 and 41.6 dB. `make long` on the T-network circuit, at tt_27c_1v80 and ss_0c_1v62, was started and stopped unfinished, so the record does not yet cover it.
