@@ -3,8 +3,9 @@ Corner crossings
 
 The blocks are run at corners beyond the three of the specification, in which process, supply,
 temperature and passives move apart. These runs are not part of the sign-off. Every figure comes
-from the schematic cells, with the DAC array extracted from its drawn layout wherever a bench holds
-it, run on 2026-12-22 from commit ab5a7981b1ed by ``make crossings``, which runs the
+from the schematic cells, with the DAC array and the resonator's passive core extracted from their
+drawn layouts wherever a bench holds them, run on 2026-12-22 from commit 7478033a6a6d by
+``make crossings``, which runs the
 shortest bench of each block once at each crossing, without mismatch. This document is generated
 by ``scripts/crossings_report.py`` from those runs and is not edited by hand.
 
@@ -73,36 +74,36 @@ are judged here on the nominal run.
      - fs_27c_1v62
    * - ``trim_code``
      -
-     - 352
-     - 389
-     - 68
-     - 46
-     - 178
-     - 178
+     - 349
+     - 386
+     - 66
+     - 43
+     - 176
+     - 175
    * - ``gain_db``
      - at least 60 dB
      - 74.49, 75.97
      - 68.84, 70.47
-     - 70.8, 72.25
-     - 73.82, 75.19
+     - 70.81, 72.25
+     - 73.83, 75.19
      - 75.35, 76.76
      - 71.14, 72.61
    * - ``gbw_mhz``
      - at least 10 MHz
-     - 42.29, 47.36
-     - 34.07, 38.12
-     - 36.71, 46.04
-     - 33.03, 38.96
-     - 42.21, 49.94
-     - 37.12, 42.72
+     - 40.27, 44.8
+     - 32.73, 36.46
+     - 34.23, 41.39
+     - 31.25, 36.4
+     - 39.82, 46.35
+     - 35.1, 39.93
    * - ``pm_deg``
      - at least 60 deg
-     - 63.56, 62.79
-     - 66.45, 66.16
-     - 81.27, 78.84
-     - 79.41, 78.89
-     - 75.69, 74.6
-     - 70.23, 69.36
+     - 57.7, 56.55 (miss)
+     - 60.59, 59.79 (miss)
+     - 74.55, 72.2
+     - 73.22, 72.26
+     - 69.15, 67.66
+     - 64.01, 62.71
    * - ``ota1_tail_v``
      -
      - 0.2264
@@ -130,35 +131,35 @@ are judged here on the nominal run.
    * - ``ota1_gain_at_swing_db``
      -
      - 73.51
-     - 67.57
+     - 67.58
      - 69.25
-     - 72.35
+     - 72.36
      - 74.33
      - 69.66
    * - ``cmfb_gain_db``
      -
      - 49.07, 52.26
      - 50.69, 54.98
-     - 51.77, 54.88
+     - 51.77, 54.87
      - 51.77, 54.52
      - 49.84, 53.13
      - 50.79, 53.51
    * - ``cmfb_ugf_mhz``
      -
-     - 10.63, 11.26
-     - 8.361, 8.918
-     - 6.238, 6.564
-     - 7.111, 7.502
-     - 7.415, 7.804
-     - 8.749, 9.287
+     - 10.54, 11.14
+     - 8.317, 8.861
+     - 6.219, 6.54
+     - 7.072, 7.456
+     - 7.391, 7.774
+     - 8.678, 9.199
    * - ``cmfb_pm_deg``
      - at least 45 deg
-     - 50.9, 48.17
-     - 57.46, 55.33
-     - 69, 68.24
-     - 64.98, 63.79
-     - 64.3, 63.21
-     - 57.63, 55.56
+     - 49.01, 46.19
+     - 55.72, 53.43
+     - 67.67, 66.82
+     - 63.44, 62.15
+     - 62.96, 61.79
+     - 55.74, 53.55
    * - ``ota2_tail_v``
      -
      - 0.2103
@@ -555,36 +556,36 @@ are judged here on the nominal run.
      - fs_27c_1v62
    * - ``error``
      -
-     - 0.006803, 0.006906, 0.006776, 0.006883, 0.006771, 0.006889
-     - -0.006772, -0.006858, -0.006756, -0.006845, -0.006796, -0.006811
-     - -0.00454, -0.004597, -0.004541, -0.00459, -0.004532, -0.004598
+     - 0.006799, 0.006903, 0.006781, 0.006886, 0.006779, 0.006894
+     - -0.006775, -0.006861, -0.006752, -0.006843, -0.006788, -0.006813
+     - -0.00454, -0.004597, -0.004542, -0.00459, -0.004532, -0.004598
      - 0.01084, 0.01098, 0.01083, 0.01099
-     - -0.004828, -0.004895, -0.004815, -0.004902, -0.004768, -0.004924
-     - 0.01308, 0.01324, 0.0131, 0.01326, 0.01313, 0.01325
+     - -0.004829, -0.004895, -0.004816, -0.004902, -0.004772, -0.004921
+     - 0.01308, 0.01324, 0.0131, 0.01327, 0.01312, 0.01325
    * - ``cm_error_v``
      - at most 0.05 V
-     - 0.006803, 0.006906, 0.006776, 0.006883, 0.006771, 0.006889
-     - 0.006772, 0.006858, 0.006756, 0.006845, 0.006796, 0.006811
-     - 0.00454, 0.004597, 0.004541, 0.00459, 0.004532, 0.004598
+     - 0.006799, 0.006903, 0.006781, 0.006886, 0.006779, 0.006894
+     - 0.006775, 0.006861, 0.006752, 0.006843, 0.006788, 0.006813
+     - 0.00454, 0.004597, 0.004542, 0.00459, 0.004532, 0.004598
      - 0.01084, 0.01098, 0.01083, 0.01099
-     - 0.004828, 0.004895, 0.004815, 0.004902, 0.004768, 0.004924
-     - 0.01308, 0.01324, 0.0131, 0.01326, 0.01313, 0.01325
+     - 0.004829, 0.004895, 0.004816, 0.004902, 0.004772, 0.004921
+     - 0.01308, 0.01324, 0.0131, 0.01327, 0.01312, 0.01325
    * - ``diff``
      -
-     - 0.1123, 0.03317, 0.1124, 0.03312, 0.163, -0.03774, 0.1631, -0.03764, -0.1568, -0.007025, -0.157, -0.006928
-     - 0.03146, 0.009585, 0.1831, -0.02592, -0.2141, -0.1308
-     - 0.01953, 0.004896, -0.08503, -0.1447, -0.000957, 0.05758
-     - 0.01832, -0.03702, -0.1392, -0.1101, 0.07782, 0.1738
-     - 0.02491, 0.003587, 0.02889, -0.2175, -0.1385, 0.312
-     - 0.1045, -0.0788, 0.1047, -0.07889, 0.02541, -0.3315, 0.02543, -0.3316, -0.1289, 0.3174, -0.129, 0.3175
+     - 0.1133, 0.03191, 0.1134, 0.03183, 0.1669, -0.04363, 0.1671, -0.04356, -0.1539, 0.0003036, -0.154, 0.0004392
+     - 0.03134, 0.009409, 0.1838, -0.03087, -0.2095, -0.1094
+     - 0.01946, 0.004859, -0.08615, -0.143, -0.006875, 0.06037
+     - 0.0179, -0.03701, 0.01791, -0.1393, -0.1073, 0.08015, 0.1765
+     - 0.02477, 0.00349, 0.02528, -0.2173, -0.1119, 0.3165
+     - 0.1027, -0.08073, 0.1028, -0.08084, 0.01628, -0.3311, 0.01626, -0.3312, -0.09422, 0.3205, -0.09418, 0.3207
    * - ``diff_out_v``
      -
-     - 0.1123, 0.03317, 0.1124, 0.03312, 0.163, -0.03774, 0.1631, -0.03764, -0.1568, -0.007025, -0.157, -0.006928
-     - 0.03146, 0.009585, 0.1831, -0.02592, -0.2141, -0.1308
-     - 0.01953, 0.004896, -0.08503, -0.1447, -0.000957, 0.05758
-     - 0.01832, -0.03702, -0.1392, -0.1101, 0.07782, 0.1738
-     - 0.02491, 0.003587, 0.02889, -0.2175, -0.1385, 0.312
-     - 0.1045, -0.07881, 0.1047, -0.07889, 0.02541, -0.3315, 0.02543, -0.3316, -0.1289, 0.3174, -0.129, 0.3175
+     - 0.1133, 0.03191, 0.1134, 0.03183, 0.1669, -0.04363, 0.1671, -0.04356, -0.1539, 0.0003036, -0.154, 0.0004392
+     - 0.03134, 0.009409, 0.1838, -0.03087, -0.2095, -0.1094
+     - 0.01946, 0.004859, -0.08615, -0.143, -0.006875, 0.06037
+     - 0.0179, -0.03701, 0.01791, -0.1393, -0.1073, 0.08015, 0.1765
+     - 0.02477, 0.00349, 0.02528, -0.2173, -0.1119, 0.3165
+     - 0.1027, -0.08073, 0.1028, -0.08084, 0.01628, -0.3311, 0.01626, -0.3312, -0.09422, 0.3205, -0.09418, 0.3207
 
 ``resonator``
 ~~~~~~~~~~~~~
@@ -602,60 +603,60 @@ are judged here on the nominal run.
      - fs_27c_1v62
    * - ``trim_code``
      -
-     - 352
-     - 389
-     - 68
-     - 46
-     - 178
-     - 178
+     - 349
+     - 386
+     - 66
+     - 43
+     - 176
+     - 175
    * - ``f0_at_trim_khz``
      -
-     - 249.9
      - 250
-     - 250.3
-     - 249.9
      - 250.1
+     - 250.1
+     - 250.3
      - 249.8
+     - 250
    * - ``f0_code0_khz``
      -
-     - 495.8
-     - 522.8
-     - 298.7
-     - 282.7
-     - 375.7
-     - 375.1
+     - 492
+     - 518.6
+     - 296.8
+     - 280.9
+     - 373.1
+     - 372.5
    * - ``f0_code511_khz``
      -
-     - 204.2
-     - 215
-     - 121.9
-     - 115.5
-     - 153.9
-     - 153.8
+     - 203.6
+     - 214.3
+     - 121.6
+     - 115.2
+     - 153.4
+     - 153.3
    * - ``f0_khz``
      -
-     - 249.3
-     - 249
      - 249.5
+     - 249.2
      - 249.3
-     - 250
+     - 249.7
      - 249.8
+     - 249.9
    * - ``q``
      - at least 200
-     - 464.5
-     - 334.7
-     - 352.8
-     - 927.7
-     - 617.4
-     - 453.3
+     - 436.9
+     - 312.1
+     - 323.6
+     - 782.1
+     - 569.6
+     - 423.4
    * - ``detune_pct``
      - at most 0.5 %
-     - 0.2813
-     - 0.3959
-     - 0.1881
-     - 0.2939
-     - 0.0188
-     - 0.0875
+     - 0.2181
+     - 0.3398
+     - 0.2638
+     - 0.1375
+     - 0.0925
+     - 0.0284
 
 Trim range
 ----------
@@ -663,9 +664,9 @@ Trim range
 The resistor corners of the kit move poly and diffusion together, while the process variation
 draws them apart (sigma 3.5% for res_high_po and 2.5% for res_generic_nd, about ±13% on their
 ratio at 3 sigma), and the transresistance of the T-networks follows that ratio. A ``.param``
-after the kit's library does not reach its sheet parameters, so ``make crossings`` writes copies
-of the resonator into ``build/trim_range`` with the length of both bridges (XR2S and XRFBS) times
-1.13 (diffusion high) and times 0.87 (diffusion low). The ``trim_range`` bench runs the trim search
+after the kit's library does not reach its sheet parameters, so the ``trim_range`` bench copies
+the passive core that it simulates (extracted, with the layout key) with the length of both
+diffusion bridges times 1.13 (diffusion high) and times 0.87 (diffusion low), and runs the trim search
 at 27 °C and 1.8 V on each copy, at the corners of the specification and at every crossing. The
 code must lie from 1 to 510, and the error of f0 at that code against 250 kHz from -0.2 to 0.2 %.
 
@@ -681,133 +682,150 @@ code must lie from 1 to 510, and the error of f0 at that code against 250 kHz fr
      - f0 at code 511 (kHz)
    * - tt_27c_1v80
      - 1.13
-     - 217
-     - 249.941
-     - -0.024
-     - 403.0
-     - 165.0
+     - 214
+     - 250.091
+     - +0.036
+     - 400.1
+     - 164.5
    * - tt_27c_1v80
      - 0.87
-     - 135
-     - 249.845
-     - -0.062
-     - 344.9
-     - 141.4
+     - 132
+     - 250.098
+     - +0.039
+     - 342.4
+     - 141.0
    * - ss_0c_1v62
      - 1.13
-     - 76
-     - 250.223
-     - +0.089
-     - 304.3
-     - 124.3
+     - 74
+     - 250.023
+     - +0.009
+     - 302.3
+     - 124.0
    * - ss_0c_1v62
      - 0.87
-     - 12
-     - 250.198
-     - +0.079
-     - 258.8
-     - 105.8
+     - 10
+     - 249.998
+     - -0.001
+     - 257.2
+     - 105.6
    * - ff_70c_1v98
      - 1.13
-     - 440
-     - 250.140
-     - +0.056
-     - 559.0
-     - 229.7
+     - 438
+     - 249.927
+     - -0.029
+     - 554.6
+     - 229.0
    * - ff_70c_1v98
      - 0.87
-     - 332
-     - 249.839
-     - -0.064
-     - 482.2
-     - 198.4
+     - 329
+     - 249.946
+     - -0.022
+     - 478.4
+     - 197.8
    * - ss_0c_1v62_low
      - 1.13
-     - 404
-     - 249.872
-     - -0.051
-     - 532.5
-     - 219.2
+     - 401
+     - 250.005
+     - +0.002
+     - 528.3
+     - 218.5
    * - ss_0c_1v62_low
      - 0.87
-     - 294
-     - 249.897
-     - -0.041
-     - 455.1
-     - 187.6
+     - 291
+     - 250.001
+     - +0.001
+     - 451.6
+     - 187.0
    * - ff_70c_1v62_low
      - 1.13
-     - 440
-     - 250.140
-     - +0.056
-     - 559.0
-     - 229.7
+     - 438
+     - 249.927
+     - -0.029
+     - 554.6
+     - 229.0
    * - ff_70c_1v62_low
      - 0.87
-     - 332
-     - 249.839
-     - -0.064
-     - 482.2
-     - 198.4
+     - 329
+     - 249.946
+     - -0.022
+     - 478.4
+     - 197.8
    * - ff_70c_1v98_high
      - 1.13
-     - 99
-     - 249.755
-     - -0.098
-     - 320.1
-     - 130.6
+     - 96
+     - 250.173
+     - +0.069
+     - 318.1
+     - 130.3
    * - ff_70c_1v98_high
      - 0.87
-     - 35
-     - 249.831
-     - -0.068
-     - 274.8
-     - 112.2
+     - 32
+     - 250.340
+     - +0.136
+     - 273.0
+     - 111.9
    * - ss_70c_1v62_high
      - 1.13
-     - 76
-     - 250.223
-     - +0.089
-     - 304.3
-     - 124.3
+     - 74
+     - 250.023
+     - +0.009
+     - 302.3
+     - 124.0
    * - ss_70c_1v62_high
      - 0.87
-     - 12
-     - 250.198
-     - +0.079
-     - 258.8
-     - 105.8
+     - 10
+     - 249.998
+     - -0.001
+     - 257.2
+     - 105.6
    * - sf_27c_1v62
      - 1.13
-     - 217
-     - 250.046
-     - +0.018
-     - 403.2
-     - 165.1
+     - 214
+     - 250.196
+     - +0.078
+     - 400.4
+     - 164.6
    * - sf_27c_1v62
      - 0.87
-     - 135
-     - 249.992
-     - -0.003
-     - 345.1
-     - 141.4
+     - 132
+     - 250.214
+     - +0.085
+     - 342.7
+     - 141.0
    * - fs_27c_1v62
      - 1.13
-     - 217
-     - 249.793
-     - -0.083
-     - 402.6
-     - 164.9
+     - 214
+     - 249.943
+     - -0.023
+     - 399.8
+     - 164.5
    * - fs_27c_1v62
      - 0.87
-     - 134
-     - 250.178
-     - +0.071
-     - 344.5
-     - 141.3
+     - 132
+     - 249.921
+     - -0.031
+     - 342.1
+     - 140.9
 
 Misses
 ------
 
-Every figure meets its rows at every crossing, and every run completed.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - Limit
+     - Crossing
+     - Worst value
+   * - ``ota.pm_deg``
+     - ota_phase_margin
+     - at least 60 deg
+     - ss_0c_1v62_low
+     - 56.55
+   * - ``ota.pm_deg``
+     - ota_phase_margin
+     - at least 60 deg
+     - ff_70c_1v62_low
+     - 59.79
 

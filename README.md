@@ -71,7 +71,7 @@ The fast-path row is unmet at ss_0c_1v62. The trimmed resonator holds its time c
 
 The kit's logic cells are simulated from their own layout extracted by Magic (`parasitics = "c"`), so every junction and wire of the register carries its capacitance. The clocked benches (modulator, startup and the impulse runs of the model bench) add breakpoints 0.25, 0.5, 1, 1.5, 2.5, 4, 8 and 16 ns after every clock edge (`benches/fixtures/edge_steps.cir`), and ngspice shortens its step after each one, so that no step spans a comparator decision or a flip-flop transition. The truncation tolerance stays at its default. Three runs of the modulator bench at tt_27c_1v80, made side by side on a loaded machine with the kit cells and the array extracted and with the comparator and resistors of the first landing, all counted no register error. They took 24 min at default settings, 35 min with the breakpoints and 37 min with trtol = 1. At default settings one step of 1.45 ns still crossed the instant 0.7 ns after a rising edge, where the comparator decides. With the breakpoints no step longer than 0.17 ns crossed it, so the breakpoints are kept for 46% more time. The modulator bench shortened its settling from 128 to 48 cycles, and later its record from 1024 to 512 cycles, when 1024 cycles took it past its 60 minutes at ss_0c_1v62 in a sign-off run (`doc/failures.rst`). `make record_spread` gives the spread that one window of each length carries in the model: with the model bench's parameters of the sign-off run at f4529db, 0.048 dB rms at ff_70c_1v98 for 512 cycles, and -0.457 dB for the worst of 64 windows, against the 1 dB of the tone rows.
 
-In the sign-off run named under Results, `.ci/run` took 29.7 minutes (1779 s) on the 8 cores of this machine, with nothing else running, and the whole `signoff run signoff/giabandpassfir.toml` 28 minutes: 21.7 for the rows and 6.3 for the planted faults. The modulator bench was the longest job, 21.4 to 21.7 minutes at each corner with its model block runs beside the transient. The model bench took 4 to 5 minutes at each corner and about 3.5 minutes for each of the 20 mismatch samples, and the startup bench 4 minutes. The landing's CI machine took 69 to 75 minutes for the earlier commits (4473 s at 7a5bd99, with the modulator bench 33 to 36 minutes at each corner there), and the share of the machine against the share of the circuit and bench changes in that difference was not measured, so the time there may again exceed the 60 minutes that CI aims at. A second `.ci/run` at d3ec9f5, whose change touched only the supply-current bench of the datasheet runs and documents, printed the same value for every row and took 27.6 minutes (1655 s), with the modulator bench at 19.7 minutes at ss_0c_1v62 the longest job. `signoff run signoff/dac_array.toml` took 6 seconds. The impulse run inside the model and modulator benches flips its decision at cycle 16 to halve its time. The resonator is still ringing from the release then, but the fit takes the difference of two runs, so the ringing cancels.
+In the sign-off run named under Results, `.ci/run` took 29.7 minutes (1779 s) on the 8 cores of this machine, with nothing else running, and the whole `signoff run signoff/giabandpassfir.toml` 28 minutes: 21.7 for the rows and 6.3 for the planted faults. The modulator bench was the longest job, 21.4 to 21.7 minutes at each corner with its model block runs beside the transient. The model bench took 4 to 5 minutes at each corner and about 3.5 minutes for each of the 20 mismatch samples, and the startup bench 4 minutes. The landing's CI machine took 69 to 75 minutes for the earlier commits (4473 s at 7a5bd99, with the modulator bench 33 to 36 minutes at each corner there), and the share of the machine against the share of the circuit and bench changes in that difference was not measured, so the time there may again exceed the 60 minutes that CI aims at. A second `.ci/run` at d3ec9f5, whose change touched only the supply-current bench of the datasheet runs and documents, printed the same value for every row and took 27.6 minutes (1655 s), with the modulator bench at 19.7 minutes at ss_0c_1v62 the longest job. `signoff run signoff/dac_array.toml` took 6 seconds. The drawn passive core adds 16 switch devices to the modulator deck (52 fingers for the 36 switches of the four banks) and its extracted capacitances. Two runs of `signoff sim ... modulator --corner ss_0c_1v62` at commit ffdf3ef, side by side on this machine while `make long` and `make crossings` ran, took 16 min 20 s (947 s of CPU) with the schematic core, through a scratch copy of the configuration without the core's layout key, and 16 min 14 s (939 s of CPU) with the extracted core. The impulse run inside the model and modulator benches flips its decision at cycle 16 to halve its time. The resonator is still ringing from the release then, but the fit takes the difference of two runs, so the ringing cancels.
 
 ### Planted faults
 
