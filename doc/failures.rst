@@ -209,4 +209,4 @@ The ``ota_offset`` deck prints the offset at node Y only when the R2 arm next to
 OTA phase margin at two crossings with the core extracted
 ---------------------------------------------------------
 
-With the passive core simulated from its layout, the ``ota`` bench read 56.55° and 59.79° (OTA2) at the crossings ss_0c_1v62_low and ff_70c_1v62_low against the 60° of ``ota_phase_margin``, about 6° under the same bench with the schematic core (62.81° at ss_0c_1v62_low). At the specification's corners the row holds, 64.69° at worst at ss_0c_1v62. Three runs of the ``ota`` bench at ss_0c_1v62_low located the loss, the last two on copies of the extracted netlist given to a scratch configuration. The new wire loads of 20 fF on the core's ports, with the schematic core, left the margin at 62.81°. The virtual grounds' 44 to 55 fF to the substrate, taken out, gave back 0.5°. The bottom plates' 296 to 323 fF to the substrate, cut to 30%, gave back 2.9° (59.43°). Each bottom plate is one met3 sheet over the whole bank, about twice the area of its plates, because the row of fixed plates is shorter than the row of bits. A bottom plate cut to the plates' outline would hold about 160 fF a bank, which by the same runs leaves the crossing near 58.5°, so it does not close the gap alone. Neither change is built yet, and the two crossings stand in ``signoff/pending`` (``ota_phase_margin_crossings``).
+With the passive core simulated from its first layout, the ``ota`` bench read 56.55° and 59.79° (OTA2) at the crossings ss_0c_1v62_low and ff_70c_1v62_low against the 60° of ``ota_phase_margin``, about 6° under the same bench with the schematic core (62.81° at ss_0c_1v62_low).  Three runs of the ``ota`` bench at ss_0c_1v62_low located the loss, the last two on copies of the extracted netlist given to a scratch configuration. The new wire loads of 20 fF on the core's ports, with the schematic core, left the margin at 62.81°. The virtual grounds' 44 to 55 fF to the substrate, taken out, gave back 0.5°. The bottom plates' 296 to 323 fF to the substrate, cut to 30%, gave back 2.9° (59.43°). Each bottom plate was one met3 sheet over the whole bank, about twice the area of its plates, because the row of fixed plates is shorter than the row of bits. The first sign-off run on the drawn core then failed the row itself at ff_70c_1v98 (59.74°). Each MIM now has its own bottom plate, 1 µm beyond its top plate, and the plates of a row abut, so the bottom plates hold 206 to 232 fF a bank. The ``ota`` bench then reads 60.94° at ff_70c_1v98, 60.98° at ff_70c_1v62_low and 57.68° at ss_0c_1v62_low. The bottom plate cannot shrink further in met3, so the last crossing needs the OTA's own second pole to move, which shifts Q, and it stands in ``signoff/pending`` (``ota_phase_margin_crossings``).

@@ -31,7 +31,7 @@ Ports
 Banks
 -----
 
-Each bank has one met3 bottom plate on its A side, so the OTA output drives the bottom plate's capacitance to the substrate through Rz and the virtual ground sees only the top plates and the switches. The capm squares have the schematic's sizes exactly. Each top plate is contacted by a row of via3 along one edge under a met4 strip. Magic's extraction does not let capm shield met4 from met3, so met4 over a whole plate was extracted as 4.4% of every MIM in parallel (``doc/failures.rst``). ``cells/capbank.spice`` lists each MIM with its top plate (B or the switch node) first, as Magic's extraction gives it.
+Each MIM has its own met3 bottom plate on the bank's A side, 1 µm beyond its top plate, and the bottom plates of a row abut, so the OTA output drives the bottom plates' capacitance to the substrate through Rz and the virtual ground sees only the top plates and the switches. That capacitance loads the OTA output and costs phase margin, so the bottom plates follow the plates' outline (``doc/failures.rst``). The capm squares have the schematic's sizes exactly. Each top plate is contacted by a row of via3 along one edge under a met4 strip. Magic's extraction does not let capm shield met4 from met3, so met4 over a whole plate was extracted as 4.4% of every MIM in parallel (``doc/failures.rst``). ``cells/capbank.spice`` lists each MIM with its top plate (B or the switch node) first, as Magic's extraction gives it.
 
 The bits stand in one row next to the channel, largest first, with the four fixed plates in a row behind them. Each switch lies under its own plate, and its drain rises straight to the plate's met4 strip, so no route crosses another bit's plate. The nfet_01v8_lvt switches are drawn in fingers of 38.4 µm at most: S7 as two fingers and S8 as four, the others as one. The extracted core therefore holds 52 switch fingers for the 36 switches of the schematic. The bank is drawn once and placed four times, the lower two mirrored, so all switch rows face a central channel that carries the nine TRIM tracks, VSS and the four virtual grounds in met2.
 
@@ -54,30 +54,30 @@ Checks
      - Extracted step, bit 0
      - Worst residual
    * - tt_27c_1v80
-     - 10.276 pF
-     - 25.608 pF
-     - 30.77 fF
+     - 10.274 pF
+     - 25.607 pF
+     - 30.76 fF
      - 0.150%
    * - ss_0c_1v62
-     - 11.510 pF
-     - 28.691 pF
-     - 35.87 fF
+     - 11.508 pF
+     - 28.689 pF
+     - 35.86 fF
      - 0.156%
    * - ff_70c_1v98
-     - 9.104 pF
-     - 22.683 pF
-     - 26.20 fF
+     - 9.103 pF
+     - 22.682 pF
+     - 26.18 fF
      - 0.151%
 
-The four banks agree to 0.1 fF. The schematic gives 10.200 and 25.532 pF at tt_27c_1v80 and a worst residual of 0.182% at ff_70c_1v98, where the weights of the large bits grow faster than binary against the smallest. The extraction adds fringe capacitance to the small bits and so brings ff_70c_1v98 to 0.151%. The figures come from ``signoff sim signoff/resonator_core.toml core_trim`` at commit ffdf3ef.
+The four banks agree to 0.1 fF. The schematic gives 10.200 and 25.532 pF at tt_27c_1v80 and a worst residual of 0.182% at ff_70c_1v98, where the weights of the large bits grow faster than binary against the smallest. The extraction adds fringe capacitance to the small bits and so brings ff_70c_1v98 to 0.151%. The figures come from ``signoff sim signoff/resonator_core.toml core_trim`` on the layout of this tree.
 
 The planted fault ``tests/faults/mim_plates_swapped.patch`` draws the MIM of bit 0 in every bank with its plates swapped, and LVS of the core fails on it.
 
 Extraction
 ----------
 
-The extracted core holds 52 MIMs, 52 switch fingers, 12 res_high_po segments (8 arms and 4 dummies) and the 2 bridges, with 2441 fF of wiring capacitance. The largest parts are the bottom plates to the substrate (296 to 323 fF a bank, on the A side), the virtual grounds to the substrate (44 to 55 fF), the fixed plates' met4 strap against the bottom plate (33 fF a bank) and the TRIM tracks against each other. In the whole modulator the extracted core moves the trim code by three steps at each corner against the schematic (175, 43 and 386 at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98) and the lowest code of the trim-range cases from 12 to 10.
+The extracted core holds 52 MIMs, 52 switch fingers, 12 res_high_po segments (8 arms and 4 dummies) and the 2 bridges, with 2074 fF of wiring capacitance. The largest parts are the bottom plates to the substrate (206 to 232 fF a bank, on the A side, the banks of C2 with the longer routes of Z2P and Z2N), the virtual grounds to the substrate (44 to 55 fF), the fixed plates' met4 strap against the bottom plate (33 fF a bank) and the TRIM tracks against each other. In the whole modulator the extracted core moves the trim code by three steps at each corner against the schematic (175, 43 and 386 at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98) and the lowest code of the trim-range cases from 12 to 10.
 
-The core is 481.8 µm by 247.2 µm (119,097 µm²). The plates fill most of it. The fixed row is shorter than the bit row, so part of each bottom plate carries no capacitor.
+The core is 481.8 µm by 247.2 µm (119,097 µm²). The fixed row is shorter than the bit row, and the plates are not packed further.
 
 .. image:: plots/resonator_core.png

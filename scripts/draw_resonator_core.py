@@ -210,10 +210,13 @@ class Drawing(ArrayDrawing):
         fixed_x = [PLATE_LEFT + PLATE_MARGIN + index * (FIXED + PLATE_GAP) for index in range(FIXED_COUNT)]
         right = max(x - PLATE_GAP, fixed_x[-1] + FIXED) + PLATE_MARGIN
         top = fixed_y + FIXED + PLATE_MARGIN
-        self.box(MET3, PLATE_LEFT, PLATE_Y, right, top)
+        # the bottom plate follows the plates' outline, because its capacitance to the
+        # substrate loads the ota output through rz and costs phase margin
         for bit, x in bit_x.items():
+            self.box(MET3, x - PLATE_MARGIN, bit_y - PLATE_MARGIN, x + BITS[bit] + PLATE_MARGIN, bit_y + BITS[bit] + PLATE_MARGIN)
             self.mim(x, bit_y, BITS[bit])
         for x in fixed_x:
+            self.box(MET3, x - PLATE_MARGIN, fixed_y - PLATE_MARGIN, x + FIXED + PLATE_MARGIN, top)
             self.mim(x, fixed_y, FIXED)
 
         # fixed plates to the b strap, down to the bus

@@ -71,7 +71,7 @@ The fast-path row is unmet at ss_0c_1v62. The trimmed resonator holds its time c
 
 The kit's logic cells are simulated from their own layout extracted by Magic (`parasitics = "c"`), so every junction and wire of the register carries its capacitance. The clocked benches (modulator, startup and the impulse runs of the model bench) add breakpoints 0.25, 0.5, 1, 1.5, 2.5, 4, 8 and 16 ns after every clock edge (`benches/fixtures/edge_steps.cir`), and ngspice shortens its step after each one, so that no step spans a comparator decision or a flip-flop transition. The truncation tolerance stays at its default. Three runs of the modulator bench at tt_27c_1v80, made side by side on a loaded machine with the kit cells and the array extracted and with the comparator and resistors of the first landing, all counted no register error. They took 24 min at default settings, 35 min with the breakpoints and 37 min with trtol = 1. At default settings one step of 1.45 ns still crossed the instant 0.7 ns after a rising edge, where the comparator decides. With the breakpoints no step longer than 0.17 ns crossed it, so the breakpoints are kept for 46% more time. The modulator bench shortened its settling from 128 to 48 cycles, and later its record from 1024 to 512 cycles, when 1024 cycles took it past its 60 minutes at ss_0c_1v62 in a sign-off run (`doc/failures.rst`). `make record_spread` gives the spread that one window of each length carries in the model: with the model bench's parameters of the sign-off run at f4529db, 0.048 dB rms at ff_70c_1v98 for 512 cycles, and -0.457 dB for the worst of 64 windows, against the 1 dB of the tone rows.
 
-In the sign-off run named under Results, `.ci/run` took 29.7 minutes (1779 s) on the 8 cores of this machine, with nothing else running, and the whole `signoff run signoff/giabandpassfir.toml` 28 minutes: 21.7 for the rows and 6.3 for the planted faults. The modulator bench was the longest job, 21.4 to 21.7 minutes at each corner with its model block runs beside the transient. The model bench took 4 to 5 minutes at each corner and about 3.5 minutes for each of the 20 mismatch samples, and the startup bench 4 minutes. The landing's CI machine took 69 to 75 minutes for the earlier commits (4473 s at 7a5bd99, with the modulator bench 33 to 36 minutes at each corner there), and the share of the machine against the share of the circuit and bench changes in that difference was not measured, so the time there may again exceed the 60 minutes that CI aims at. A second `.ci/run` at d3ec9f5, whose change touched only the supply-current bench of the datasheet runs and documents, printed the same value for every row and took 27.6 minutes (1655 s), with the modulator bench at 19.7 minutes at ss_0c_1v62 the longest job. `signoff run signoff/dac_array.toml` took 6 seconds. The drawn passive core adds 16 switch devices to the modulator deck (52 fingers for the 36 switches of the four banks) and its extracted capacitances. Two runs of `signoff sim ... modulator --corner ss_0c_1v62` at commit ffdf3ef, side by side on this machine while `make long` and `make crossings` ran, took 16 min 20 s (947 s of CPU) with the schematic core, through a scratch copy of the configuration without the core's layout key, and 16 min 14 s (939 s of CPU) with the extracted core. The impulse run inside the model and modulator benches flips its decision at cycle 16 to halve its time. The resonator is still ringing from the release then, but the fit takes the difference of two runs, so the ringing cancels.
+In the sign-off run named under Results, `.ci/run` took 29.7 minutes (1779 s) on the 8 cores of this machine, with nothing else running, and the whole `signoff run signoff/giabandpassfir.toml` 28 minutes: 21.7 for the rows and 6.3 for the planted faults. The modulator bench was the longest job, 21.4 to 21.7 minutes at each corner with its model block runs beside the transient. The model bench took 4 to 5 minutes at each corner and about 3.5 minutes for each of the 20 mismatch samples, and the startup bench 4 minutes. The landing's CI machine took 69 to 75 minutes for the earlier commits (4473 s at 7a5bd99, with the modulator bench 33 to 36 minutes at each corner there), and the share of the machine against the share of the circuit and bench changes in that difference was not measured, so the time there may again exceed the 60 minutes that CI aims at. A second `.ci/run` at d3ec9f5, whose change touched only the supply-current bench of the datasheet runs and documents, printed the same value for every row and took 27.6 minutes (1655 s), with the modulator bench at 19.7 minutes at ss_0c_1v62 the longest job. `signoff run signoff/dac_array.toml` took 6 seconds. The drawn passive core adds 16 switch devices to the modulator deck (52 fingers for the 36 switches of the four banks) and its extracted capacitances. Two runs of `signoff sim ... modulator --corner ss_0c_1v62` at commit ffdf3ef (before the bottom plates were trimmed, which adds no device), side by side on this machine while `make long` and `make crossings` ran, took 16 min 20 s (947 s of CPU) with the schematic core, through a scratch copy of the configuration without the core's layout key, and 16 min 14 s (939 s of CPU) with the extracted core. The impulse run inside the model and modulator benches flips its decision at cycle 16 to halve its time. The resonator is still ringing from the release then, but the fit takes the difference of two runs, so the ringing cancels.
 
 ### Planted faults
 
@@ -95,15 +95,15 @@ R2 and Rfb are therefore T-networks. Each side has two res_high_po arms in serie
 Rt = 2·Ra + Ra²/(Rs/2) = 2·Ra·(1 + K),   K = Ra/Rs = 1.37
 ```
 
-which is 39.8 kΩ at tt. The cross term drifts by twice the arms' coefficient less the bridge's (+1422 ppm/K), which is negative, so it cancels the arms. The resistors alone cancel near K = 1.2 once the heads are counted. K is 1.37 because the OTAs add a drift of their own that grows with the network's noise gain, and K is centred on f0 of the resonator in place (`doc/failures.rst`). The network's curvature (about +1.9e-6/K²) is left, so f0 sits up to about 0.35% low at both ends of the range.
+which is 39.8 kΩ at tt. The cross term drifts by twice the arms' coefficient less the bridge's (+1422 ppm/K), which is negative, so it cancels the arms. The resistors alone cancel near K = 1.2 once the heads are counted. K is 1.37 because the OTAs add a drift of their own that grows with the network's noise gain, and K is centred on f0 of the resonator in place (`doc/failures.rst`). The network's curvature (about +1.9e-6/K²) is left, so f0 sits up to about 0.3% low at both ends of the range.
 
 | Corner (process, passives, supply) | Trim code | f0 at 0 °C | f0 at 27 °C | f0 at 70 °C |
 |---|---|---|---|---|
-| tt_27c_1v80 | 178 | 249.52 kHz, -0.19% | 249.99 kHz, -0.00% | 249.30 kHz, -0.28% |
-| ss_0c_1v62 | 46 | 249.25 kHz, -0.30% | 249.81 kHz, -0.07% | 249.27 kHz, -0.29% |
-| ff_70c_1v98 | 389 | 249.69 kHz, -0.12% | 250.01 kHz, +0.00% | 249.09 kHz, -0.36% |
+| tt_27c_1v80 | 175 | 249.67 kHz, -0.13% | 250.14 kHz, +0.05% | 249.44 kHz, -0.22% |
+| ss_0c_1v62 | 43 | 249.65 kHz, -0.14% | 250.21 kHz, +0.08% | 249.66 kHz, -0.14% |
+| ff_70c_1v98 | 386 | 249.83 kHz, -0.07% | 250.15 kHz, +0.06% | 249.23 kHz, -0.31% |
 
-The table gives f0 and its distance from fs/4 at each corner's process, passives and supply, at three temperatures, with the code found at 27 °C and 1.8 V (`f0_temperature` bench of `datasheet/datasheet.toml`, `make datasheet_runs`, run at commit dc18559 on the extracted array). The sign-off corners read the entry at their own temperature (the `resonator_detuning` row), and the six crossings of `doc/crossings.rst` read 0.42% at worst.
+The table gives f0 and its distance from fs/4 at each corner's process, passives and supply, at three temperatures, with the code found at 27 °C and 1.8 V (`f0_temperature` bench of `datasheet/datasheet.toml`, `make datasheet_runs`, run at commit 7478033 on the extracted array and core). The sign-off corners read the entry at their own temperature (the `resonator_detuning` row), and the six crossings of `doc/crossings.rst` read 0.34% at worst.
 
 The network has its costs, each with its row or run.
 
@@ -247,7 +247,7 @@ make model_plots      # the model's spectrum
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part of the specification that is not built yet, with its reason. `.ci/run` prints it. It holds the fast-path row at ss_0c_1v62 (10.37% against 10%), the planted fault with Rx a decade low (a listed miss), the jitter stretch row under a key of the project's own (`jitter_stretch`), because the sign-off prints a stretch row as a note and fails nothing under it, and the OTAs' gain margin of 1.2 to 6.0 dB in place (`ota_gain_margin`), a finding that no row holds yet. The CMFB phase margin at the crossing ss_0c_1v62_low, 42.06° before the load diode was doubled, reads 48.17° in `doc/crossings.rst` and has left the list.
+`signoff/pending` lists every row that is not met and every part of the specification that is not built yet, with its reason. `.ci/run` prints it. It holds the fast-path row at ss_0c_1v62 (10.37% against 10%), the planted fault with Rx a decade low (a listed miss), the jitter stretch row under a key of the project's own (`jitter_stretch`), because the sign-off prints a stretch row as a note and fails nothing under it, and the OTAs' gain margin of 1.2 to 6.0 dB in place (`ota_gain_margin`), a finding that no row holds yet. The CMFB phase margin at the crossing ss_0c_1v62_low, 42.06° before the load diode was doubled, reads 48.17° in `doc/crossings.rst` and has left the list. With the passive core extracted, the OTA phase margin at the crossing ss_0c_1v62_low reads 57.68° against 60° (`ota_phase_margin_crossings`), while the row holds at the three corners of the specification. About half of the 5° that the drawn core costs there comes from its bottom plates' capacitance to the substrate, which were trimmed to the plates' outline when the row failed at ff_70c_1v98 (`doc/failures.rst`). OTA2's offset at node Y (`ota_offset_at_y`) failed in the first sign-off run on the drawn core, 3.07 mV at ss_0c_1v62 against 2.5 mV, because the core's devices changed every sample's mismatch draw of OTA2, and stands in `signoff/pending` after the attempts recorded in `doc/failures.rst`.
 
 ## Documents
 
