@@ -4,7 +4,7 @@ Corner crossings
 The blocks are run at corners beyond the three of the specification, in which process, supply,
 temperature and passives move apart. These runs are not part of the sign-off. Every figure comes
 from the schematic cells, with the DAC array and the resonator's passive core extracted from their
-drawn layouts wherever a bench holds them, run on 2026-12-22 from commit 7478033a6a6d by
+drawn layouts wherever a bench holds them, run on 2026-12-22 from commit ec8244378cd6 by
 ``make crossings``, which runs the
 shortest bench of each block once at each crossing, without mismatch. This document is generated
 by ``scripts/crossings_report.py`` from those runs and is not edited by hand.
@@ -90,20 +90,20 @@ are judged here on the nominal run.
      - 71.14, 72.61
    * - ``gbw_mhz``
      - at least 10 MHz
-     - 40.27, 44.8
-     - 32.73, 36.46
-     - 34.23, 41.39
-     - 31.25, 36.4
-     - 39.82, 46.35
-     - 35.1, 39.93
+     - 40.63, 45.28
+     - 32.98, 36.79
+     - 34.68, 42.18
+     - 31.54, 36.84
+     - 40.28, 47.02
+     - 35.44, 40.45
    * - ``pm_deg``
      - at least 60 deg
-     - 57.7, 56.55 (miss)
-     - 60.59, 59.79 (miss)
-     - 74.55, 72.2
-     - 73.22, 72.26
-     - 69.15, 67.66
-     - 64.01, 62.71
+     - 58.73, 57.68 (miss)
+     - 61.66, 60.98
+     - 75.77, 73.47
+     - 74.37, 73.5
+     - 70.32, 68.96
+     - 65.13, 63.91
    * - ``ota1_tail_v``
      -
      - 0.2264
@@ -133,7 +133,7 @@ are judged here on the nominal run.
      - 73.51
      - 67.58
      - 69.25
-     - 72.36
+     - 72.35
      - 74.33
      - 69.66
    * - ``cmfb_gain_db``
@@ -146,20 +146,20 @@ are judged here on the nominal run.
      - 50.79, 53.51
    * - ``cmfb_ugf_mhz``
      -
-     - 10.54, 11.14
-     - 8.317, 8.861
-     - 6.219, 6.54
-     - 7.072, 7.456
-     - 7.391, 7.774
-     - 8.678, 9.199
+     - 10.55, 11.16
+     - 8.326, 8.873
+     - 6.223, 6.545
+     - 7.079, 7.465
+     - 7.396, 7.781
+     - 8.692, 9.216
    * - ``cmfb_pm_deg``
      - at least 45 deg
-     - 49.01, 46.19
-     - 55.72, 53.43
-     - 67.67, 66.82
-     - 63.44, 62.15
-     - 62.96, 61.79
-     - 55.74, 53.55
+     - 49.38, 46.6
+     - 56.06, 53.82
+     - 67.93, 67.12
+     - 63.74, 62.49
+     - 63.23, 62.08
+     - 56.11, 53.96
    * - ``ota2_tail_v``
      -
      - 0.2103
@@ -556,36 +556,36 @@ are judged here on the nominal run.
      - fs_27c_1v62
    * - ``error``
      -
-     - 0.006799, 0.006903, 0.006781, 0.006886, 0.006779, 0.006894
-     - -0.006775, -0.006861, -0.006752, -0.006843, -0.006788, -0.006813
+     - 0.006801, 0.006904, 0.00678, 0.006885, 0.006777, 0.006892
+     - -0.006774, -0.00686, -0.006753, -0.006844, -0.006789, -0.006814
      - -0.00454, -0.004597, -0.004542, -0.00459, -0.004532, -0.004598
      - 0.01084, 0.01098, 0.01083, 0.01099
      - -0.004829, -0.004895, -0.004816, -0.004902, -0.004772, -0.004921
      - 0.01308, 0.01324, 0.0131, 0.01327, 0.01312, 0.01325
    * - ``cm_error_v``
      - at most 0.05 V
-     - 0.006799, 0.006903, 0.006781, 0.006886, 0.006779, 0.006894
-     - 0.006775, 0.006861, 0.006752, 0.006843, 0.006788, 0.006813
+     - 0.006801, 0.006904, 0.00678, 0.006885, 0.006777, 0.006892
+     - 0.006774, 0.00686, 0.006753, 0.006844, 0.006789, 0.006814
      - 0.00454, 0.004597, 0.004542, 0.00459, 0.004532, 0.004598
      - 0.01084, 0.01098, 0.01083, 0.01099
      - 0.004829, 0.004895, 0.004816, 0.004902, 0.004772, 0.004921
      - 0.01308, 0.01324, 0.0131, 0.01327, 0.01312, 0.01325
    * - ``diff``
      -
-     - 0.1133, 0.03191, 0.1134, 0.03183, 0.1669, -0.04363, 0.1671, -0.04356, -0.1539, 0.0003036, -0.154, 0.0004392
-     - 0.03134, 0.009409, 0.1838, -0.03087, -0.2095, -0.1094
-     - 0.01946, 0.004859, -0.08615, -0.143, -0.006875, 0.06037
-     - 0.0179, -0.03701, 0.01791, -0.1393, -0.1073, 0.08015, 0.1765
-     - 0.02477, 0.00349, 0.02528, -0.2173, -0.1119, 0.3165
-     - 0.1027, -0.08073, 0.1028, -0.08084, 0.01628, -0.3311, 0.01626, -0.3312, -0.09422, 0.3205, -0.09418, 0.3207
+     - 0.1133, 0.03194, 0.1134, 0.03186, 0.1669, -0.04351, 0.167, -0.04344, -0.154, 0.000208, -0.1541, 0.0003429
+     - 0.03134, 0.009412, 0.1838, -0.03079, -0.2097, -0.1097
+     - 0.01946, 0.004859, -0.08615, -0.143, -0.00679, 0.06027
+     - 0.01791, -0.03702, -0.1393, -0.1074, 0.08009, 0.1765
+     - 0.02477, 0.003491, 0.02532, -0.2173, -0.1123, 0.3166
+     - 0.1028, -0.0807, 0.1029, -0.08082, 0.01643, -0.3311, 0.0164, -0.3313, -0.09481, 0.3207, -0.09478, 0.3209
    * - ``diff_out_v``
      -
-     - 0.1133, 0.03191, 0.1134, 0.03183, 0.1669, -0.04363, 0.1671, -0.04356, -0.1539, 0.0003036, -0.154, 0.0004392
-     - 0.03134, 0.009409, 0.1838, -0.03087, -0.2095, -0.1094
-     - 0.01946, 0.004859, -0.08615, -0.143, -0.006875, 0.06037
-     - 0.0179, -0.03701, 0.01791, -0.1393, -0.1073, 0.08015, 0.1765
-     - 0.02477, 0.00349, 0.02528, -0.2173, -0.1119, 0.3165
-     - 0.1027, -0.08073, 0.1028, -0.08084, 0.01628, -0.3311, 0.01626, -0.3312, -0.09422, 0.3205, -0.09418, 0.3207
+     - 0.1133, 0.03194, 0.1134, 0.03186, 0.1669, -0.04351, 0.167, -0.04344, -0.154, 0.000208, -0.1541, 0.0003429
+     - 0.03134, 0.009412, 0.1838, -0.03079, -0.2097, -0.1097
+     - 0.01946, 0.004859, -0.08615, -0.143, -0.00679, 0.06027
+     - 0.01791, -0.03702, -0.1393, -0.1074, 0.08009, 0.1765
+     - 0.02477, 0.003491, 0.02532, -0.2173, -0.1123, 0.3166
+     - 0.1028, -0.0807, 0.1029, -0.08082, 0.01643, -0.3311, 0.0164, -0.3313, -0.09481, 0.3207, -0.09478, 0.3209
 
 ``resonator``
 ~~~~~~~~~~~~~
@@ -613,14 +613,14 @@ are judged here on the nominal run.
      -
      - 250
      - 250.1
-     - 250.1
+     - 250.2
      - 250.3
      - 249.8
      - 250
    * - ``f0_code0_khz``
      -
      - 492
-     - 518.6
+     - 518.7
      - 296.8
      - 280.9
      - 373.1
@@ -637,26 +637,26 @@ are judged here on the nominal run.
      -
      - 249.5
      - 249.2
-     - 249.3
+     - 249.4
      - 249.7
      - 249.8
-     - 249.9
+     - 250
    * - ``q``
      - at least 200
-     - 436.9
-     - 312.1
-     - 323.6
-     - 782.1
-     - 569.6
-     - 423.4
+     - 455
+     - 320.5
+     - 335.3
+     - 895.6
+     - 605.4
+     - 426.1
    * - ``detune_pct``
      - at most 0.5 %
-     - 0.2181
-     - 0.3398
-     - 0.2638
-     - 0.1375
-     - 0.0925
-     - 0.0284
+     - 0.2104
+     - 0.3328
+     - 0.2538
+     - 0.1279
+     - 0.0839
+     - 0.0197
 
 Trim range
 ----------
@@ -683,128 +683,128 @@ code must lie from 1 to 510, and the error of f0 at that code against 250 kHz fr
    * - tt_27c_1v80
      - 1.13
      - 214
-     - 250.091
-     - +0.036
-     - 400.1
-     - 164.5
+     - 250.111
+     - +0.044
+     - 400.2
+     - 164.6
    * - tt_27c_1v80
      - 0.87
      - 132
-     - 250.098
-     - +0.039
-     - 342.4
+     - 250.110
+     - +0.044
+     - 342.5
      - 141.0
    * - ss_0c_1v62
      - 1.13
      - 74
-     - 250.023
-     - +0.009
-     - 302.3
+     - 250.047
+     - +0.019
+     - 302.4
      - 124.0
    * - ss_0c_1v62
      - 0.87
      - 10
-     - 249.998
-     - -0.001
+     - 250.005
+     - +0.002
      - 257.2
      - 105.6
    * - ff_70c_1v98
      - 1.13
      - 438
-     - 249.927
-     - -0.029
-     - 554.6
+     - 249.944
+     - -0.022
+     - 554.7
      - 229.0
    * - ff_70c_1v98
      - 0.87
      - 329
-     - 249.946
-     - -0.022
+     - 249.964
+     - -0.015
      - 478.4
      - 197.8
    * - ss_0c_1v62_low
      - 1.13
      - 401
-     - 250.005
-     - +0.002
-     - 528.3
+     - 250.022
+     - +0.009
+     - 528.4
      - 218.5
    * - ss_0c_1v62_low
      - 0.87
      - 291
-     - 250.001
-     - +0.001
+     - 250.012
+     - +0.005
      - 451.6
      - 187.0
    * - ff_70c_1v62_low
      - 1.13
      - 438
-     - 249.927
-     - -0.029
-     - 554.6
+     - 249.944
+     - -0.022
+     - 554.7
      - 229.0
    * - ff_70c_1v62_low
      - 0.87
      - 329
-     - 249.946
-     - -0.022
+     - 249.964
+     - -0.015
      - 478.4
      - 197.8
    * - ff_70c_1v98_high
      - 1.13
      - 96
-     - 250.173
-     - +0.069
+     - 250.195
+     - +0.078
      - 318.1
      - 130.3
    * - ff_70c_1v98_high
      - 0.87
-     - 32
-     - 250.340
-     - +0.136
-     - 273.0
+     - 33
+     - 249.680
+     - -0.128
+     - 273.1
      - 111.9
    * - ss_70c_1v62_high
      - 1.13
      - 74
-     - 250.023
-     - +0.009
-     - 302.3
+     - 250.047
+     - +0.019
+     - 302.4
      - 124.0
    * - ss_70c_1v62_high
      - 0.87
      - 10
-     - 249.998
-     - -0.001
+     - 250.005
+     - +0.002
      - 257.2
      - 105.6
    * - sf_27c_1v62
      - 1.13
      - 214
-     - 250.196
-     - +0.078
+     - 250.216
+     - +0.086
      - 400.4
      - 164.6
    * - sf_27c_1v62
      - 0.87
      - 132
-     - 250.214
-     - +0.085
+     - 250.246
+     - +0.099
      - 342.7
      - 141.0
    * - fs_27c_1v62
      - 1.13
      - 214
-     - 249.943
-     - -0.023
+     - 249.964
+     - -0.015
      - 399.8
      - 164.5
    * - fs_27c_1v62
      - 0.87
      - 132
-     - 249.921
-     - -0.031
-     - 342.1
+     - 249.943
+     - -0.023
+     - 342.2
      - 140.9
 
 Misses
@@ -822,10 +822,5 @@ Misses
      - ota_phase_margin
      - at least 60 deg
      - ss_0c_1v62_low
-     - 56.55
-   * - ``ota.pm_deg``
-     - ota_phase_margin
-     - at least 60 deg
-     - ff_70c_1v62_low
-     - 59.79
+     - 57.68
 

@@ -99,11 +99,11 @@ which is 39.8 kΩ at tt. The cross term drifts by twice the arms' coefficient le
 
 | Corner (process, passives, supply) | Trim code | f0 at 0 °C | f0 at 27 °C | f0 at 70 °C |
 |---|---|---|---|---|
-| tt_27c_1v80 | 175 | 249.67 kHz, -0.13% | 250.14 kHz, +0.05% | 249.44 kHz, -0.22% |
-| ss_0c_1v62 | 43 | 249.65 kHz, -0.14% | 250.21 kHz, +0.08% | 249.66 kHz, -0.14% |
-| ff_70c_1v98 | 386 | 249.83 kHz, -0.07% | 250.15 kHz, +0.06% | 249.23 kHz, -0.31% |
+| tt_27c_1v80 | 175 | 249.69 kHz, -0.12% | 250.16 kHz, +0.06% | 249.46 kHz, -0.22% |
+| ss_0c_1v62 | 43 | 249.68 kHz, -0.13% | 250.24 kHz, +0.10% | 249.68 kHz, -0.13% |
+| ff_70c_1v98 | 386 | 249.85 kHz, -0.06% | 250.17 kHz, +0.07% | 249.25 kHz, -0.30% |
 
-The table gives f0 and its distance from fs/4 at each corner's process, passives and supply, at three temperatures, with the code found at 27 °C and 1.8 V (`f0_temperature` bench of `datasheet/datasheet.toml`, `make datasheet_runs`, run at commit 7478033 on the extracted array and core). The sign-off corners read the entry at their own temperature (the `resonator_detuning` row), and the six crossings of `doc/crossings.rst` read 0.34% at worst.
+The table gives f0 and its distance from fs/4 at each corner's process, passives and supply, at three temperatures, with the code found at 27 °C and 1.8 V (`f0_temperature` bench of `datasheet/datasheet.toml`, `make datasheet_runs`, run at commit ec82443 on the extracted array and core). The sign-off corners read the entry at their own temperature (the `resonator_detuning` row), and the six crossings of `doc/crossings.rst` read 0.33% at worst.
 
 The network has its costs, each with its row or run.
 
