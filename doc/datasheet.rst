@@ -119,7 +119,7 @@ The corners of every run are those of the sign-off. The passives move with the t
 Sources and runs
 ----------------
 
-Every figure states what was simulated. Schematic means the hand-written cells, with the kit's logic cells from their own layout extracted by Magic. Extracted array means that the DAC unit array inside that circuit is the netlist that Magic extracted from its drawn layout. Model means the real-number SystemVerilog model. The runs behind this document are listed below, and each table names its run.
+Every figure states what was simulated. Schematic means the hand-written cells, with the kit's logic cells from their own layout extracted by Magic. Extracted array means that the DAC unit array inside that circuit is the netlist that Magic extracted from its drawn layout. Extracted array and core means that the resonator's passive core (its trim banks and T-networks) is extracted from its drawn layout as well. Model means the real-number SystemVerilog model. The runs behind this document are listed below, and each table names its run.
 
 .. list-table::
    :header-rows: 1
@@ -171,58 +171,58 @@ The figures come from the sign-off run at each corner's own supply and temperatu
    * - Fitted -6 dBFS tone against its input
      - 1 dB at most
      - 0.11 dB
-     - 0.02 dB
-     - 0.20 dB
-     - extracted array
+     - 0.07 dB
+     - 0.19 dB
+     - extracted array and core
      - modulator
    * - Least OTA output distance from either rail
      - 0.15 V at least
-     - 0.59 V
-     - 0.57 V
      - 0.58 V
-     - extracted array
+     - 0.59 V
+     - 0.59 V
+     - extracted array and core
      - modulator
    * - Supply current
      - 750 µA at most (tt)
      - 624 µA
      - 613 µA
      - 636 µA
-     - extracted array
+     - extracted array and core
      - modulator
    * - OTA DC gain, OTA1 / OTA2
      - 60 dB at least
      - 74.0 / 75.4 dB
      - 76.4 / 77.7 dB
      - 68.8 / 70.5 dB
-     - extracted array
+     - extracted array and core
      - ota
    * - OTA GBW in its integrator
      - 10 MHz at least
-     - 40.3 / 46.9 MHz
-     - 48.1 / 67.1 MHz
-     - 34.6 / 38.8 MHz
-     - extracted array
+     - 38.4 / 44.2 MHz
+     - 44.1 / 55.6 MHz
+     - 33.5 / 37.3 MHz
+     - extracted array and core
      - ota
    * - OTA phase margin, next stage as load
      - 60° at least
-     - 72.9 / 71.8°
-     - 75.8 / 65.5°
-     - 66.4 / 66.1°
-     - extracted array
+     - 67.7 / 66.4°
+     - 71.2 / 65.3°
+     - 61.6 / 60.9°
+     - extracted array and core
      - ota
    * - CMFB loop phase margin, cut at the error amplifier
      - 45° at least
-     - 61.2 / 59.7°
-     - 65.1 / 63.9°
-     - 57.2 / 55.0°
-     - extracted array
+     - 59.9 / 58.3°
+     - 63.9 / 62.7°
+     - 55.8 / 53.5°
+     - extracted array and core
      - ota
    * - Output common mode from VCM after reset is released
      - 50 mV at most
      - 1.0 mV
      - 16.9 mV
      - 8.5 mV
-     - extracted array
+     - extracted array and core
      - startup
 
 The project's own rows hold the blocks to what the loop needs.
@@ -242,49 +242,49 @@ The project's own rows hold the blocks to what the loop needs.
      - 0
      - 0
      - 0
-     - extracted array
+     - extracted array and core
      - modulator
    * - The same at start-up, both copies, from the end of the supply ramp
      - none
      - 0
      - 0
      - 0
-     - extracted array
+     - extracted array and core
      - startup
    * - Open-loop gain with the outputs 0.3 V off VCM
      -
      - 73.0 / 74.7 dB
      - 75.1 / 76.7 dB
      - 67.6 / 69.7 dB
-     - extracted array
+     - extracted array and core
      - ota
    * - Resonator Q in place after trim, signed (positive is lossy)
      - +200 at least
-     - +649
+     - +585
      - +780
-     - +332
-     - extracted array
+     - +316
+     - extracted array and core
      - resonator
    * - Detuning left after the static trim
      - 0.5% at most
-     - 0.00%
+     - 0.06%
+     - 0.13%
      - 0.30%
-     - 0.36%
-     - extracted array
+     - extracted array and core
      - resonator
    * - Fast-path taps against k0, worst error from the design
      - 10% at most
      - 1.8%
-     - 10.4% (unmet)
+     - 9.9%
      - 9.8%
-     - extracted array
+     - extracted array and core
      - model
    * - Register errors with the loop opened
      - none
      - 0
      - 0
      - 0
-     - extracted array
+     - extracted array and core
      - model
    * - Comparator offset, 20 mismatch samples, largest
      - 5.4 mV at most
@@ -295,10 +295,10 @@ The project's own rows hold the blocks to what the loop needs.
      - offset
    * - OTA2 offset at node Y through R2 and Rx, 20 mismatch samples, largest
      - 2.5 mV at most
-     - 2.15 mV
-     - 2.36 mV
-     - 1.93 mV
-     - extracted array
+     - 2.80 mV (unmet)
+     - 3.07 mV (unmet)
+     - 2.51 mV (unmet)
+     - extracted array and core
      - ota_offset
    * - Trim bank branch time constant, worst of nine bits
      - 0.6 ns at most
@@ -354,30 +354,30 @@ The notch of the noise transfer function sits at the resonator's centre frequenc
      - Q after trim
      - Distance from fs/4 after trim
    * - tt_27c_1v80
-     - 218.06 kHz
-     - +275
-     - 178
-     - 249.99 kHz
-     - +649
-     - -0.00%
+     - 217.27 kHz
+     - +264
+     - 175
+     - 250.16 kHz
+     - +585
+     - +0.06%
    * - ss_0c_1v62
-     - 163.53 kHz
-     - +143
-     - 46
-     - 249.25 kHz
+     - 163.00 kHz
+     - +139
+     - 43
+     - 249.68 kHz
      - +780
-     - -0.30%
+     - -0.13%
    * - ff_70c_1v98
-     - 302.99 kHz
-     - -1457
-     - 389
-     - 249.09 kHz
-     - +332
-     - -0.36%
+     - 301.78 kHz
+     - -1646
+     - 386
+     - 249.25 kHz
+     - +316
+     - -0.30%
 
-f0 at code 256 is the untrimmed notch of the ``model`` bench, and f0 and Q after trim come from the ``resonator`` bench, both in the sign-off run at the corner's own supply and temperature. Q at code 256 comes from the ``trim_sweep`` bench of the datasheet run at 27 °C and 1.8 V, where the bench sweeps the code. At ff_70c_1v98 Q is negative at mid-scale, where f0 lies at 303 kHz and the lead of Rz·C falls short of the OTAs' lag (`f0 against trim code`_), and positive at the trimmed code.
+f0 at code 256 is the untrimmed notch of the ``model`` bench, and f0 and Q after trim come from the ``resonator`` bench, both in the sign-off run at the corner's own supply and temperature. Q at code 256 comes from the ``trim_sweep`` bench of the datasheet run at 27 °C and 1.8 V, where the bench sweeps the code. At ff_70c_1v98 Q is negative at mid-scale, where f0 lies at 302 kHz and the lead of Rz·C falls short of the OTAs' lag (`f0 against trim code`_), and positive at the trimmed code.
 
-The T-networks hold f0 within 0.35% of fs/4 after the static trim at every corner (`Temperature`_).
+The T-networks hold f0 within 0.31% of fs/4 after the static trim at every corner (`Temperature`_).
 
 The SNDR at -6 dBFS before and after trim comes from the real-number model, with every parameter from the ``model`` bench's block runs at the corner in the sign-off run (`Model figures`_). Before trim the model takes f0 and Q at code 256, and after trim those at the corner's own code. The figure is the worst of sixteen input phases on 2^16 samples.
 
@@ -390,22 +390,22 @@ The SNDR at -6 dBFS before and after trim comes from the real-number model, with
      - SNDR with f0 held at its trim-condition value
      - Limit after trim
    * - tt_27c_1v80
-     - 27.64 dB
-     - 57.81 dB
-     - 57.81 dB
+     - 27.03 dB
+     - 57.15 dB
+     - 57.15 dB
      - 50 dB at least, 56 dB stretch
    * - ss_0c_1v62
-     - 23.76 dB
-     - 59.42 dB
-     - 57.70 dB
+     - 19.22 dB
+     - 60.80 dB
+     - 57.43 dB
      - 50 dB at least
    * - ff_70c_1v98
-     - 11.09 dB
-     - 61.94 dB
-     - 62.31 dB
+     - 11.57 dB
+     - 62.07 dB
+     - 63.04 dB
      - 50 dB at least
 
-The last column gives the model the f0 and Q that the trim search found at 27 °C and 1.8 V, and every other parameter at the corner. The difference between the two columns is what the drift of f0 that the T-networks leave moves, -1.7 dB at ss_0c_1v62 and +0.4 dB at ff_70c_1v98, inside the loop's tonal spread between phases.
+The last column gives the model the f0 and Q that the trim search found at 27 °C and 1.8 V, and every other parameter at the corner. The difference between the two columns is what the drift of f0 that the T-networks leave moves, -3.4 dB at ss_0c_1v62 and +1.0 dB at ff_70c_1v98, inside the loop's tonal spread between phases.
 
 f0 against trim code
 ~~~~~~~~~~~~~~~~~~~~
@@ -924,43 +924,43 @@ The real-number SystemVerilog model (``doc/model.rst``) takes every parameter fr
      - ff_70c_1v98
    * - SNDR at -6 dBFS after trim
      - 50 dB at least
-     - 57.81 dB
-     - 59.42 dB
-     - 61.94 dB
+     - 57.15 dB
+     - 60.80 dB
+     - 62.07 dB
    * - SNDR over 20 mismatch samples of taps, comparator offset and OTA2 offset at Y, lowest
      - 47 dB at least (ss)
      -
-     - 56.79 dB, mean 59.29 dB, sigma 0.99 dB
+     - 56.57 dB, mean 59.18 dB, sigma 1.03 dB
      -
    * - Fitted tone amplitude, model against transistors
      - 0.5 dB at most
-     - 0.01 dB
      - 0.04 dB
-     - 0.05 dB
+     - 0.04 dB
+     - 0.06 dB
    * - SNDR at -6 dBFS after trim (stretch)
      - 56 dB at least (tt)
-     - 57.81 dB
+     - 57.15 dB
      -
      -
    * - SNDR loss with 1% T rms jitter on the DAC edges (stretch)
      - 3 dB at most
-     - 4.68 dB (unmet)
-     - 6.21 dB (unmet)
-     - 9.70 dB (unmet)
+     - 4.11 dB (unmet)
+     - 7.61 dB (unmet)
+     - 8.60 dB (unmet)
    * - SNDR with f0 held at its value at the trim condition (own)
      - 50 dB at least
-     - 57.81 dB
-     - 57.70 dB
-     - 62.31 dB
+     - 57.15 dB
+     - 57.43 dB
+     - 63.04 dB
    * - Noise density at the source, from .noise of the resonator in place
      -
-     - 373 nV/√Hz
-     - 358 nV/√Hz
-     - 257 nV/√Hz
+     - 375 nV/√Hz
+     - 360 nV/√Hz
+     - 281 nV/√Hz
 
 The noise is an estimate, because ngspice has no periodic noise analysis. The ``model`` bench takes it from .noise of the resonator in place alone, since res_high_po and res_generic_nd make their thermal noise in the combined models that the sign-off loads (``resistor_noise`` row). It holds the T-networks' own noise and the OTAs' higher noise gain, and at tt_27c_1v80 it sits about 73 dB below the tone in the band, so the SNDR figures are still set by quantization and the loop's tones.
 
-The jitter row moves each falling clock edge, where the FIR DAC changes, by a seeded Gaussian of 1% of T rms (seed 1), and compares with the same run without it. The four-tap FIR does help against jitter in this loop. With the design parameters and five seeds (``make model_jitter``) it loses 3.2 dB where a plain NRZ DAC in the same loop loses 11.0 dB, because an edge moves the FIR level by 0.5 or 1 loop unit and the NRZ level by the whole step of 2. With the parameters of the three corners the loss of 4.68, 6.21 and 9.70 dB misses the 3 dB of the stretch row (4.40, 1.89 and 5.82 dB before the standard-Vt input pair and the split Rz; which change moved it was not run apart).
+The jitter row moves each falling clock edge, where the FIR DAC changes, by a seeded Gaussian of 1% of T rms (seed 1), and compares with the same run without it. The four-tap FIR does help against jitter in this loop. With the design parameters and five seeds (``make model_jitter``) it loses 3.2 dB where a plain NRZ DAC in the same loop loses 11.0 dB, because an edge moves the FIR level by 0.5 or 1 loop unit and the NRZ level by the whole step of 2. With the parameters of the three corners the loss of 4.11, 7.61 and 8.60 dB misses the 3 dB of the stretch row (4.68, 6.21 and 9.70 dB before the passive core was drawn, and 4.40, 1.89 and 5.82 dB before the standard-Vt input pair and the split Rz). The figure rests on one seed and moves by several dB with small changes of the parameters.
 
 Open items
 ----------
@@ -973,12 +973,9 @@ Open items
    * - Item
      - State
      - Best figure
-   * - Fast-path taps against k0 (own row)
-     - Unmet at ss_0c_1v62. The trimmed resonator holds its time constants over process and temperature, while the DAC units, Rin and Rx follow poly, so k0 moves against the fast-path taps. Rx built as a T-network of the same K would make the ratio track and is not built. The model takes the fitted taps, and its SNDR rows are met.
-     - 10.37% at ss_0c_1v62 against 10%, 9.79% at ff_70c_1v98
    * - Clock jitter (stretch)
      - Unmet at the three corners, gates nothing. The sign-off prints a stretch row as a note and fails nothing under it, so ``signoff/pending`` lists it under a key of the project's own (``jitter_stretch``).
-     - 4.68, 6.21 and 9.70 dB against 3 dB
+     - 4.11, 7.61 and 8.60 dB against 3 dB
    * - Planted fault with Rx a decade low
      - Not caught. The model keeps its SNDR above the 50 dB row with f0 held, so the case stays as a listed miss.
      - 53.06 dB at ss_0c_1v62 with the fault
@@ -988,6 +985,6 @@ Open items
    * - OTA phase margin at one crossing (a finding outside the corners of the specification)
      - With the passive core extracted, the OTA loops in place lose about 5° against the schematic core, and the crossing ss_0c_1v62_low of ``doc/crossings.rst`` falls under 60°. The banks' bottom plates to the substrate give about half of the loss. ``signoff/pending`` lists it under a key of the project's own (``ota_phase_margin_crossings``).
      - 57.68°, ss_0c_1v62_low
-   * - OTA2 offset at node Y, margin
-     - Met on the row's 20 seeds and so not in ``signoff/pending``, but over 60 samples 9 of 180 values exceed 2.5 mV (``doc/failures.rst``). A first-stage load split into a static part and a CMFB part is the next step.
-     - 2.36 mV on the row's seeds at ss_0c_1v62, sigma 1.26 mV over 60 samples
+   * - OTA2 offset at node Y (own row)
+     - Unmet. The row was met on its 20 seeds before the passive core was drawn, but over 60 samples 9 of 180 values already exceeded 2.5 mV (``doc/failures.rst``). The extracted core's devices come ahead of OTA2 in the netlist, so every sample now draws OTA2's mismatch anew, and one sample at each corner lies over the limit. A first-stage load split into a static part and a CMFB part is the next step. ``signoff/pending`` lists the row.
+     - 3.07 mV at ss_0c_1v62 (sample 11), 2.80 and 2.51 mV at tt_27c_1v80 and ff_70c_1v98

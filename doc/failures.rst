@@ -210,3 +210,8 @@ OTA phase margin at two crossings with the core extracted
 ---------------------------------------------------------
 
 With the passive core simulated from its first layout, the ``ota`` bench read 56.55° and 59.79° (OTA2) at the crossings ss_0c_1v62_low and ff_70c_1v62_low against the 60° of ``ota_phase_margin``, about 6° under the same bench with the schematic core (62.81° at ss_0c_1v62_low).  Three runs of the ``ota`` bench at ss_0c_1v62_low located the loss, the last two on copies of the extracted netlist given to a scratch configuration. The new wire loads of 20 fF on the core's ports, with the schematic core, left the margin at 62.81°. The virtual grounds' 44 to 55 fF to the substrate, taken out, gave back 0.5°. The bottom plates' 296 to 323 fF to the substrate, cut to 30%, gave back 2.9° (59.43°). Each bottom plate was one met3 sheet over the whole bank, about twice the area of its plates, because the row of fixed plates is shorter than the row of bits. The first sign-off run on the drawn core then failed the row itself at ff_70c_1v98 (59.74°). Each MIM now has its own bottom plate, 1 µm beyond its top plate, and the plates of a row abut, so the bottom plates hold 206 to 232 fF a bank. The ``ota`` bench then reads 60.94° at ff_70c_1v98, 60.98° at ff_70c_1v62_low and 57.68° at ss_0c_1v62_low. The bottom plate cannot shrink further in met3, so the last crossing needs the OTA's own second pole to move, which shifts Q, and it stands in ``signoff/pending`` (``ota_phase_margin_crossings``).
+
+OTA2's offset at node Y after the core was drawn
+------------------------------------------------
+
+With the passive core simulated from its layout, ``ota_offset_at_y`` read 2.80, 3.07 and 2.51 mV at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98 against 2.5 mV, one of the 20 samples over the limit at each corner, where the schematic core had given 2.15, 2.36 and 1.93 mV. The extracted core holds 118 devices with mismatch where the schematic held 98, and they come ahead of OTA2 in the netlist, so every sample drew OTA2's mismatch anew, as the four devices of Rz had done before (see OTA2's offset at node Y with a new draw of samples). The circuit of OTA2 is unchanged. With a sigma of 1.05 to 1.26 mV at Y, 2.5 mV lies near two sigma, and about one sample in twenty at each corner is expected over it. The four attempts recorded under that entry did not move the sigma enough, and the load split that would is not built, so the row stands in ``signoff/pending`` with its best figure.

@@ -26,31 +26,31 @@ The comparator decides at the rising clock edge. Eight falling-edge flip-flops q
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made at commit f350fce on 2026-12-22, in a clean clone with an empty HOME. Its circuits, benches and model are those of this tree; the commits after it change only documents and `signoff/pending`. `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER` repeats any one of them. The source column says what was simulated: schematic means the hand-written cells, with the kit's logic cells from their own extracted layout, and extracted array means that the DAC unit array inside that circuit is the netlist that Magic extracted from its drawn layout. Rows marked own are the project's, beside the specification's. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
+Every figure below comes from the sign-off run that `.ci/run` made at commit f350fce on 2026-12-22, in a clean clone with an empty HOME. Its circuits, benches and model are those of this tree; the commits after it change only documents and `signoff/pending`. `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER` repeats any one of them. The source column says what was simulated: schematic means the hand-written cells, with the kit's logic cells from their own extracted layout, and extracted array and core means that the DAC unit array and the resonator's passive core inside that circuit are the netlists that Magic extracted from their drawn layouts. Rows marked own are the project's, beside the specification's. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
 
 | Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V | Source | Bench |
 |---|---|---|---|---|---|---|
-| Fitted -6 dBFS tone against its input | 1 dB at most | 0.11 dB | 0.02 dB | 0.20 dB | extracted array | modulator |
-| Fitted tone, model against transistors, same tone and window | 0.5 dB at most | 0.01 dB | 0.04 dB | 0.05 dB | model and extracted array | modulator |
-| Least OTA output distance from either rail | 0.15 V at least | 0.59 V | 0.57 V | 0.58 V | extracted array | modulator |
-| Supply current | 750 µA at most (tt) | 624 µA | 613 µA | 636 µA | extracted array | modulator |
-| Register bits against DOUT, moves off a falling edge | none (own) | 0 | 0 | 0 | extracted array | modulator |
-| The same at start-up, both copies, from the end of the supply ramp | none (own) | 0 | 0 | 0 | extracted array | startup |
-| OTA DC gain, OTA1 / OTA2 | 60 dB at least | 74.0 / 75.4 dB | 76.4 / 77.7 dB | 68.8 / 70.5 dB | extracted array | ota |
-| OTA GBW in its integrator | 10 MHz at least | 40.3 / 46.9 MHz | 48.1 / 67.1 MHz | 34.6 / 38.8 MHz | extracted array | ota |
-| OTA phase margin, next stage as load | 60° at least | 72.9 / 71.8° | 75.8 / 65.5° | 66.4 / 66.1° | extracted array | ota |
-| CMFB loop phase margin, cut at the error amplifier | 45° at least | 61.2 / 59.7° | 65.1 / 63.9° | 57.2 / 55.0° | extracted array | ota |
-| Open-loop gain with the outputs 0.3 V off VCM | | 73.0 / 74.7 dB | 75.1 / 76.7 dB | 67.6 / 69.7 dB | extracted array | ota |
-| Output common mode from VCM after reset is released | 50 mV at most | 1.0 mV | 16.9 mV | 8.5 mV | extracted array | startup |
-| Trim code, f0 at the trim condition | | 178, 249.99 kHz | 46, 249.87 kHz | 389, 249.97 kHz | extracted array | resonator |
-| f0 at codes 0 and 511 | | 375.5, 153.8 kHz | 282.7, 115.5 kHz | 522.8, 215.0 kHz | extracted array | resonator |
-| f0 at the corner after the static trim | | 249.99 kHz | 249.25 kHz | 249.09 kHz | extracted array | resonator |
-| Resonator Q in place after trim, signed (positive is lossy) | +200 at least (own) | +649 | +780 | +332 | extracted array | resonator |
-| Detuning left after the static trim | 0.5% at most (own) | 0.00% | 0.30% | 0.36% | extracted array | resonator |
-| Fast-path taps against k0, worst error from the design | 10% at most (own) | 1.8% | 10.4% (unmet) | 9.8% | extracted array | model |
-| Register errors with the loop opened | none (own) | 0 | 0 | 0 | extracted array | model |
+| Fitted -6 dBFS tone against its input | 1 dB at most | 0.11 dB | 0.07 dB | 0.19 dB | extracted array and core | modulator |
+| Fitted tone, model against transistors, same tone and window | 0.5 dB at most | 0.04 dB | 0.04 dB | 0.06 dB | model and extracted array and core | modulator |
+| Least OTA output distance from either rail | 0.15 V at least | 0.58 V | 0.59 V | 0.59 V | extracted array and core | modulator |
+| Supply current | 750 µA at most (tt) | 624 µA | 613 µA | 636 µA | extracted array and core | modulator |
+| Register bits against DOUT, moves off a falling edge | none (own) | 0 | 0 | 0 | extracted array and core | modulator |
+| The same at start-up, both copies, from the end of the supply ramp | none (own) | 0 | 0 | 0 | extracted array and core | startup |
+| OTA DC gain, OTA1 / OTA2 | 60 dB at least | 74.0 / 75.4 dB | 76.4 / 77.7 dB | 68.8 / 70.5 dB | extracted array and core | ota |
+| OTA GBW in its integrator | 10 MHz at least | 38.4 / 44.2 MHz | 44.1 / 55.6 MHz | 33.5 / 37.3 MHz | extracted array and core | ota |
+| OTA phase margin, next stage as load | 60° at least | 67.7 / 66.4° | 71.2 / 65.3° | 61.6 / 60.9° | extracted array and core | ota |
+| CMFB loop phase margin, cut at the error amplifier | 45° at least | 59.9 / 58.3° | 63.9 / 62.7° | 55.8 / 53.5° | extracted array and core | ota |
+| Open-loop gain with the outputs 0.3 V off VCM | | 73.0 / 74.7 dB | 75.1 / 76.7 dB | 67.6 / 69.7 dB | extracted array and core | ota |
+| Output common mode from VCM after reset is released | 50 mV at most | 1.0 mV | 16.9 mV | 8.5 mV | extracted array and core | startup |
+| Trim code, f0 at the trim condition | | 175, 250.16 kHz | 43, 250.30 kHz | 386, 250.13 kHz | extracted array and core | resonator |
+| f0 at codes 0 and 511 | | 372.9, 153.4 kHz | 280.9, 115.2 kHz | 518.7, 214.3 kHz | extracted array and core | resonator |
+| f0 at the corner after the static trim | | 250.16 kHz | 249.68 kHz | 249.25 kHz | extracted array and core | resonator |
+| Resonator Q in place after trim, signed (positive is lossy) | +200 at least (own) | +585 | +780 | +316 | extracted array and core | resonator |
+| Detuning left after the static trim | 0.5% at most (own) | 0.06% | 0.13% | 0.30% | extracted array and core | resonator |
+| Fast-path taps against k0, worst error from the design | 10% at most (own) | 1.8% | 9.9% | 9.8% | extracted array and core | model |
+| Register errors with the loop opened | none (own) | 0 | 0 | 0 | extracted array and core | model |
 | Comparator offset, 20 mismatch samples, largest | 5.4 mV at most (own) | 3.59 mV | 3.66 mV | 3.59 mV | schematic | offset |
-| OTA2 offset at node Y through R2 and Rx, 20 mismatch samples, largest | 2.5 mV at most (own) | 2.15 mV | 2.36 mV | 1.93 mV | extracted array | ota_offset |
+| OTA2 offset at node Y through R2 and Rx, 20 mismatch samples, largest | 2.5 mV at most (own) | 2.80 mV (unmet) | 3.07 mV (unmet) | 2.51 mV (unmet) | extracted array and core | ota_offset |
 | Trim bank branch time constant, worst of nine bits | 0.6 ns at most (own) | 0.10 ns | 0.50 ns | 0.06 ns | schematic | capbank |
 | Tap driver error against VREFP, VREFN | 1 mV at most (own) | 0.31, 0.22 mV | 0.34, 0.37 mV | 0.31, 0.20 mV | schematic | tap_driver |
 | Comparator delay, wrong decisions at ±1 mV | 50 ns, none (own) | 1.73 ns, 0 | 2.33 ns, 0 | 1.37 ns, 0 | schematic | comparator |
@@ -63,9 +63,9 @@ The drawn array has its own configuration, `signoff/dac_array.toml`, judged on i
 
 The spectrum is drawn by `scripts/plot_spectrum.py` from the DOUT waveform of the modulator bench at tt_27c_1v80 in the sign-off run named above (512 samples after 48 cycles of settling, Blackman-Harris window), so its bins are 1.95 kHz wide and the band holds only two of them.
 
-The comparator offset over the 20 samples reaches at most 3.59, 3.66 and 3.59 mV at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98. OTA2's offset at node Y reaches at most 2.15, 2.36 and 1.93 mV (largest magnitude of the 20 samples; mean magnitude 0.82, 0.90 and 0.74 mV), met but with little margin: over 60 samples 9 of the 180 values exceed 2.5 mV (`doc/failures.rst`). The `ota_offset` deck holds the whole resonator with both capacitors open, so OTA2's offset sits on the R2 network's junction and X1 carries 3.8 times it at tt_27c_1v80 (4.2 at ss_0c_1v62, 3.4 at ff_70c_1v98). The 7.98 mV that the two rows share is the offset at node Y that costs 1 dB of SNDR in the loop model, with the impulse bench's k0 of -62.7 mV at tt_27c_1v80. Each mismatch sample of the model bench takes both offsets from its own runs.
+The comparator offset over the 20 samples reaches at most 3.59, 3.66 and 3.59 mV at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98. OTA2's offset at node Y reaches at most 2.80, 3.07 and 2.51 mV (largest magnitude of the 20 samples; mean magnitude 0.74, 0.81 and 0.68 mV), one sample over 2.5 mV at each corner, so the row is unmet and stands in `signoff/pending`. The same row read 2.15, 2.36 and 1.93 mV before the passive core was drawn: the core's extracted devices come ahead of OTA2 in the netlist and changed every sample's draw, and over 60 samples 9 of the 180 values had already exceeded 2.5 mV (`doc/failures.rst`). The `ota_offset` deck holds the whole resonator with both capacitors open, so OTA2's offset sits on the R2 network's junction and X1 carries 3.8 times it at tt_27c_1v80 (4.2 at ss_0c_1v62, 3.4 at ff_70c_1v98). The 7.98 mV that the two rows share is the offset at node Y that costs 1 dB of SNDR in the loop model, with the impulse bench's k0 of -62.7 mV at tt_27c_1v80. Each mismatch sample of the model bench takes both offsets from its own runs.
 
-The fast-path row is unmet at ss_0c_1v62. The trimmed resonator holds its time constants, while the DAC units, Rin and Rx stay res_high_po, so k0 against the fast-path taps follows the network against poly over process and temperature (7.9 to 10.4% at ss_0c_1v62 and 8.2 to 9.8% at ff_70c_1v98, against 1.8% at tt_27c_1v80). Rx built as a T-network of the same K would make the ratio track and is not built. The model takes the fitted taps of each corner, and its SNDR rows are met with them.
+The fast-path row is met with little margin. The trimmed resonator holds its time constants, while the DAC units, Rin and Rx stay res_high_po, so k0 against the fast-path taps follows the network against poly over process and temperature (7.8 to 9.9% at ss_0c_1v62 and 8.2 to 9.8% at ff_70c_1v98, against 1.8% at tt_27c_1v80). It read up to 10.37% at ss_0c_1v62 before the passive core was drawn. Rx built as a T-network of the same K would make the ratio track and is not built. The model takes the fitted taps of each corner.
 
 ### Simulation settings and their cost
 
@@ -190,17 +190,17 @@ Under `samples = 20` at ss_0c_1v62 each sample makes every parameter from its ow
 
 | Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V |
 |---|---|---|---|---|
-| SNDR at -6 dBFS after trim | 50 dB at least | 57.81 dB | 59.42 dB | 61.94 dB |
-| SNDR over 20 mismatch samples, lowest | 47 dB at least (ss) | | 56.79 dB | |
-| SNDR before trim (code 256), notch there | | 27.64 dB, 218.06 kHz | 23.76 dB, 163.53 kHz | 11.09 dB, 302.99 kHz |
-| Notch after trim | | 249.99 kHz | 249.25 kHz | 249.09 kHz |
-| SNDR with f0 held at its trim-condition value (own) | 50 dB at least | 57.81 dB | 57.70 dB | 62.31 dB |
-| SNDR loss with 1% T rms jitter on the DAC edges | 3 dB at most (stretch) | 4.68 dB | 6.21 dB | 9.70 dB |
-| Noise density at the source, from .noise of the resonator in place | | 373 nV/√Hz | 358 nV/√Hz | 257 nV/√Hz |
-| k0 at node Y, input weight | | -62.71 mV, 0.8973 | -67.81 mV, 0.8971 | -57.04 mV, 0.8969 |
+| SNDR at -6 dBFS after trim | 50 dB at least | 57.15 dB | 60.80 dB | 62.07 dB |
+| SNDR over 20 mismatch samples, lowest | 47 dB at least (ss) | | 56.57 dB | |
+| SNDR before trim (code 256), notch there | | 27.03 dB, 217.27 kHz | 19.22 dB, 163.00 kHz | 11.57 dB, 301.78 kHz |
+| Notch after trim | | 250.16 kHz | 249.68 kHz | 249.25 kHz |
+| SNDR with f0 held at its trim-condition value (own) | 50 dB at least | 57.15 dB | 57.43 dB | 63.04 dB |
+| SNDR loss with 1% T rms jitter on the DAC edges | 3 dB at most (stretch) | 4.11 dB | 7.61 dB | 8.60 dB |
+| Noise density at the source, from .noise of the resonator in place | | 375 nV/√Hz | 360 nV/√Hz | 281 nV/√Hz |
+| k0 at node Y, input weight | | -62.73 mV, 0.8970 | -67.77 mV, 0.8976 | -57.05 mV, 0.8968 |
 | OTA output limit | | 1.43 V | 1.43 V | 1.35 V |
 
-These figures come from the `model` bench in the sign-off run named under Results. The SNDR after trim meets the specification at every corner, and the mismatch row is met by every one of the 20 samples at ss_0c_1v62 (lowest 56.79 dB, mean 59.3 dB, sigma 1.0 dB), each sample with its own comparator offset and OTA2 offset at Y. The noise floor sits about 73 dB under the -6 dBFS tone in the band at tt_27c_1v80. The stretch row at typical is met (56 dB), and the jitter row is not, at any of the three corners (4.68, 6.21 and 9.70 dB against 3 dB; 4.40, 1.89 and 5.82 dB before the input pair and Rz changed). In the model with the design parameters (`make model_jitter`, five seeds) the four-tap FIR loses 3.2 dB to 1% T rms jitter where a plain NRZ DAC in the same loop loses 11.0 dB, because an edge moves the FIR level by 0.5 or 1 loop unit, where it moves the NRZ level by the whole step of 2 (`doc/model.rst`). Below about -43 dBFS the loop holds a constant or fs/2-alternating bitstream, because L(1) = 1/3. With the resonator lossy (Q positive) it stays held, which a decimator can flag as under-range. With Q negative the open resonator would grow out of the hold and lock an oscillation to the input, and the fitted tone would read up to 20 dB high with nothing in the bitstream to show it. The rows `low_level_50` and `low_level_60` of the `model` bench hold every one of the sixteen phases, at -50 and -60 dBFS with each corner's parameters and noise, either held or within 1 dB of its input. Both rows miss on every phase with the parameters of tt_27c_1v80 from the circuit before Rz was split (Q = -3137, tone +10.1 dB at -50 dBFS and +20.0 dB at -60 dBFS, `tests/test_lowlevel.py`). `make level_sweep` gives the usable range at each corner, the lowest level from which every phase's tone is within 1 dB, at each corner's Q and at its opposite sign (`doc/datasheet.rst`, Usable input range). The dynamic range stated earlier was the locked oscillation of a negative Q and is withdrawn; the usable range from the level sweep takes its place: from -34, -27 and -27 dBFS at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98, with every phase held from -46, -44 and -40 dBFS down.
+These figures come from the `model` bench in the sign-off run named under Results. The SNDR after trim meets the specification at every corner, and the mismatch row is met by every one of the 20 samples at ss_0c_1v62 (lowest 56.57 dB, mean 59.2 dB, sigma 1.0 dB), each sample with its own comparator offset and OTA2 offset at Y. The noise floor sits about 73 dB under the -6 dBFS tone in the band at tt_27c_1v80. The stretch row at typical is met (56 dB), and the jitter row is not, at any of the three corners (4.11, 7.61 and 8.60 dB against 3 dB; 4.68, 6.21 and 9.70 dB before the passive core was drawn). In the model with the design parameters (`make model_jitter`, five seeds) the four-tap FIR loses 3.2 dB to 1% T rms jitter where a plain NRZ DAC in the same loop loses 11.0 dB, because an edge moves the FIR level by 0.5 or 1 loop unit, where it moves the NRZ level by the whole step of 2 (`doc/model.rst`). Below about -43 dBFS the loop holds a constant or fs/2-alternating bitstream, because L(1) = 1/3. With the resonator lossy (Q positive) it stays held, which a decimator can flag as under-range. With Q negative the open resonator would grow out of the hold and lock an oscillation to the input, and the fitted tone would read up to 20 dB high with nothing in the bitstream to show it. The rows `low_level_50` and `low_level_60` of the `model` bench hold every one of the sixteen phases, at -50 and -60 dBFS with each corner's parameters and noise, either held or within 1 dB of its input. Both rows miss on every phase with the parameters of tt_27c_1v80 from the circuit before Rz was split (Q = -3137, tone +10.1 dB at -50 dBFS and +20.0 dB at -60 dBFS, `tests/test_lowlevel.py`). `make level_sweep` gives the usable range at each corner, the lowest level from which every phase's tone is within 1 dB, at each corner's Q and at its opposite sign (`doc/datasheet.rst`, Usable input range). The dynamic range stated earlier was the locked oscillation of a negative Q and is withdrawn; the usable range from the level sweep takes its place: from -34, -27 and -27 dBFS at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98, with every phase held from -46, -44 and -40 dBFS down.
 
 ## Use
 
@@ -237,7 +237,7 @@ make model_plots      # the model's spectrum
 - The trim search runs at 27 °C and 1.8 V, and the code found there is kept at every corner (a static trim on pins).
 - K of the T-networks is 1.37, not the 1.2 at which the resistors alone cancel, because the OTAs add a drift of their own that grows with the network's noise gain (`doc/failures.rst`).
 - The trim bank has nine bits (TRIM[8:0]) and a 30 fF step, not eight. The T-networks move about twice as hard as a lone poly resistor when the poly and diffusion sheets part, and the eight-bit bank could not cover that spread.
-- Rin, Rx and the DAC units stay res_high_po. Rin against the DAC units sets the signal gain, and both drift alike. The trimmed resonator no longer follows them, so k0 against the fast-path taps moves with temperature and with the poly to diffusion ratio (the `fast_path_taps` row reads up to 10.37% at ss_0c_1v62 against 10%, and stands in `signoff/pending`). A main-path weight moved by +1.5% and -2.1% (the drift of poly from 27 °C to 0 °C and 70 °C) gives 59.9 and 59.0 dB against 59.5 dB tuned in the loop model (`scripts/drift_sndr.py`), so Rx need not follow.
+- Rin, Rx and the DAC units stay res_high_po. Rin against the DAC units sets the signal gain, and both drift alike. The trimmed resonator no longer follows them, so k0 against the fast-path taps moves with temperature and with the poly to diffusion ratio (the `fast_path_taps` row reads up to 9.87% at ss_0c_1v62 against 10%). A main-path weight moved by +1.5% and -2.1% (the drift of poly from 27 °C to 0 °C and 70 °C) gives 59.9 and 59.0 dB against 59.5 dB tuned in the loop model (`scripts/drift_sndr.py`), so Rx need not follow.
 - The comparator's input pair is 16 µm by 2 µm, not 8 µm by 0.5 µm, to bring its offset under mismatch inside what the loop tolerates (see below). Its decision takes up to 2.3 ns and its kickback at node Y is larger.
 - Each DAC unit is four res_high_po segments of 161.3 µm in series, 305.98 kΩ at 27 °C, as drawn.
 - The wire loads on the DAC nets are only the routes outside the drawn array. The array's own tracks (31 to 78 fF a port) come with its extraction.
@@ -247,7 +247,7 @@ make model_plots      # the model's spectrum
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part of the specification that is not built yet, with its reason. `.ci/run` prints it. It holds the fast-path row at ss_0c_1v62 (10.37% against 10%), the planted fault with Rx a decade low (a listed miss), the jitter stretch row under a key of the project's own (`jitter_stretch`), because the sign-off prints a stretch row as a note and fails nothing under it, and the OTAs' gain margin of 1.2 to 6.0 dB in place (`ota_gain_margin`), a finding that no row holds yet. The CMFB phase margin at the crossing ss_0c_1v62_low, 42.06° before the load diode was doubled, reads 48.17° in `doc/crossings.rst` and has left the list. With the passive core extracted, the OTA phase margin at the crossing ss_0c_1v62_low reads 57.68° against 60° (`ota_phase_margin_crossings`), while the row holds at the three corners of the specification. About half of the 5° that the drawn core costs there comes from its bottom plates' capacitance to the substrate, which were trimmed to the plates' outline when the row failed at ff_70c_1v98 (`doc/failures.rst`). OTA2's offset at node Y (`ota_offset_at_y`) failed in the first sign-off run on the drawn core, 3.07 mV at ss_0c_1v62 against 2.5 mV, because the core's devices changed every sample's mismatch draw of OTA2, and stands in `signoff/pending` after the attempts recorded in `doc/failures.rst`.
+`signoff/pending` lists every row that is not met and every part of the specification that is not built yet, with its reason. `.ci/run` prints it. It holds OTA2's offset at node Y (3.07 mV at ss_0c_1v62 against 2.5 mV), the planted fault with Rx a decade low (a listed miss), the jitter stretch row under a key of the project's own (`jitter_stretch`), because the sign-off prints a stretch row as a note and fails nothing under it, and the OTAs' gain margin of 1.2 to 6.0 dB in place (`ota_gain_margin`), a finding that no row holds yet. The CMFB phase margin at the crossing ss_0c_1v62_low, 42.06° before the load diode was doubled, reads 46.6° in `doc/crossings.rst` and has left the list. The fast-path row (10.37% at ss_0c_1v62 before the passive core was drawn) reads 9.87% on the drawn core and has left the list too. With the passive core extracted, the OTA phase margin at the crossing ss_0c_1v62_low reads 57.68° against 60° (`ota_phase_margin_crossings`), while the row holds at the three corners of the specification. About half of the 5° that the drawn core costs there comes from its bottom plates' capacitance to the substrate, which were trimmed to the plates' outline when the row failed at ff_70c_1v98 (`doc/failures.rst`). OTA2's offset at node Y failed in the first sign-off runs on the drawn core, because the core's devices changed every sample's mismatch draw of OTA2, and stands in the list after the attempts recorded in `doc/failures.rst`.
 
 ## Documents
 
