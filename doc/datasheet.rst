@@ -129,7 +129,7 @@ Every figure states what was simulated. Schematic means the hand-written cells, 
      - Command
      - Figures
    * - Sign-off
-     - 2026-12-22, commit f350fce, in a clean clone with an empty HOME
+     - 2026-12-22, commit 12522d1, in a clean clone with an empty HOME
      - ``.ci/run``, which runs ``signoff run signoff/giabandpassfir.toml``
      - `Performance`_, `Model figures`_, the SNDR before and after trim, the register, the model's parameter files
    * - Datasheet
@@ -722,7 +722,7 @@ Spectra
 .. image:: plots/spectrum_tt.png
    :width: 500
 
-The plot is the spectrum of DOUT at tt_27c_1v80 with the -6 dBFS tone, from the ``modulator`` bench of the sign-off run on the extracted array (512 samples after 48 cycles of settling, Blackman-Harris window), so its bins are 1.95 kHz wide. It is drawn by ``scripts/plot_spectrum.py``. ngspice devices are silent in transient, so the floor is quantization noise and distortion alone.
+The plot is the spectrum of DOUT at tt_27c_1v80 with the -6 dBFS tone, from the ``modulator`` bench of the sign-off run on the extracted array and core (512 samples after 48 cycles of settling, Blackman-Harris window), so its bins are 1.95 kHz wide. It is drawn by ``scripts/plot_spectrum.py``. ngspice devices are silent in transient, so the floor is quantization noise and distortion alone.
 
 .. image:: plots/spectrum_model_tt.png
    :width: 500
@@ -978,7 +978,7 @@ Open items
      - 4.11, 7.61 and 8.60 dB against 3 dB
    * - Planted fault with Rx a decade low
      - Not caught. The model keeps its SNDR above the 50 dB row with f0 held, so the case stays as a listed miss.
-     - 53.06 dB at ss_0c_1v62 with the fault
+     - 51.70 dB at ss_0c_1v62 with the fault
    * - OTA gain margin (a finding outside the rows)
      - The OTA loops in place, read from the ``ota`` bench's cut decks, keep 1.2 to 6.0 dB of gain margin, because the nulling resistor's zero holds the loop gain within 1 dB of 0 dB from about 45 to 120 MHz. The phase-margin rows are met at every corner and crossing. A compensation that lowers that shelf moves the OTAs' lag and so Q, and is not built yet. ``signoff/pending`` lists it under a key of the project's own (``ota_gain_margin``).
      - 1.18 dB, OTA2 at ss_0c_1v62

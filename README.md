@@ -26,7 +26,7 @@ The comparator decides at the rising clock edge. Eight falling-edge flip-flops q
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made at commit f350fce on 2026-12-22, in a clean clone with an empty HOME. Its circuits, benches and model are those of this tree; the commits after it change only documents and `signoff/pending`. `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER` repeats any one of them. The source column says what was simulated: schematic means the hand-written cells, with the kit's logic cells from their own extracted layout, and extracted array and core means that the DAC unit array and the resonator's passive core inside that circuit are the netlists that Magic extracted from their drawn layouts. Rows marked own are the project's, beside the specification's. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
+Every figure below comes from the sign-off run that `.ci/run` made at commit 12522d1 on 2026-12-22, in a clean clone with an empty HOME. Its circuits, benches and model are those of this tree; the commits after it change only documents and the reasons in `signoff/pending`. The spec part of an earlier run at ec82443, whose circuits are the same, printed the same value for every row. `signoff sim signoff/giabandpassfir.toml BENCH --corner CORNER` repeats any one of them. The source column says what was simulated: schematic means the hand-written cells, with the kit's logic cells from their own extracted layout, and extracted array and core means that the DAC unit array and the resonator's passive core inside that circuit are the netlists that Magic extracted from their drawn layouts. Rows marked own are the project's, beside the specification's. The trim code is searched at 27 °C and 1.8 V for each corner's process and passives, and kept at the corner's own supply and temperature.
 
 | Figure | Limit | tt, 27 °C, 1.8 V | ss, 0 °C, 1.62 V | ff, 70 °C, 1.98 V | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ Every figure below comes from the sign-off run that `.ci/run` made at commit f35
 | IB1 and IB2 | 9.5 to 10.5 µA (own) | 10.05 µA | 9.90 µA | 10.18 µA | schematic | bias |
 | One res_high_po unit, .noise against 4kT/R | 0.9 to 1.1 (own) | 1.000 | 1.000 | 1.000 | schematic | resistor_noise |
 
-The drawn array has its own configuration, `signoff/dac_array.toml`, judged on its extracted netlist alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 162 devices and 13 ports, and a worst tap weight error of 0.166% over 20 mismatch samples at tt_27c_1v80 against 0.5% (`doc/dac_array.rst` has the other corners).
+The drawn array has its own configuration, `signoff/dac_array.toml`, judged on its extracted netlist alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 162 devices and 13 ports, and a worst tap weight error of 0.166% over 20 mismatch samples at tt_27c_1v80 against 0.5% (`doc/dac_array.rst` has the other corners). The drawn passive core has its own configuration, `signoff/resonator_core.toml`, judged the same way: zero DRC errors in both decks, an LVS match of 98 devices and 22 ports, and a worst trim residual of 0.150%, 0.156% and 0.151% at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98 against 0.2%, over every code of each bank from its extracted bit weights (`doc/resonator_core.rst`).
 
 ![Spectrum of DOUT at tt_27c_1v80](doc/plots/spectrum_tt.png)
 
@@ -71,7 +71,7 @@ The fast-path row is met with little margin. The trimmed resonator holds its tim
 
 The kit's logic cells are simulated from their own layout extracted by Magic (`parasitics = "c"`), so every junction and wire of the register carries its capacitance. The clocked benches (modulator, startup and the impulse runs of the model bench) add breakpoints 0.25, 0.5, 1, 1.5, 2.5, 4, 8 and 16 ns after every clock edge (`benches/fixtures/edge_steps.cir`), and ngspice shortens its step after each one, so that no step spans a comparator decision or a flip-flop transition. The truncation tolerance stays at its default. Three runs of the modulator bench at tt_27c_1v80, made side by side on a loaded machine with the kit cells and the array extracted and with the comparator and resistors of the first landing, all counted no register error. They took 24 min at default settings, 35 min with the breakpoints and 37 min with trtol = 1. At default settings one step of 1.45 ns still crossed the instant 0.7 ns after a rising edge, where the comparator decides. With the breakpoints no step longer than 0.17 ns crossed it, so the breakpoints are kept for 46% more time. The modulator bench shortened its settling from 128 to 48 cycles, and later its record from 1024 to 512 cycles, when 1024 cycles took it past its 60 minutes at ss_0c_1v62 in a sign-off run (`doc/failures.rst`). `make record_spread` gives the spread that one window of each length carries in the model: with the model bench's parameters of the sign-off run at f4529db, 0.048 dB rms at ff_70c_1v98 for 512 cycles, and -0.457 dB for the worst of 64 windows, against the 1 dB of the tone rows.
 
-In the sign-off run named under Results, `.ci/run` took 29.7 minutes (1779 s) on the 8 cores of this machine, with nothing else running, and the whole `signoff run signoff/giabandpassfir.toml` 28 minutes: 21.7 for the rows and 6.3 for the planted faults. The modulator bench was the longest job, 21.4 to 21.7 minutes at each corner with its model block runs beside the transient. The model bench took 4 to 5 minutes at each corner and about 3.5 minutes for each of the 20 mismatch samples, and the startup bench 4 minutes. The landing's CI machine took 69 to 75 minutes for the earlier commits (4473 s at 7a5bd99, with the modulator bench 33 to 36 minutes at each corner there), and the share of the machine against the share of the circuit and bench changes in that difference was not measured, so the time there may again exceed the 60 minutes that CI aims at. A second `.ci/run` at d3ec9f5, whose change touched only the supply-current bench of the datasheet runs and documents, printed the same value for every row and took 27.6 minutes (1655 s), with the modulator bench at 19.7 minutes at ss_0c_1v62 the longest job. `signoff run signoff/dac_array.toml` took 6 seconds. The drawn passive core adds 16 switch devices to the modulator deck (52 fingers for the 36 switches of the four banks) and its extracted capacitances. Two runs of `signoff sim ... modulator --corner ss_0c_1v62` at commit ffdf3ef (before the bottom plates were trimmed, which adds no device), side by side on this machine while `make long` and `make crossings` ran, took 16 min 20 s (947 s of CPU) with the schematic core, through a scratch copy of the configuration without the core's layout key, and 16 min 14 s (939 s of CPU) with the extracted core. The impulse run inside the model and modulator benches flips its decision at cycle 16 to halve its time. The resonator is still ringing from the release then, but the fit takes the difference of two runs, so the ringing cancels.
+In the sign-off run named under Results, `.ci/run` took 39.9 minutes (2395 s) on the 8 cores of this machine while `make long` ran two modulator benches of 4096 cycles beside it, and the whole `signoff run signoff/giabandpassfir.toml` 37.9 minutes: 28.4 for the rows and 9.5 for the planted faults. The modulator bench was the longest job, 27.9 to 28.3 minutes at each corner with its model block runs beside the transient (28.3 at ss_0c_1v62). The model bench took 5 to 6 minutes at each corner, and the startup bench 6 minutes. `signoff run signoff/dac_array.toml` took 9 seconds and `signoff run signoff/resonator_core.toml` 11 seconds. The earlier run at f350fce, with nothing else on the machine and the schematic core, took 29.7 minutes (1779 s), with the modulator bench at 21.4 to 21.7 minutes. How much of the difference is the load of `make long` and how much the drawn core was not run apart. The landing's CI machine took 69 to 75 minutes for earlier commits (4473 s at 7a5bd99), so the time there may exceed the 60 minutes that CI aims at. The drawn passive core adds 16 switch devices to the modulator deck (52 fingers for the 36 switches of the four banks) and its extracted capacitances. Two runs of `signoff sim ... modulator --corner ss_0c_1v62` at commit ffdf3ef (before the bottom plates were trimmed, which adds no device), side by side on this machine while `make long` and `make crossings` ran, took 16 min 20 s (947 s of CPU) with the schematic core, through a scratch copy of the configuration without the core's layout key, and 16 min 14 s (939 s of CPU) with the extracted core. The impulse run inside the model and modulator benches flips its decision at cycle 16 to halve its time. The resonator is still ringing from the release then, but the fit takes the difference of two runs, so the ringing cancels.
 
 ### Planted faults
 
@@ -82,8 +82,9 @@ In the sign-off run named under Results, `.ci/run` took 29.7 minutes (1779 s) on
 | `tests/faults/rx_decade.patch` | Rx entered 5.83 µm long, 2.9 kΩ for 28 kΩ | `sndr_held_f0` (model) | not caught, a listed miss |
 | `tests/faults/rx_uncrossed.patch` | Rx wired straight instead of crossed | `sndr_held_f0` (model) | caught, the bitstream held one value at every corner |
 | `tests/faults/unit_jumper_overrun.patch` | a jumper of the array one segment too far | LVS of `signoff/dac_array.toml` | caught |
+| `tests/faults/mim_plates_swapped.patch` | bit 0's MIM in every bank drawn with its plates swapped | LVS of `signoff/resonator_core.toml` | caught |
 
-With Rx a decade low the impulse run finds k0 about doubled (-131.6 mV at tt_27c_1v80) and the fast-path taps a quarter of their design, and the model still gives 54.39, 53.06 and 54.89 dB with f0 held at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98, above the row's 50 dB (its SNDR after trim reads 49.98 dB at ss_0c_1v62, a row that the fault does not name). The loop keeps its notch at f0 with a wrong fast path and loses only part of its margin, so a slip of this kind moves the model's figure without failing a row at the specification's 50 dB. A tighter row of the project's own would sit within the loop's tonal spread at typical, so it is not added. The case stays in `signoff/pending` as a listed miss. The uncrossed Rx turns the sign of k0, which the model shows at once.
+With Rx a decade low the impulse run finds k0 about doubled (-131.6 mV at tt_27c_1v80) and the fast-path taps a quarter of their design, and the model still gives 54.43, 51.70 and 54.81 dB with f0 held at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98, above the row's 50 dB. The loop keeps its notch at f0 with a wrong fast path and loses only part of its margin, so a slip of this kind moves the model's figure without failing a row at the specification's 50 dB. A tighter row of the project's own would sit within the loop's tonal spread at typical, so it is not added. The case stays in `signoff/pending` as a listed miss. The uncrossed Rx turns the sign of k0, which the model shows at once.
 
 ## Temperature
 
